@@ -1,0 +1,19 @@
+// ngspice d_cosim shell around silo_cal, with one input and one output vector.
+`timescale 1ns / 1ps
+module silo_cal_cosim (
+  input  wire [2:0] digital_in,   // clk, por_n, comp_out (d_cosim lists the MSB first)
+  output wire [7:0] digital_out   // code[3:0], comp_en, comp_clk, precharge, cal_done
+);
+
+  silo_cal calibration (
+    .clk       (digital_in[2]),
+    .por_n     (digital_in[1]),
+    .comp_out  (digital_in[0]),
+    .code      (digital_out[7:4]),
+    .comp_en   (digital_out[3]),
+    .comp_clk  (digital_out[2]),
+    .precharge (digital_out[1]),
+    .cal_done  (digital_out[0])
+  );
+
+endmodule

@@ -1,0 +1,35 @@
+SILO held run: the calibrated code from sources, precharged, then released
+.include $ROOT/spice/silo_core.spice
+.include $ROOT/spice/silo_top.spice
+.include $ROOT/benches/silo_env.inc
+
+* HELD CODE AND PRECHARGE
+* The code reaches the VCO through the same kit buffers that the logic drives, and the
+* comparator stays off, as after calibration.
+.param code=8 release=1.2m
+vc3 l_c3 0 pwl(0 0 {ramp} {vdd * floor(code / 8)})
+vc2 l_c2 0 pwl(0 0 {ramp} {vdd * (floor(code / 4) - 2 * floor(code / 8))})
+vc1 l_c1 0 pwl(0 0 {ramp} {vdd * (floor(code / 2) - 2 * floor(code / 4))})
+vc0 l_c0 0 pwl(0 0 {ramp} {vdd * (code - 2 * floor(code / 2))})
+vpre l_precharge 0 pwl(0 0 {ramp} {vdd} {release} {vdd} {release + 1n} 0)
+xout_c3 l_c3 0 0 vdd vdd c3 sky130_fd_sc_hd__buf_1
+xout_c2 l_c2 0 0 vdd vdd c2 sky130_fd_sc_hd__buf_1
+xout_c1 l_c1 0 0 vdd vdd c1 sky130_fd_sc_hd__buf_1
+xout_c0 l_c0 0 0 vdd vdd c0 sky130_fd_sc_hd__buf_1
+xout_pre l_precharge 0 0 vdd vdd precharge sky130_fd_sc_hd__buf_1
+rcomp_en comp_en 0 10k
+rcomp_clk comp_clk 0 10k
+
+* RUN END
+* The 200th output edge: 128 + 64 + 8.
+aend [q7 q6 q3] d_end count_and
+aend_level [d_end] [run_end] count_level
+
+.control
+set num_threads=1
+save v(clk_out) v(xsilo.vtop) v(xsilo.vbot) v(run_end)
+stop when v(run_end) > 0.5
+tran 0.1u 20m 0 1u
+wrdata held.txt v(clk_out) v(xsilo.vtop) v(xsilo.vbot)
+.endc
+.end

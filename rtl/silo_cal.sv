@@ -1,0 +1,111 @@
+// Start-up calibration: successive approximation of the VCO shifter code against the comparator.
+module silo_cal #(
+  parameter int SETTLE_CYCLES    = 32,   // regulators after POR_N
+  parameter int WINDOW_CYCLES    = 24,   // loop released per trial bit
+  parameter int PRECHARGE_CYCLES = 3     // VCTRL back to VMID between trials
+) (
+  input  logic       clk,
+  input  logic       por_n,
+  input  logic       comp_out,
+  output logic [3:0] code,
+  output logic       comp_en,
+  output logic       comp_clk,
+  output logic       precharge,
+  output logic       cal_done
+);
+
+  typedef enum logic [2:0] {
+    RESET, SETTLE, RELEASE, STROBE, RECHARGE, DONE
+  } state_t;
+
+  localparam int COUNT_MAX  = SETTLE_CYCLES > WINDOW_CYCLES ? SETTLE_CYCLES : WINDOW_CYCLES;
+  localparam int COUNT_BITS = $clog2(COUNT_MAX + 1);
+
+  state_t                state, state_next;
+  logic [COUNT_BITS-1:0] count, count_next;
+  logic [1:0]            bit_index, bit_index_next;
+  logic [3:0]            code_next;
+  logic [1:0]            reset_sync;
+  logic                  rst_n;
+
+  // POR_N SYNCHRONISER
+  // Asserted at once and released on the second edge, so that every register leaves reset together.
+  always_ff @(posedge clk or negedge por_n) begin
+    if (!por_n) reset_sync <= 2'b00;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+  end
+
+  assign rst_n = reset_sync[1];
+
+  // NEXT STATE
+  always_comb begin
+    state_next     = state;
+    count_next     = count;
+    bit_index_next = bit_index;
+    code_next      = code;
+
+    case (state)
+      RESET: begin
+        state_next = SETTLE;
+        count_next = COUNT_BITS'(SETTLE_CYCLES - 1);
+      end
+
+      SETTLE, RECHARGE: begin
+        if (count == 0) begin
+          state_next = RELEASE;
+          count_next = COUNT_BITS'(WINDOW_CYCLES - 1);
+          code_next  = code | (4'b0001 << bit_index);
+        end else begin
+          count_next = count - 1'b1;
+        end
+      end
+
+      RELEASE: begin
+        if (count == 0) state_next = STROBE;
+        else            count_next = count - 1'b1;
+      end
+
+      // The comparator fired on entry to STROBE. A high output means VCTRL ended above VMID,
+      // so the VCO was slow for this code and the trial bit stays.
+      STROBE: begin
+        if (!comp_out) code_next[bit_index] = 1'b0;
+        if (bit_index == 0) begin
+          state_next = DONE;
+        end else begin
+          state_next     = RECHARGE;
+          count_next     = COUNT_BITS'(PRECHARGE_CYCLES - 1);
+          bit_index_next = bit_index - 1'b1;
+        end
+      end
+
+      DONE: state_next = DONE;
+
+      default: state_next = RESET;
+    endcase
+  end
+
+  // REGISTERS
+  // Outputs are decoded from the next state and registered, so none of them glitches.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state     <= RESET;
+      count     <= '0;
+      bit_index <= 2'd3;
+      code      <= 4'b0000;
+      comp_en   <= 1'b0;
+      comp_clk  <= 1'b0;
+      precharge <= 1'b1;
+      cal_done  <= 1'b0;
+    end else begin
+      state     <= state_next;
+      count     <= count_next;
+      bit_index <= bit_index_next;
+      code      <= code_next;
+      comp_en   <= state_next != RESET && state_next != DONE;
+      comp_clk  <= state_next == STROBE;
+      precharge <= state_next == RESET || state_next == SETTLE || state_next == RECHARGE;
+      cal_done  <= state_next == DONE;
+    end
+  end
+
+endmodule

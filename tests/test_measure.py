@@ -1,0 +1,229 @@
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from silo import held, measure, post
+
+CASES = Path(__file__).parent / "cases"
+VDD = 1.8
+EDGE = 1e-9
+
+
+def pwl(points, grid):
+    times, values = zip(*points)
+    return np.interp(grid, times, values)
+
+
+def synthesize(case, folder):
+    """Write a wrdata file of the power-up columns from a case's cycle list, and return its edges."""
+    periods = []
+    for segment in case["segments"]:
+        step = segment.get("step", 0.0)
+        periods += [1.0 / (segment["freq_hz"] * (1.0 + step * (len(periods) + k))) if step else
+                    1.0 / segment["freq_hz"] for k in range(segment["cycles"])]
+    edges = 5e-6 + np.concatenate(([0.0], np.cumsum(periods)))
+    stop = edges[-1] + 0.25 * periods[-1]
+
+    out = [(0.0, 0.0)]
+    for edge, period in zip(edges, periods + [periods[-1]]):
+        fall = edge + case["duty"] * period
+        out += [(edge - EDGE / 2, 0.0), (edge + EDGE / 2, VDD)]
+        if fall < stop:
+            out += [(fall - EDGE / 2, VDD), (fall + EDGE / 2, 0.0)]
+    out.append((stop, out[-1][1]))
+
+    if case["done_edge"] is None:
+        done_time = None
+        done = [(0.0, 0.0), (stop, 0.0)]
+    else:
+        done_time = edges[case["done_edge"]] + periods[case["done_edge"]] / 2
+        done = [(0.0, 0.0), (done_time - EDGE / 2, 0.0), (done_time + EDGE / 2, VDD), (stop, VDD)]
+
+    switch = edges[-30]
+    before, after = (-value * 1e-9 for value in case["supply_na"])
+    supply = [(0.0, before), (switch - EDGE / 2, before), (switch + EDGE / 2, after), (stop, after)]
+
+    grid = np.unique(np.array([t for t, _ in out + done + supply]))
+    columns = [pwl(out, grid), pwl(done, grid)]
+    for bit in (3, 2, 1, 0):
+        level = VDD if case["code"] >> bit & 1 else 0.0
+        columns.append(pwl([(0.0, 0.0), (switch - EDGE / 2, 0.0), (switch + EDGE / 2, level), (stop, level)], grid))
+    columns.append(pwl(supply, grid))
+
+    table = np.column_stack([array for column in columns for array in (grid, column)])
+    path = folder / "tran.txt"
+    np.savetxt(path, table, fmt="%.12e")
+    return path, edges, done_time
+
+
+def load(name):
+    return json.loads((CASES / name).read_text())
+
+
+# POWER-UP CASES
+
+@pytest.mark.parametrize("name", sorted(path.name for path in CASES.glob("*.json")))
+def test_power_up_case(name, tmp_path):
+    case = load(name)
+    path, _, _ = synthesize(case, tmp_path)
+    figures = post.power_up(path)
+    expect = case["expect"]
+    assert figures["locked"] == expect["locked"]
+    assert figures["lock_cycles"] == expect["lock_cycles"]
+    assert figures["code"] == expect["code"]
+    if "freq_hz" in expect:
+        assert figures["freq_hz"] == pytest.approx(expect["freq_hz"], rel=1e-6)
+    if "idd_na" in expect:
+        assert figures["idd_a"] * 1e9 == pytest.approx(expect["idd_na"], rel=1e-6)
+
+
+def test_late_lock_is_counted_from_rising_edges(tmp_path):
+    case = load("late_lock.json")
+    _, edges, done_time = synthesize(case, tmp_path)
+    result = measure.lock(edges, done_time)
+    assert result["lock_cycles"] == 398
+
+    # one more slow cycle moves the lock by exactly one edge
+    case["segments"] = [{"cycles": 398, "freq_hz": 31784.96}, {"cycles": 82, "freq_hz": 32768.0}]
+    _, edges, done_time = synthesize(case, tmp_path)
+    assert measure.lock(edges, done_time)["lock_cycles"] == 399
+
+
+def test_fast_start_locks_like_slow_start(tmp_path):
+    case = load("late_lock.json")
+    case["segments"][0]["freq_hz"] = 33751.04
+    _, edges, done_time = synthesize(case, tmp_path)
+    assert measure.lock(edges, done_time)["lock_cycles"] == 398
+
+
+def test_tolerance_edge_inside_and_outside():
+    period = 1 / 32768.0
+    inside = np.concatenate(([0.0], np.cumsum([period / 1.004] * 10 + [period] * 100)))
+    outside = np.concatenate(([0.0], np.cumsum([period / 1.006] * 10 + [period] * 100)))
+    assert measure.lock(inside, 0.0)["lock_cycles"] == 1
+    assert measure.lock(outside, 0.0)["lock_cycles"] == 11
+
+
+# EDGES
+
+def test_rising_edges_not_falling():
+    time = np.array([0.0, 1.0, 1.1, 3.0, 3.1, 5.0, 5.1, 7.0, 7.1])
+    value = np.array([0.0, 0.0, 1.0, 1.0, 0.0, 0.0, 1.0, 1.0, 0.0])
+    assert measure.rising_edges(time, value, 0.5) == pytest.approx([1.05, 5.05])
+
+
+def test_frequency_of_known_square_wave():
+    time = np.arange(0, 1e-3, 1e-7)
+    value = (np.sin(2 * np.pi * 32768.0 * time) > 0).astype(float)
+    frequencies = measure.cycle_frequencies(measure.rising_edges(time, value, 0.5))
+    assert np.mean(frequencies) == pytest.approx(32768.0, rel=2e-3)
+    assert np.mean(frequencies) != pytest.approx(2 * 32768.0, rel=0.1)
+
+
+def test_too_few_edges_fail():
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_frequencies([1e-6])
+    with pytest.raises(measure.MeasureError):
+        measure.lock(np.arange(30) * 3e-5, 0.0)
+
+
+# SUPPLY CURRENT
+
+def test_window_mean_of_pulse():
+    time = np.array([0.0, 1.0, 1.0, 2.0, 2.0, 4.0])
+    current = np.array([1.0, 1.0, 3.0, 3.0, 1.0, 1.0])
+    assert measure.window_mean(time, current, 0.0, 4.0) == pytest.approx(1.5)
+    assert measure.window_mean(time, current, 1.25, 1.75) == pytest.approx(3.0)
+    assert measure.window_mean(time, current, 0.5, 1.5) == pytest.approx(2.0)
+
+
+def test_current_window_outside_run_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.window_mean([0.0, 1.0], [1.0, 1.0], 0.5, 2.0)
+
+
+def test_supply_current_sign(tmp_path):
+    case = load("steady_32k.json")
+    path, _, _ = synthesize(case, tmp_path)
+    assert post.power_up(path)["idd_a"] > 0
+
+
+# WORST OF SEVERAL
+
+def test_drift_picks_largest_either_order():
+    assert measure.worst_drift({27: 100.0, 0: 100.5, 70: 99.3}, 27) == pytest.approx(0.7)
+    assert measure.worst_drift({27: 100.0, 0: 99.3, 70: 100.5}, 27) == pytest.approx(0.7)
+    assert measure.worst_drift({27: 100.0, 0: 100.7, 70: 99.5}, 27) == pytest.approx(0.7)
+
+
+def test_line_span_either_order():
+    assert measure.span_per_volt({1.5: 99.8, 1.8: 100.0, 1.95: 100.1}, 1.8) == pytest.approx(0.3 / 0.45)
+    assert measure.span_per_volt({1.5: 100.1, 1.8: 100.0, 1.95: 99.8}, 1.8) == pytest.approx(0.3 / 0.45)
+
+
+def test_spreads_need_reference():
+    with pytest.raises(measure.MeasureError):
+        measure.worst_drift({0: 100.0, 70: 100.1}, 27)
+    with pytest.raises(measure.MeasureError):
+        measure.span_per_volt({1.8: 100.0}, 1.8)
+
+
+# BROKEN INPUT
+
+@pytest.mark.parametrize("name", ["garbled.txt", "short_row.txt", "missing.txt"])
+def test_broken_file_fails(name):
+    with pytest.raises(measure.MeasureError):
+        post.power_up(CASES / name)
+
+
+def test_code_between_levels_fails(tmp_path):
+    case = load("steady_32k.json")
+    path, _, _ = synthesize(case, tmp_path)
+    table = np.loadtxt(path)
+    table[-1, 5] = 0.9
+    np.savetxt(path, table, fmt="%.12e")
+    with pytest.raises(measure.MeasureError):
+        post.power_up(path)
+
+
+# HELD RUNS
+
+def test_held_run_frequency_and_bridge_voltage(tmp_path):
+    period = 1 / 40000.0
+    edges = 2e-6 + period * np.arange(121)
+    grid = np.unique(np.concatenate(([0.0], edges - EDGE / 2, edges + EDGE / 2,
+                                     edges + period / 2 - EDGE / 2, edges + period / 2 + EDGE / 2)))
+    out = np.zeros_like(grid)
+    for edge in edges:
+        out[(grid >= edge + EDGE / 2) & (grid <= edge + period / 2 - EDGE / 2)] = VDD
+    top = np.full_like(grid, 1.1)
+    bottom = np.full_like(grid, 0.3)
+    bottom[grid > edges[-30]] = 0.302
+    table = np.column_stack([grid, out, grid, top, grid, bottom])
+    np.savetxt(tmp_path / "held.txt", table, fmt="%.12e")
+
+    figures = held.held_figures(tmp_path / "held.txt")
+    assert figures["freq_hz"] == pytest.approx(40000.0, rel=1e-6)
+    assert figures["dv_v"] == pytest.approx(0.798, abs=1e-9)
+    assert figures["settled_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_held_run_too_short_fails(tmp_path):
+    grid = [0.0, 1e-5, 2e-5]
+    table = np.column_stack([grid, [0.0, 1.8, 0.0], grid, [1.1] * 3, grid, [0.3] * 3])
+    np.savetxt(tmp_path / "held.txt", table, fmt="%.12e")
+    with pytest.raises(measure.MeasureError):
+        held.held_figures(tmp_path / "held.txt")
+
+
+def test_deck_overrides_follow_the_template(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "held.sp").write_text("title\n.include $ROOT/x.inc\n.param code=8\n.end\n")
+    text = held.deck(tmp_path, "held.sp", "h.spice", "c.spice", {"code": 5, "temp": 70.0, "vdd": 1.8})
+    lines = text.splitlines()
+    assert lines[:3] == ["title", ".include h.spice", ".include c.spice"]
+    assert f".include {tmp_path}/x.inc" in lines
+    assert lines.index(".param code=5") > lines.index(".param code=8")
+    assert ".temp 70" in lines and lines[-1] == ".end"
