@@ -25,11 +25,14 @@ rcomp_clk comp_clk 0 10k
 aend [q7 q6 q3] d_end count_and
 aend_level [d_end] [run_end] count_level
 
+* Tolerances as in the power-up bench, for the ring's few-fF nodes.
+.option chgtol=1e-15 abstol=1e-14 method=gear
+
 .control
 set num_threads=1
 save v(clk_out) v(xsilo.vtop) v(xsilo.vbot) v(run_end)
 stop when v(run_end) > 0.5
-tran 0.1u 20m 0 1u
+tran 10n 20m 0 1u
 wrdata held.txt v(clk_out) v(xsilo.vtop) v(xsilo.vbot)
 .endc
 .end

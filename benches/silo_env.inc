@@ -2,7 +2,7 @@
 * Every bench current is taken from vdd, so the supply source carries all of it.
 
 .param ramp=100u
-.param ib_ota=3n ib_top=3n ib_bot=3n ib_vco=3n ib_comp=3n
+.param ib_ota=2n ib_top=3n ib_bot=3n ib_vco=3n ib_comp=3n
 
 * SUPPLY
 vsupply supply 0 pwl(0 0 {ramp} {vdd})

@@ -29,11 +29,16 @@ xout_done l_done 0 0 vdd vdd cal_done sky130_fd_sc_hd__buf_1
 aend [q8 q7 q6 q5] d_end count_and
 aend_level [d_end] [run_end] count_level
 
+* The ring's nodes hold a few fF, so charge and current tolerances sit below the defaults to resolve
+* its edges, and gear integration keeps trapezoidal ringing off the supply current.
+.option chgtol=1e-15 abstol=1e-14 method=gear
+
 .control
 set num_threads=1
 save v(clk_out) v(cal_done) v(c3) v(c2) v(c1) v(c0) i(vsupply) v(run_end)
 stop when v(run_end) > 0.5
-tran 0.1u 40m 0 1u
+* A print step of 0.1 us or more gave thousands of rejected steps while the supply sat near 0 V.
+tran 10n 40m 0 1u
 wrdata tran.txt v(clk_out) v(cal_done) v(c3) v(c2) v(c1) v(c0) i(vsupply)
 .endc
 .end

@@ -1,0 +1,293 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -200 100 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -200 140 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} -200 180 0 0 {name=p3 lab=EN}
+C {devices/ipin.sym} -200 220 0 0 {name=p4 lab=CLK}
+C {devices/ipin.sym} -200 260 0 0 {name=p5 lab=INP}
+C {devices/ipin.sym} -200 300 0 0 {name=p6 lab=INN}
+C {devices/opin.sym} -200 340 0 0 {name=p7 lab=OUT}
+C {devices/ipin.sym} -200 380 0 0 {name=p8 lab=IBIAS}
+C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=MEP L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 170 0 0 {name=l1 lab=VDD}
+C {devices/lab_pin.sym} 220 230 0 0 {name=l2 lab=ENB}
+C {devices/lab_pin.sym} 180 200 0 1 {name=l3 lab=EN}
+C {devices/lab_pin.sym} 220 200 0 0 {name=l4 lab=VDD}
+T {enable inverter on the always-on rail} 140 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 200 0 0 {name=MEN L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 500 170 0 0 {name=l5 lab=ENB}
+C {devices/lab_pin.sym} 500 230 0 0 {name=l6 lab=VSS}
+C {devices/lab_pin.sym} 460 200 0 1 {name=l7 lab=EN}
+C {devices/lab_pin.sym} 500 200 0 0 {name=l8 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 760 200 0 0 {name=MH L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 780 170 0 0 {name=l9 lab=VDD}
+C {devices/lab_pin.sym} 780 230 0 0 {name=l10 lab=VDDC}
+C {devices/lab_pin.sym} 740 200 0 1 {name=l11 lab=ENB}
+C {devices/lab_pin.sym} 780 200 0 0 {name=l12 lab=VDD}
+T {header, off with EN low, L=0.5 for low leakage} 700 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 500 0 0 {name=MBD L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 470 0 0 {name=l13 lab=IBIAS}
+C {devices/lab_pin.sym} 220 530 0 0 {name=l14 lab=VSS}
+C {devices/lab_pin.sym} 180 500 0 1 {name=l15 lab=IBIAS}
+C {devices/lab_pin.sym} 220 500 0 0 {name=l16 lab=VSS}
+T {IBIAS diode, 3 nA} 140 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 500 0 0 {name=MT1 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 500 470 0 0 {name=l17 lab=TAIL}
+C {devices/lab_pin.sym} 500 530 0 0 {name=l18 lab=VSS}
+C {devices/lab_pin.sym} 460 500 0 1 {name=l19 lab=IBIAS}
+C {devices/lab_pin.sym} 500 500 0 0 {name=l20 lab=VSS}
+T {preamp tail, 10 units for 30 nA} 420 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 760 500 0 0 {name=MT2 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 780 470 0 0 {name=l21 lab=TAIL}
+C {devices/lab_pin.sym} 780 530 0 0 {name=l22 lab=VSS}
+C {devices/lab_pin.sym} 740 500 0 1 {name=l23 lab=IBIAS}
+C {devices/lab_pin.sym} 780 500 0 0 {name=l24 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 500 0 0 {name=MT3 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 470 0 0 {name=l25 lab=TAIL}
+C {devices/lab_pin.sym} 1060 530 0 0 {name=l26 lab=VSS}
+C {devices/lab_pin.sym} 1020 500 0 1 {name=l27 lab=IBIAS}
+C {devices/lab_pin.sym} 1060 500 0 0 {name=l28 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 500 0 0 {name=MT4 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1340 470 0 0 {name=l29 lab=TAIL}
+C {devices/lab_pin.sym} 1340 530 0 0 {name=l30 lab=VSS}
+C {devices/lab_pin.sym} 1300 500 0 1 {name=l31 lab=IBIAS}
+C {devices/lab_pin.sym} 1340 500 0 0 {name=l32 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 500 0 0 {name=MT5 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 470 0 0 {name=l33 lab=TAIL}
+C {devices/lab_pin.sym} 1620 530 0 0 {name=l34 lab=VSS}
+C {devices/lab_pin.sym} 1580 500 0 1 {name=l35 lab=IBIAS}
+C {devices/lab_pin.sym} 1620 500 0 0 {name=l36 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 500 0 0 {name=MT6 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 470 0 0 {name=l37 lab=TAIL}
+C {devices/lab_pin.sym} 1900 530 0 0 {name=l38 lab=VSS}
+C {devices/lab_pin.sym} 1860 500 0 1 {name=l39 lab=IBIAS}
+C {devices/lab_pin.sym} 1900 500 0 0 {name=l40 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 500 0 0 {name=MT7 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2180 470 0 0 {name=l41 lab=TAIL}
+C {devices/lab_pin.sym} 2180 530 0 0 {name=l42 lab=VSS}
+C {devices/lab_pin.sym} 2140 500 0 1 {name=l43 lab=IBIAS}
+C {devices/lab_pin.sym} 2180 500 0 0 {name=l44 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 200 800 0 0 {name=MT8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 770 0 0 {name=l45 lab=TAIL}
+C {devices/lab_pin.sym} 220 830 0 0 {name=l46 lab=VSS}
+C {devices/lab_pin.sym} 180 800 0 1 {name=l47 lab=IBIAS}
+C {devices/lab_pin.sym} 220 800 0 0 {name=l48 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 480 800 0 0 {name=MT9 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 500 770 0 0 {name=l49 lab=TAIL}
+C {devices/lab_pin.sym} 500 830 0 0 {name=l50 lab=VSS}
+C {devices/lab_pin.sym} 460 800 0 1 {name=l51 lab=IBIAS}
+C {devices/lab_pin.sym} 500 800 0 0 {name=l52 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 760 800 0 0 {name=MT10 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 780 770 0 0 {name=l53 lab=TAIL}
+C {devices/lab_pin.sym} 780 830 0 0 {name=l54 lab=VSS}
+C {devices/lab_pin.sym} 740 800 0 1 {name=l55 lab=IBIAS}
+C {devices/lab_pin.sym} 780 800 0 0 {name=l56 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1100 0 0 {name=MIP L=10 W=30 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 1070 0 0 {name=l57 lab=DA}
+C {devices/lab_pin.sym} 220 1130 0 0 {name=l58 lab=TAIL}
+C {devices/lab_pin.sym} 180 1100 0 1 {name=l59 lab=INP}
+C {devices/lab_pin.sym} 220 1100 0 0 {name=l60 lab=VSS}
+T {300 um2 a side for under 1 mV at 3 sigma with the mean} 140 1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 1100 0 0 {name=MIN L=10 W=30 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 500 1070 0 0 {name=l61 lab=PO}
+C {devices/lab_pin.sym} 500 1130 0 0 {name=l62 lab=TAIL}
+C {devices/lab_pin.sym} 460 1100 0 1 {name=l63 lab=INN}
+C {devices/lab_pin.sym} 500 1100 0 0 {name=l64 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 760 1100 0 0 {name=MKD L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 780 1070 0 0 {name=l65 lab=VSS}
+C {devices/lab_pin.sym} 780 1130 0 0 {name=l66 lab=VSS}
+C {devices/lab_pin.sym} 740 1100 0 1 {name=l67 lab=DA}
+C {devices/lab_pin.sym} 780 1100 0 0 {name=l68 lab=VSS}
+T {equal MOS loads on both preamp outputs take up the latch kickback} 700 1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1100 0 0 {name=MKO L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 1070 0 0 {name=l69 lab=VSS}
+C {devices/lab_pin.sym} 1060 1130 0 0 {name=l70 lab=VSS}
+C {devices/lab_pin.sym} 1020 1100 0 1 {name=l71 lab=PO}
+C {devices/lab_pin.sym} 1060 1100 0 0 {name=l72 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1320 1100 0 0 {name=MLD1 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1340 1070 0 0 {name=l73 lab=VDDC}
+C {devices/lab_pin.sym} 1340 1130 0 0 {name=l74 lab=LD1}
+C {devices/lab_pin.sym} 1300 1100 0 1 {name=l75 lab=DA}
+C {devices/lab_pin.sym} 1340 1100 0 0 {name=l76 lab=VDDC}
+T {mirror load, a stack of five L=20 keeps its gm at a fifth of the pair's} 1260 1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1100 0 0 {name=MLD2 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1070 0 0 {name=l77 lab=LD1}
+C {devices/lab_pin.sym} 1620 1130 0 0 {name=l78 lab=LD2}
+C {devices/lab_pin.sym} 1580 1100 0 1 {name=l79 lab=DA}
+C {devices/lab_pin.sym} 1620 1100 0 0 {name=l80 lab=VDDC}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 1100 0 0 {name=MLD3 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 1070 0 0 {name=l81 lab=LD2}
+C {devices/lab_pin.sym} 1900 1130 0 0 {name=l82 lab=LD3}
+C {devices/lab_pin.sym} 1860 1100 0 1 {name=l83 lab=DA}
+C {devices/lab_pin.sym} 1900 1100 0 0 {name=l84 lab=VDDC}
+C {sky130_fd_pr/pfet_01v8.sym} 2160 1100 0 0 {name=MLD4 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2180 1070 0 0 {name=l85 lab=LD3}
+C {devices/lab_pin.sym} 2180 1130 0 0 {name=l86 lab=LD4}
+C {devices/lab_pin.sym} 2140 1100 0 1 {name=l87 lab=DA}
+C {devices/lab_pin.sym} 2180 1100 0 0 {name=l88 lab=VDDC}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1400 0 0 {name=MLD5 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 1370 0 0 {name=l89 lab=LD4}
+C {devices/lab_pin.sym} 220 1430 0 0 {name=l90 lab=DA}
+C {devices/lab_pin.sym} 180 1400 0 1 {name=l91 lab=DA}
+C {devices/lab_pin.sym} 220 1400 0 0 {name=l92 lab=VDDC}
+C {sky130_fd_pr/pfet_01v8.sym} 480 1400 0 0 {name=MLO1 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 500 1370 0 0 {name=l93 lab=VDDC}
+C {devices/lab_pin.sym} 500 1430 0 0 {name=l94 lab=LO1}
+C {devices/lab_pin.sym} 460 1400 0 1 {name=l95 lab=DA}
+C {devices/lab_pin.sym} 500 1400 0 0 {name=l96 lab=VDDC}
+C {sky130_fd_pr/pfet_01v8.sym} 760 1400 0 0 {name=MLO2 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 780 1370 0 0 {name=l97 lab=LO1}
+C {devices/lab_pin.sym} 780 1430 0 0 {name=l98 lab=LO2}
+C {devices/lab_pin.sym} 740 1400 0 1 {name=l99 lab=DA}
+C {devices/lab_pin.sym} 780 1400 0 0 {name=l100 lab=VDDC}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1400 0 0 {name=MLO3 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 1370 0 0 {name=l101 lab=LO2}
+C {devices/lab_pin.sym} 1060 1430 0 0 {name=l102 lab=LO3}
+C {devices/lab_pin.sym} 1020 1400 0 1 {name=l103 lab=DA}
+C {devices/lab_pin.sym} 1060 1400 0 0 {name=l104 lab=VDDC}
+C {sky130_fd_pr/pfet_01v8.sym} 1320 1400 0 0 {name=MLO4 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1340 1370 0 0 {name=l105 lab=LO3}
+C {devices/lab_pin.sym} 1340 1430 0 0 {name=l106 lab=LO4}
+C {devices/lab_pin.sym} 1300 1400 0 1 {name=l107 lab=DA}
+C {devices/lab_pin.sym} 1340 1400 0 0 {name=l108 lab=VDDC}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1400 0 0 {name=MLO5 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1370 0 0 {name=l109 lab=LO4}
+C {devices/lab_pin.sym} 1620 1430 0 0 {name=l110 lab=PO}
+C {devices/lab_pin.sym} 1580 1400 0 1 {name=l111 lab=DA}
+C {devices/lab_pin.sym} 1620 1400 0 0 {name=l112 lab=VDDC}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1700 0 0 {name=MST L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 1670 0 0 {name=l113 lab=ST}
+C {devices/lab_pin.sym} 220 1730 0 0 {name=l114 lab=VSS}
+C {devices/lab_pin.sym} 180 1700 0 1 {name=l115 lab=CLK}
+C {devices/lab_pin.sym} 220 1700 0 0 {name=l116 lab=VSS}
+T {StrongARM, evaluates on CLK high} 140 1750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 1700 0 0 {name=MS1 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 500 1670 0 0 {name=l117 lab=SP}
+C {devices/lab_pin.sym} 500 1730 0 0 {name=l118 lab=ST}
+C {devices/lab_pin.sym} 460 1700 0 1 {name=l119 lab=PO}
+C {devices/lab_pin.sym} 500 1700 0 0 {name=l120 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 760 1700 0 0 {name=MS2 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 780 1670 0 0 {name=l121 lab=SQ}
+C {devices/lab_pin.sym} 780 1730 0 0 {name=l122 lab=ST}
+C {devices/lab_pin.sym} 740 1700 0 1 {name=l123 lab=DA}
+C {devices/lab_pin.sym} 780 1700 0 0 {name=l124 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1700 0 0 {name=MS3 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 1670 0 0 {name=l125 lab=OM}
+C {devices/lab_pin.sym} 1060 1730 0 0 {name=l126 lab=SP}
+C {devices/lab_pin.sym} 1020 1700 0 1 {name=l127 lab=OP}
+C {devices/lab_pin.sym} 1060 1700 0 0 {name=l128 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 1700 0 0 {name=MS4 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1340 1670 0 0 {name=l129 lab=OP}
+C {devices/lab_pin.sym} 1340 1730 0 0 {name=l130 lab=SQ}
+C {devices/lab_pin.sym} 1300 1700 0 1 {name=l131 lab=OM}
+C {devices/lab_pin.sym} 1340 1700 0 0 {name=l132 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1700 0 0 {name=MS5 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1670 0 0 {name=l133 lab=VDDC}
+C {devices/lab_pin.sym} 1620 1730 0 0 {name=l134 lab=OM}
+C {devices/lab_pin.sym} 1580 1700 0 1 {name=l135 lab=OP}
+C {devices/lab_pin.sym} 1620 1700 0 0 {name=l136 lab=VDDC}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 1700 0 0 {name=MS6 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 1670 0 0 {name=l137 lab=VDDC}
+C {devices/lab_pin.sym} 1900 1730 0 0 {name=l138 lab=OP}
+C {devices/lab_pin.sym} 1860 1700 0 1 {name=l139 lab=OM}
+C {devices/lab_pin.sym} 1900 1700 0 0 {name=l140 lab=VDDC}
+C {sky130_fd_pr/pfet_01v8.sym} 200 2000 0 0 {name=MR1 L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 1970 0 0 {name=l141 lab=VDDC}
+C {devices/lab_pin.sym} 220 2030 0 0 {name=l142 lab=OM}
+C {devices/lab_pin.sym} 180 2000 0 1 {name=l143 lab=CLK}
+C {devices/lab_pin.sym} 220 2000 0 0 {name=l144 lab=VDDC}
+T {reset switches} 140 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 480 2000 0 0 {name=MR2 L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 500 1970 0 0 {name=l145 lab=VDDC}
+C {devices/lab_pin.sym} 500 2030 0 0 {name=l146 lab=OP}
+C {devices/lab_pin.sym} 460 2000 0 1 {name=l147 lab=CLK}
+C {devices/lab_pin.sym} 500 2000 0 0 {name=l148 lab=VDDC}
+C {sky130_fd_pr/pfet_01v8.sym} 760 2000 0 0 {name=MR3 L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 780 1970 0 0 {name=l149 lab=VDDC}
+C {devices/lab_pin.sym} 780 2030 0 0 {name=l150 lab=SP}
+C {devices/lab_pin.sym} 740 2000 0 1 {name=l151 lab=CLK}
+C {devices/lab_pin.sym} 780 2000 0 0 {name=l152 lab=VDDC}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 2000 0 0 {name=MR4 L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 1970 0 0 {name=l153 lab=VDDC}
+C {devices/lab_pin.sym} 1060 2030 0 0 {name=l154 lab=SQ}
+C {devices/lab_pin.sym} 1020 2000 0 1 {name=l155 lab=CLK}
+C {devices/lab_pin.sym} 1060 2000 0 0 {name=l156 lab=VDDC}
+C {sky130_fd_pr/pfet_01v8.sym} 200 2300 0 0 {name=MQ1 L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 2270 0 0 {name=l157 lab=VDDC}
+C {devices/lab_pin.sym} 220 2330 0 0 {name=l158 lab=Q}
+C {devices/lab_pin.sym} 180 2300 0 1 {name=l159 lab=OM}
+C {devices/lab_pin.sym} 220 2300 0 0 {name=l160 lab=VDDC}
+T {NAND SR latch, OM low sets Q} 140 2350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 480 2300 0 0 {name=MQ2 L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 500 2270 0 0 {name=l161 lab=VDDC}
+C {devices/lab_pin.sym} 500 2330 0 0 {name=l162 lab=Q}
+C {devices/lab_pin.sym} 460 2300 0 1 {name=l163 lab=QB}
+C {devices/lab_pin.sym} 500 2300 0 0 {name=l164 lab=VDDC}
+C {sky130_fd_pr/nfet_01v8.sym} 760 2300 0 0 {name=MQ3 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 780 2270 0 0 {name=l165 lab=Q}
+C {devices/lab_pin.sym} 780 2330 0 0 {name=l166 lab=QN}
+C {devices/lab_pin.sym} 740 2300 0 1 {name=l167 lab=OM}
+C {devices/lab_pin.sym} 780 2300 0 0 {name=l168 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 2300 0 0 {name=MQ4 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 2270 0 0 {name=l169 lab=QN}
+C {devices/lab_pin.sym} 1060 2330 0 0 {name=l170 lab=VSS}
+C {devices/lab_pin.sym} 1020 2300 0 1 {name=l171 lab=QB}
+C {devices/lab_pin.sym} 1060 2300 0 0 {name=l172 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1320 2300 0 0 {name=MQ5 L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1340 2270 0 0 {name=l173 lab=VDDC}
+C {devices/lab_pin.sym} 1340 2330 0 0 {name=l174 lab=QB}
+C {devices/lab_pin.sym} 1300 2300 0 1 {name=l175 lab=OP}
+C {devices/lab_pin.sym} 1340 2300 0 0 {name=l176 lab=VDDC}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 2300 0 0 {name=MQ6 L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 2270 0 0 {name=l177 lab=VDDC}
+C {devices/lab_pin.sym} 1620 2330 0 0 {name=l178 lab=QB}
+C {devices/lab_pin.sym} 1580 2300 0 1 {name=l179 lab=Q}
+C {devices/lab_pin.sym} 1620 2300 0 0 {name=l180 lab=VDDC}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 2300 0 0 {name=MQ7 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 2270 0 0 {name=l181 lab=QB}
+C {devices/lab_pin.sym} 1900 2330 0 0 {name=l182 lab=QBN}
+C {devices/lab_pin.sym} 1860 2300 0 1 {name=l183 lab=OP}
+C {devices/lab_pin.sym} 1900 2300 0 0 {name=l184 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 2300 0 0 {name=MQ8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2180 2270 0 0 {name=l185 lab=QBN}
+C {devices/lab_pin.sym} 2180 2330 0 0 {name=l186 lab=VSS}
+C {devices/lab_pin.sym} 2140 2300 0 1 {name=l187 lab=Q}
+C {devices/lab_pin.sym} 2180 2300 0 0 {name=l188 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 200 2600 0 0 {name=MO1 L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 2570 0 0 {name=l189 lab=VDD}
+C {devices/lab_pin.sym} 220 2630 0 0 {name=l190 lab=OX}
+C {devices/lab_pin.sym} 180 2600 0 1 {name=l191 lab=ENB}
+C {devices/lab_pin.sym} 220 2600 0 0 {name=l192 lab=VDD}
+T {OUT = EN and Q, low whenever EN is low} 140 2650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 480 2600 0 0 {name=MO2 L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 500 2570 0 0 {name=l193 lab=OX}
+C {devices/lab_pin.sym} 500 2630 0 0 {name=l194 lab=OUT}
+C {devices/lab_pin.sym} 460 2600 0 1 {name=l195 lab=QB}
+C {devices/lab_pin.sym} 500 2600 0 0 {name=l196 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 760 2600 0 0 {name=MO3 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 780 2570 0 0 {name=l197 lab=OUT}
+C {devices/lab_pin.sym} 780 2630 0 0 {name=l198 lab=VSS}
+C {devices/lab_pin.sym} 740 2600 0 1 {name=l199 lab=ENB}
+C {devices/lab_pin.sym} 780 2600 0 0 {name=l200 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 2600 0 0 {name=MO4 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 2570 0 0 {name=l201 lab=OUT}
+C {devices/lab_pin.sym} 1060 2630 0 0 {name=l202 lab=VSS}
+C {devices/lab_pin.sym} 1020 2600 0 1 {name=l203 lab=QB}
+C {devices/lab_pin.sym} 1060 2600 0 0 {name=l204 lab=VSS}
+C {devices/capa.sym} 200 2900 0 0 {name=Cw1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 200 2870 0 0 {name=l205 lab=OUT}
+C {devices/lab_pin.sym} 200 2930 0 0 {name=l206 lab=VSS}
+C {devices/capa.sym} 480 2900 0 0 {name=Cw2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 480 2870 0 0 {name=l207 lab=VDDC}
+C {devices/lab_pin.sym} 480 2930 0 0 {name=l208 lab=VSS}
+C {devices/capa.sym} 760 2900 0 0 {name=Cw3 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 760 2870 0 0 {name=l209 lab=PO}
+C {devices/lab_pin.sym} 760 2930 0 0 {name=l210 lab=VSS}
+C {devices/capa.sym} 1040 2900 0 0 {name=Cw4 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1040 2870 0 0 {name=l211 lab=DA}
+C {devices/lab_pin.sym} 1040 2930 0 0 {name=l212 lab=VSS}
+T {Cw1 to Cw4 are estimated wire loads} 200 2960 0 0 0.2 0.2 {}

@@ -1,0 +1,59 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix. Figures are from schematic
+simulations.
+
+## Bridge and OTA
+
+- **OTA at a false operating point, fold nodes collapsed.** The first pfet_01v8 cascodes had |Vt| near
+  1.1 V with body effect, and the cascode bias diode gave only 0.87 V, so the cascodes were off. Fixed with
+  lvt PMOS cascodes and an lvt bias diode.
+- **PMOS mirror ratio wrong.** pfet_01v8 current does not scale with W across 0.42, 1 and 2.5 um, so the
+  folding sources gave 0.9 to 1.3 nA instead of 2.4 nA and the fold nodes collapsed. Fixed by using one
+  width (2.5 um) for the diode and the sources and setting the ratio by stack length (25 against 10).
+- **nfet_01v8 at W = 0.42 um, L = 20 um fails at ss** (BSIM4 stops on a negative Pclm, and under signoff
+  the operating point fails). Fixed by W = 1 um for the mirror and the cascode bias diode.
+- **DC sweeps took 8 minutes under signoff.** With the `hsa` compatibility mode every sweep point ran gmin
+  stepping. The offset and null benches now find the balance point by an 18 to 20 step bisection of
+  operating points, 17 s a corner.
+- **The designed offset did not drop out of the null figure.** The 3-sigma statistic is taken with the
+  mean included, so the first null printed -14.5 % and met its limit only by its sign. The bench now
+  subtracts the designed offset, a line fitted to the offset bench (31.16 mV + 0.104 mV/K).
+- **The res_generic_po share came out near zero, not the planned 6 to 9 %.** n measured 1.19 rather than
+  1.15, so the pair's PTAT term (527 ppm/K) already equals res_high_po's linear TC. One res_generic_po
+  segment (1.6 % of R_REF) is kept as the specified series pair, and the residual drift is the tc2 bend
+  (bridge_tc bench, 0.12 % at every corner).
+
+## Regulators
+
+- **V_TOP collapsed at 1.5 V (Delta V of 661 mV).** Standard pfet_01v8 needs |VGS| of about 0.94 V at
+  6 nA, which leaves no headroom. Fixed with lvt PMOS and an lvt bottom mirror throughout.
+- **Loop gain read wrongly from the closed-loop response** (1.76 kHz against a true 271 Hz). The
+  feed-forward replica was referenced to VREF, so VREF reached OUT through it. Fixed by making the
+  replica follow OUT, and the method was checked against an L/C break.
+- **Right-half-plane pole in the top regulator.** The replica's capacitor currents, mirrored 16 times,
+  acted as about -80 pF at OUT. Fixed with a 1 pF Miller capacitor and a 70 MOhm nulling resistor, and a
+  40 pF output capacitor.
+- **Replica loop phase margin of 15 to 56 degrees.** A second pole at the replica node, which sees
+  400 MOhm. Fixed with the nulling resistor and a 1.3 nA amplifier tail (69 to 75 degrees).
+- **Bottom loop gain of only 0.3 dB.** A resistive shunt that took the whole bridge current loaded OUT.
+  Fixed with a wide lvt pair, a 21 nA tail and half of the bridge current taken by a fixed sink, which
+  does not follow the bridge (listed as open).
+- **Top rail drifted +4.6 mV at ff over temperature.** res_xhigh_po has no TC in ngspice while the
+  reference arm has +514 ppm/K. Fixed with a PTAT offset from an 8:1 pair in the replica amplifier.
+- **Mismatch pushed the top OTA output to 0.61 of its tail** (V_TOP sigma 21 mV). A single small replica
+  source (W/L 1/4). Fixed with 4/16 units.
+- **nfet_01v8 at L = 24 um has no model bin** ("could not find a valid modelname"). L = 20 um is used.
+
+## Whole circuit and benches
+
+- **Two clock edges counted for one.** An adc_bridge with separate low and high thresholds passes
+  0, X, 1 on a slow edge, and Icarus takes both steps as rising edges, so the start-up logic ran its
+  counts at about 1.4 times the clock. Every bridge into the logic now has one threshold at VDD/2.
+- **A power-up run took over 16 CPU minutes and was still near the start.** With a print step of 0.1 us or
+  1 us the first 4 us of the supply ramp, with VDD under 70 mV, took 2,300 steps and 80,000 Newton
+  iterations (about 4 minutes). With a print step of 1 to 50 ns the same stretch takes 45 steps. The
+  whole-circuit benches use 10 ns.
+- **reltol = 1e-4 made the whole circuit seven times slower.** 2 ms of the power-up took 323 s and 96,000
+  iterations at reltol = 1e-4 against 49 s and 9,900 iterations at the default 1e-3. The benches run at
+  the default.
