@@ -10,7 +10,7 @@ CORNER ?= tt
 VDD ?= 1.8
 TEMP ?= 27
 
-.PHONY: all netlist cosim tran mc pytest signoff test clean
+.PHONY: all netlist cosim tran mc drift line pytest signoff test clean
 
 all: netlist cosim
 
@@ -37,6 +37,13 @@ tran: all
 
 mc: all
 	signoff sim signoff/silo.toml null --corner ss --samples 20 --at vdd=$(VDD)
+
+# Held-code drift and line runs, too long for CI at the present simulation speed.
+drift: all
+	signoff sim benches/long.toml drift --corner $(CORNER)
+
+line: all
+	signoff sim benches/long.toml line --corner tt
 
 # TESTS
 pytest:

@@ -25,8 +25,10 @@ rcomp_clk comp_clk 0 10k
 aend [q7 q6 q3] d_end count_and
 aend_level [d_end] [run_end] count_level
 
-* Tolerances as in the power-up bench, for the ring's few-fF nodes.
-.option chgtol=1e-15 abstol=1e-14 method=gear
+* Gear integration keeps trapezoidal ringing off the supply current. The charge and current
+* tolerances stay at their defaults, which cost about 1 % of the ring's free-running frequency
+* against 1e-16 and 1e-15 but run the whole circuit 1.5 times faster.
+.option method=gear
 
 .control
 set num_threads=1

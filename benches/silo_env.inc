@@ -7,6 +7,7 @@
 * SUPPLY
 vsupply supply 0 pwl(0 0 {ramp} {vdd})
 rsupply supply vdd 1
+csupply vdd 0 1n
 
 * REFERENCES
 vref_top ref_top_src 0 pwl(0 0 {ramp} 1.1)

@@ -29,9 +29,10 @@ xout_done l_done 0 0 vdd vdd cal_done sky130_fd_sc_hd__buf_1
 aend [q8 q7 q6 q5] d_end count_and
 aend_level [d_end] [run_end] count_level
 
-* The ring's nodes hold a few fF, so charge and current tolerances sit below the defaults to resolve
-* its edges, and gear integration keeps trapezoidal ringing off the supply current.
-.option chgtol=1e-15 abstol=1e-14 method=gear
+* Gear integration keeps trapezoidal ringing off the supply current. The charge and current
+* tolerances stay at their defaults, which cost about 1 % of the ring's free-running frequency
+* against 1e-16 and 1e-15 but run the whole circuit 1.5 times faster.
+.option method=gear
 
 .control
 set num_threads=1

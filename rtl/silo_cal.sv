@@ -1,6 +1,6 @@
 // Start-up calibration: successive approximation of the VCO shifter code against the comparator.
 module silo_cal #(
-  parameter int SETTLE_CYCLES    = 32,   // regulators after POR_N
+  parameter int SETTLE_CYCLES    = 96,   // regulators after POR_N
   parameter int WINDOW_CYCLES    = 24,   // loop released per trial bit
   parameter int PRECHARGE_CYCLES = 3     // VCTRL back to VMID between trials
 ) (

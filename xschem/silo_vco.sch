@@ -339,14 +339,14 @@ C {devices/lab_pin.sym} 1620 2930 0 0 {name=l246 lab=VSS}
 C {devices/lab_pin.sym} 1580 2900 0 1 {name=l247 lab=NRB}
 C {devices/lab_pin.sym} 1620 2900 0 0 {name=l248 lab=VSS}
 T {weak diode lifts the gate of ML4 for 3 uA} 1540 2950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 2900 0 0 {name=CD1 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 2900 0 0 {name=CD1 W=5 L=5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1880 2870 0 0 {name=l249 lab=SH}
 C {devices/lab_pin.sym} 1880 2930 0 0 {name=l250 lab=VSS}
-T {decoupling against restorer kicks} 1820 2950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 2900 0 0 {name=CD2 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {decoupling against restorer kicks, 50 fF so that the bias settles within about 0.5 ms of the ramp} 1820 2950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 2900 0 0 {name=CD2 W=5 L=5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 2160 2870 0 0 {name=l251 lab=PB}
 C {devices/lab_pin.sym} 2160 2930 0 0 {name=l252 lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2440 2900 0 0 {name=CD3 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2440 2900 0 0 {name=CD3 W=5 L=5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 2440 2870 0 0 {name=l253 lab=NRB}
 C {devices/lab_pin.sym} 2440 2930 0 0 {name=l254 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 200 3200 0 0 {name=MPS1 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}

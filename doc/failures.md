@@ -45,6 +45,28 @@ simulations.
   source (W/L 1/4). Fixed with 4/16 units.
 - **nfet_01v8 at L = 24 um has no model bin** ("could not find a valid modelname"). L = 20 um is used.
 
+## VCO, phase generator and comparator
+
+- **Mirror ratios five times off.** Scaling mirror devices by width fails in subthreshold: at L = 8 um a
+  pfet_01v8 of W = 1 um carries about 16 times more current per W/L than one of W = 8 um. Every mirror
+  now uses one unit geometry, and ratios come from instance counts.
+- **PMOS leakage at ff, 70 C.** A minimum pfet_01v8 at L = 0.15 um leaks 1.6 nA. Logic PMOS are at
+  L of 0.35 um or more and the comparator header at L = 0.5 um.
+- **nfet_01v8 at W = 0.42 um, L = 20 um is dropped at ss** ("Pclm is not positive"), and the run carries
+  on without it. L = 15 um is used there.
+- **Edges and supply current not resolved with the default charge tolerance.** ngspice stepped over the
+  edges of few-fF nodes, and trapezoidal integration rang by about 1 uA on the supply current. The VCO
+  bench runs with chgtol = 1e-16, abstol = 1e-15 and gear integration.
+- **The ring starved on both rails was unusable.** Its period went as C(2 VDD - Vgs_n - Vsg_p)/I, a spread
+  of 2.3 to 2.8 times over corners, fastest at ss, and at ss it settled at a stable mid-rail point for
+  codes 0111 and 1000. The ring is now starved on its pull-up only, so each node swings from 0 to about
+  0.45 V and the period does not follow VDD.
+- **The ring did not start at ss** with L = 0.5 um input devices. L = 1 um is used.
+- **The restorer missed the low-swing ring.** A plain first stage could not see the 0 to 0.45 V ring
+  nodes. Its first stage is a copy of a ring stage with its NMOS at half the ring's current density.
+- **The VCO bench's stop fired at t = 0,** because the divider output is low before the first edge. The
+  stop is armed by a flip-flop.
+
 ## Whole circuit and benches
 
 - **Two clock edges counted for one.** An adc_bridge with separate low and high thresholds passes
@@ -57,3 +79,11 @@ simulations.
 - **reltol = 1e-4 made the whole circuit seven times slower.** 2 ms of the power-up took 323 s and 96,000
   iterations at reltol = 1e-4 against 49 s and 9,900 iterations at the default 1e-3. The benches run at
   the default.
+- **The rails start far from their targets.** Until the ring runs, the switched arm draws nothing, so
+  reg_top's feed-forward source pulls V_TOP toward VDD (1.77 V at tt) and the 12 nA OTA slews it back at
+  about 0.45 V/ms once the bridge is clocked. The VCO's bias decoupling (200 fF MIM on three bias nodes)
+  held the ring near 11 kHz for the first 2 ms. The decoupling is now 50 fF and the start-up logic waits
+  96 cycles after POR_N, at the slowest code, before its first trial.
+- **The OTA does not slew while INP is above about 1 V.** With V_TOP near VDD the pair leaves its input
+  range and the output current falls to nearly zero, so VCTRL sits at VMID until the rails settle. This is
+  a start-up delay, listed with the lock figures.
