@@ -38,7 +38,8 @@ the fix taken into the design and the run or test that covers it in this reposit
      - blocks lock_cycles at ff
      - Budget in each corner's own cycles, slowest code while POR_N is low, no precharge after the last
        decision, FLL crossover placed per corner.
-     - ``lock_cycles`` row at every corner from ``tran``.
+     - ``lock_cycles`` row at every corner from ``tran``. Not shown yet: no power-up run has finished
+       (``signoff/pending``).
    * - 4
      - A weak-inversion VCTRL device spreads f at VMID 0.25 to 5.4 times over corners, and code 0000 stopped
        the ring at the crossing ff, 1.5 V, 70 C with res and cap high.
@@ -52,7 +53,8 @@ the fix taken into the design and the run or test that covers it in this reposit
      - degrades drift and line
      - Feed-forward currents that follow the bridge current, or more OTA gm, with Delta V within +-5 mV over
        temperature and +-6 mV over supply.
-     - ``reg_dv`` bench; Delta V printed by the ``drift`` and ``line`` benches at each condition.
+     - ``reg_dv`` bench at every corner; Delta V is also printed by the ``drift`` and ``line``
+       benches, which run outside CI (``make drift``, ``make line``) and have not been run yet.
    * - 6
      - With the switches static the C_SW arm carries no DC current, INP rises to V_TOP and both
        regulator OTAs saturate, so the measured loop is not the locked one.
@@ -81,7 +83,8 @@ the fix taken into the design and the run or test that covers it in this reposit
      - degrades the 30-minute target
      - ``drift`` and ``line`` calibrate once at 27 C and 1.8 V through the logic and hold the code for the
        other conditions, with 200-cycle held runs.
-     - The run times recorded in the README.
+     - The run times recorded in the README. At about 4.3 s of CPU an output cycle they keep the drift
+       and line benches outside CI for now.
    * - 11
      - silo_comp had no IBIAS port, though the bench list and the current budget gave it a bias.
      - minor
