@@ -97,9 +97,9 @@ which CI prints.
 | comparator offset, nominal (mV) | 0.150 | -0.077 | 0.155 |
 | comparator current on / off (nA) | 31.3 / 0.008 | 29.6 / 0.006 | 41.5 / 0.017 |
 
-The bridge_tc frequency uses the drawn 2 pF and omits the switches' parasitics. A transient of the
-bridge clocked at 32.768 kHz by ideal phases put the balance within 0.01 % of 32.768 kHz at tt, about
-0.7 % above the formula. The kit's res_xhigh_po has no temperature coefficient in ngspice, so only
+The bridge_tc frequency uses the drawn 2 pF and omits the switches' parasitics. In a design transient
+that is not kept in the repository, the bridge clocked at 32.768 kHz by ideal phases balanced within
+0.01 % of 32.768 kHz at tt, about 0.7 % above the formula. The kit's res_xhigh_po has no temperature coefficient in ngspice, so only
 R_REF's TC and the pair's offset act on the predicted drift.
 
 ## Set-up

@@ -87,3 +87,20 @@ simulations.
 - **The OTA does not slew while INP is above about 1 V.** With V_TOP near VDD the pair leaves its input
   range and the output current falls to nearly zero, so VCTRL sits at VMID until the rails settle. This is
   a start-up delay, listed with the lock figures.
+
+## Power-up bench attempts
+
+The tran rows (freq_locked, locked, lock_cycles, idd) have no figure yet. Each attempt below is a run of
+`benches/tran.sp` on the schematics.
+
+1. reltol = 1e-4 and a 0.1 us print step: after 16 CPU-minutes the run was still inside the first
+   millisecond. Cause: the near-zero supply at the start of the ramp and the tight reltol (entries above).
+2. 10 ns print step, chgtol = 1e-15, abstol = 1e-14, gear: tt ran 22 minutes and stopped at 5.9 ms with
+   "timestep too small" on the supply source's branch, during the search. It showed the search stepping
+   the code 8, 4, 2 with the VCO at 32.3, 25.5 and 22 kHz, flat through each window, so VCTRL did not move
+   while the rails were still settling (entries above). A 1 nF supply decoupling capacitor was added to the bench.
+3. Default tolerances with gear, VCO bias decoupling cut to 50 fF, 96 settle cycles after POR_N: tt and ss
+   ran past the bench's 30-minute limit (about 4.3 s of CPU an output cycle, 480 cycles), and ff stopped at
+   4.7 ms with "timestep too small" on the shifter node SB2 as the code changed. The likely cause is a
+   code switch (nfet_01v8 0.42/1) whose gate steps in about 100 ps and injects charge into a shifter node
+   that has almost no capacitance. Open: listed in signoff/pending.
