@@ -104,3 +104,11 @@ The tran rows (freq_locked, locked, lock_cycles, idd) have no figure yet. Each a
    4.7 ms with "timestep too small" on the shifter node SB2 as the code changed. The likely cause is a
    code switch (nfet_01v8 0.42/1) whose gate steps in about 100 ps and injects charge into a shifter node
    that has almost no capacitance. Open: listed in signoff/pending.
+4. As attempt 3 at tt, with trapezoidal integration and a 100-minute limit (a development copy of the
+   bench): the run reached its 480th edge after 54 minutes, but ngspice reported ten "time reversal"
+   errors from the Icarus shim (the first at 7.43 ms, when a rejected step went back past a logic event),
+   so the run is void. Read as an indication only, its output shows the search finishing at edge 209
+   with code 0011, the frequency creeping from 29.4 to 30.0 kHz over the last 200 cycles with cycles
+   scattered by about 1 %, so not locked by the row's definition, and 125 nA of supply current over the
+   last 20 cycles. The bridge therefore balanced near 30 kHz in the whole circuit, against 32.77 kHz for
+   the bridge alone with ideal phases. Open: the cause of the 9 % shift is not found yet.
