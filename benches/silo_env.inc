@@ -5,9 +5,19 @@
 .param ib_ota=2n ib_top=3n ib_bot=3n ib_vco=3n ib_comp=3n
 
 * SUPPLY
+* The decoupling capacitor sits ahead of the sense source, so only the circuit's own current is
+* integrated. The supply current is read as charge, because single-point spikes of the branch
+* current spoiled a window mean of it.
 vsupply supply 0 pwl(0 0 {ramp} {vdd})
-rsupply supply vdd 1
-csupply vdd 0 1n
+rsupply supply vdd_source 1
+csupply vdd_source 0 1n
+vsense vdd_source vdd 0
+
+* SUPPLY CHARGE
+* v(charge) is the charge drawn through vsense, in units of 1 nC per volt.
+fcharge 0 charge vsense 1
+ccharge charge 0 1n
+rcharge charge 0 1e14
 
 * REFERENCES
 vref_top ref_top_src 0 pwl(0 0 {ramp} 1.1)

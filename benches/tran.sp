@@ -36,10 +36,10 @@ aend_level [d_end] [run_end] count_level
 
 .control
 set num_threads=1
-save v(clk_out) v(cal_done) v(c3) v(c2) v(c1) v(c0) i(vsupply) v(run_end)
+save v(clk_out) v(cal_done) v(c3) v(c2) v(c1) v(c0) v(charge) v(run_end)
 stop when v(run_end) > 0.5
 * A print step of 0.1 us or more gave thousands of rejected steps while the supply sat near 0 V.
 tran 10n 40m 0 1u
-wrdata tran.txt v(clk_out) v(cal_done) v(c3) v(c2) v(c1) v(c0) i(vsupply)
+wrdata tran.txt v(clk_out) v(cal_done) v(c3) v(c2) v(c1) v(c0) v(charge)
 .endc
 .end

@@ -105,6 +105,18 @@ def window_mean(time, value, start, stop):
     return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(points)) / (stop - start))
 
 
+def charge_current(time, charge_volts, start, stop, farad):
+    """Mean current over [start, stop] from an integrator's voltage, which holds the charge drawn."""
+    time, charge_volts = np.asarray(time, float), np.asarray(charge_volts, float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run, {time[0]:g} to {time[-1]:g} s")
+    drawn = np.interp([start, stop], time, charge_volts) * farad
+    current = float(drawn[1] - drawn[0]) / (stop - start)
+    if not current > 0:
+        raise MeasureError(f"the supply delivered {current:g} A over the window, not a positive current")
+    return current
+
+
 # SPREADS
 
 def worst_drift(frequencies, reference_key):

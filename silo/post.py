@@ -8,7 +8,8 @@ import numpy as np
 
 from silo import measure
 
-TRAN_COLUMNS = ["out", "done", "c3", "c2", "c1", "c0", "isupply"]
+TRAN_COLUMNS = ["out", "done", "c3", "c2", "c1", "c0", "charge"]
+CHARGE_FARAD = 1e-9  # ccharge in benches/silo_env.inc
 
 
 def code_at_end(columns, vdd):
@@ -33,10 +34,8 @@ def power_up(path):
     done_time = measure.first_rise(*columns["done"], vdd / 2)
     figures = measure.lock(edges, done_time)
 
-    # ngspice gives the supply source's current as flowing into its positive node
-    supply_time, supply_current = columns["isupply"]
     window = (float(edges[-21]), float(edges[-1]))
-    figures["idd_a"] = -measure.window_mean(supply_time, supply_current, *window)
+    figures["idd_a"] = measure.charge_current(*columns["charge"], *window, CHARGE_FARAD)
     figures["code"] = code_at_end(columns, vdd)
     figures["done_cycles"] = int(np.count_nonzero(edges <= done_time)) if done_time is not None else None
     return figures

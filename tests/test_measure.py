@@ -42,7 +42,7 @@ def synthesize(case, folder):
         done = [(0.0, 0.0), (done_time - EDGE / 2, 0.0), (done_time + EDGE / 2, VDD), (stop, VDD)]
 
     switch = edges[-30]
-    before, after = (-value * 1e-9 for value in case["supply_na"])
+    before, after = (value * 1e-9 for value in case["supply_na"])
     supply = [(0.0, before), (switch - EDGE / 2, before), (switch + EDGE / 2, after), (stop, after)]
 
     grid = np.unique(np.array([t for t, _ in out + done + supply]))
@@ -50,7 +50,9 @@ def synthesize(case, folder):
     for bit in (3, 2, 1, 0):
         level = VDD if case["code"] >> bit & 1 else 0.0
         columns.append(pwl([(0.0, 0.0), (switch - EDGE / 2, 0.0), (switch + EDGE / 2, level), (stop, level)], grid))
-    columns.append(pwl(supply, grid))
+    current = pwl(supply, grid)
+    charge = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(grid))))
+    columns.append(charge / post.CHARGE_FARAD)
 
     table = np.column_stack([array for column in columns for array in (grid, column)])
     path = folder / "tran.txt"
@@ -148,6 +150,35 @@ def test_supply_current_sign(tmp_path):
     case = load("steady_32k.json")
     path, _, _ = synthesize(case, tmp_path)
     assert post.power_up(path)["idd_a"] > 0
+
+
+def test_charge_current_of_known_ramp():
+    time = np.array([0.0, 1e-3, 2e-3, 3e-3])
+    charge = np.array([0.0, 100e-12, 250e-12, 300e-12]) / 1e-9
+    assert measure.charge_current(time, charge, 0.0, 1e-3, 1e-9) == pytest.approx(100e-9)
+    assert measure.charge_current(time, charge, 1e-3, 2e-3, 1e-9) == pytest.approx(150e-9)
+    assert measure.charge_current(time, charge, 0.5e-3, 2.5e-3, 1e-9) == pytest.approx(112.5e-9)
+
+
+def test_spike_in_charge_sense_is_one_step():
+    """A 2 mA single-point spike adds only its own charge, and none to a window that excludes it."""
+    time = np.linspace(0.0, 1e-3, 1001)
+    current = np.full_like(time, 124.3e-9)
+    current[500] = 2e-3
+    charge = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time)))) / 1e-9
+    spike_area = (2e-3 - 124.3e-9) * 1e-6
+    assert measure.charge_current(time, charge, 0.0, 1e-3, 1e-9) == pytest.approx(124.3e-9 + spike_area / 1e-3, rel=1e-9)
+    assert measure.charge_current(time, charge, 0.6e-3, 1e-3, 1e-9) == pytest.approx(124.3e-9, rel=1e-9)
+
+
+def test_falling_charge_fails():
+    time = np.array([0.0, 1e-3])
+    with pytest.raises(measure.MeasureError):
+        measure.charge_current(time, np.array([1.0, 0.5]), 0.0, 1e-3, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.charge_current(time, np.array([1.0, 1.0]), 0.0, 1e-3, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.charge_current(time, np.array([0.0, 1.0]), 0.0, 2e-3, 1e-9)
 
 
 # WORST OF SEVERAL

@@ -146,58 +146,18 @@ C {devices/lab_pin.sym} 520 570 0 1 {name=l95 lab=REF}
 C {devices/lab_pin.sym} 520 630 0 1 {name=l96 lab=REF}
 C {devices/lab_pin.sym} 480 600 0 0 {name=l97 lab=PH2B}
 C {devices/lab_pin.sym} 520 600 0 1 {name=l98 lab=VSS}
-T {C_IN 10 pF on REF and matched filters of six 5 MOhm segments and 3 pF hold the gate ripple to 2.7 mV peak-to-peak} 0 800 0 0 0.2 0.2 {}
+T {C_IN 10 pF on REF and matched filters of one 30 MOhm res_xhigh_po (0.35 x 4068 um, no DC current, so no segments) and 3 pF hold the gate ripple to 2.7 mV peak-to-peak} 0 800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=CIN model=cap_mim_m3_1 W=70.41 L=70.41 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 870 0 1 {name=l99 lab=REF}
 C {devices/lab_pin.sym} 0 930 0 1 {name=l100 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 900 0 0 {name=RFP1 L=678 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 900 0 0 {name=RFP1 L=4068 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 870 0 1 {name=l101 lab=REF}
-C {devices/lab_pin.sym} 200 930 0 1 {name=l102 lab=fp1}
+C {devices/lab_pin.sym} 200 930 0 1 {name=l102 lab=INP}
 C {devices/lab_pin.sym} 180 900 0 0 {name=l103 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 1100 0 0 {name=RFN1 L=678 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 1100 0 0 {name=RFN1 L=4068 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 1070 0 1 {name=l104 lab=TAP}
-C {devices/lab_pin.sym} 200 1130 0 1 {name=l105 lab=fn1}
+C {devices/lab_pin.sym} 200 1130 0 1 {name=l105 lab=INN}
 C {devices/lab_pin.sym} 180 1100 0 0 {name=l106 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 300 900 0 0 {name=RFP2 L=678 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 300 870 0 1 {name=l107 lab=fp1}
-C {devices/lab_pin.sym} 300 930 0 1 {name=l108 lab=fp2}
-C {devices/lab_pin.sym} 280 900 0 0 {name=l109 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 300 1100 0 0 {name=RFN2 L=678 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 300 1070 0 1 {name=l110 lab=fn1}
-C {devices/lab_pin.sym} 300 1130 0 1 {name=l111 lab=fn2}
-C {devices/lab_pin.sym} 280 1100 0 0 {name=l112 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 400 900 0 0 {name=RFP3 L=678 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 870 0 1 {name=l113 lab=fp2}
-C {devices/lab_pin.sym} 400 930 0 1 {name=l114 lab=fp3}
-C {devices/lab_pin.sym} 380 900 0 0 {name=l115 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 400 1100 0 0 {name=RFN3 L=678 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 1070 0 1 {name=l116 lab=fn2}
-C {devices/lab_pin.sym} 400 1130 0 1 {name=l117 lab=fn3}
-C {devices/lab_pin.sym} 380 1100 0 0 {name=l118 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 500 900 0 0 {name=RFP4 L=678 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 500 870 0 1 {name=l119 lab=fp3}
-C {devices/lab_pin.sym} 500 930 0 1 {name=l120 lab=fp4}
-C {devices/lab_pin.sym} 480 900 0 0 {name=l121 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 500 1100 0 0 {name=RFN4 L=678 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 500 1070 0 1 {name=l122 lab=fn3}
-C {devices/lab_pin.sym} 500 1130 0 1 {name=l123 lab=fn4}
-C {devices/lab_pin.sym} 480 1100 0 0 {name=l124 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 900 0 0 {name=RFP5 L=678 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 600 870 0 1 {name=l125 lab=fp4}
-C {devices/lab_pin.sym} 600 930 0 1 {name=l126 lab=fp5}
-C {devices/lab_pin.sym} 580 900 0 0 {name=l127 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 1100 0 0 {name=RFN5 L=678 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 600 1070 0 1 {name=l128 lab=fn4}
-C {devices/lab_pin.sym} 600 1130 0 1 {name=l129 lab=fn5}
-C {devices/lab_pin.sym} 580 1100 0 0 {name=l130 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 700 900 0 0 {name=RFP6 L=678 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 700 870 0 1 {name=l131 lab=fp5}
-C {devices/lab_pin.sym} 700 930 0 1 {name=l132 lab=INP}
-C {devices/lab_pin.sym} 680 900 0 0 {name=l133 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 700 1100 0 0 {name=RFN6 L=678 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 700 1070 0 1 {name=l134 lab=fn5}
-C {devices/lab_pin.sym} 700 1130 0 1 {name=l135 lab=INN}
-C {devices/lab_pin.sym} 680 1100 0 0 {name=l136 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 900 0 0 {name=CFP model=cap_mim_m3_1 W=38.58 L=38.58 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 870 0 1 {name=l137 lab=INP}
 C {devices/lab_pin.sym} 900 930 0 1 {name=l138 lab=VSS}

@@ -27,37 +27,12 @@ C {devices/lab_pin.sym} 320 20 0 1 {name=l10 lab=PB}
 C {devices/lab_pin.sym} 360 -10 0 0 {name=l11 lab=VDD}
 C {devices/lab_pin.sym} 360 20 0 0 {name=l12 lab=VDD}
 T {tail mirror diode} 320 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 510 20 0 0 {name=MT1 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 510 20 0 0 {name=MT1 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=6 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 530 50 0 0 {name=l13 lab=TAIL}
 C {devices/lab_pin.sym} 490 20 0 1 {name=l14 lab=PB}
 C {devices/lab_pin.sym} 530 -10 0 0 {name=l15 lab=VDD}
 C {devices/lab_pin.sym} 530 20 0 0 {name=l16 lab=VDD}
 T {tail, 6 units of 3.5 nA} 490 -85 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 20 0 0 {name=MT2 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 700 50 0 0 {name=l17 lab=TAIL}
-C {devices/lab_pin.sym} 660 20 0 1 {name=l18 lab=PB}
-C {devices/lab_pin.sym} 700 -10 0 0 {name=l19 lab=VDD}
-C {devices/lab_pin.sym} 700 20 0 0 {name=l20 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 850 20 0 0 {name=MT3 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 870 50 0 0 {name=l21 lab=TAIL}
-C {devices/lab_pin.sym} 830 20 0 1 {name=l22 lab=PB}
-C {devices/lab_pin.sym} 870 -10 0 0 {name=l23 lab=VDD}
-C {devices/lab_pin.sym} 870 20 0 0 {name=l24 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 20 0 0 {name=MT4 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1040 50 0 0 {name=l25 lab=TAIL}
-C {devices/lab_pin.sym} 1000 20 0 1 {name=l26 lab=PB}
-C {devices/lab_pin.sym} 1040 -10 0 0 {name=l27 lab=VDD}
-C {devices/lab_pin.sym} 1040 20 0 0 {name=l28 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1190 20 0 0 {name=MT5 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1210 50 0 0 {name=l29 lab=TAIL}
-C {devices/lab_pin.sym} 1170 20 0 1 {name=l30 lab=PB}
-C {devices/lab_pin.sym} 1210 -10 0 0 {name=l31 lab=VDD}
-C {devices/lab_pin.sym} 1210 20 0 0 {name=l32 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 20 0 0 {name=MT6 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1380 50 0 0 {name=l33 lab=TAIL}
-C {devices/lab_pin.sym} 1340 20 0 1 {name=l34 lab=PB}
-C {devices/lab_pin.sym} 1380 -10 0 0 {name=l35 lab=VDD}
-C {devices/lab_pin.sym} 1380 20 0 0 {name=l36 lab=VDD}
 T {REGULATOR OTA} -40 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 340 0 0 {name=M1 L=4 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l37 lab=MD}
@@ -82,88 +57,22 @@ C {devices/lab_pin.sym} 490 340 0 1 {name=l50 lab=MD}
 C {devices/lab_pin.sym} 530 370 0 0 {name=l51 lab=VSS}
 C {devices/lab_pin.sym} 530 340 0 0 {name=l52 lab=VSS}
 T {FEED-FORWARD SINK} -40 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 660 0 0 {name=RX1 L=678 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 660 0 0 {name=RX1 L=4068 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l53 lab=OUT}
-C {devices/lab_pin.sym} 0 690 0 0 {name=l54 lab=X1}
+C {devices/lab_pin.sym} 0 690 0 0 {name=l54 lab=VSS}
 C {devices/lab_pin.sym} -20 660 0 1 {name=l55 lab=VSS}
 T {30 MOhm of the divider resistor at 0.3 V} -20 555 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 120 660 0 0 {name=RX2 L=678 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 120 630 0 0 {name=l56 lab=X1}
-C {devices/lab_pin.sym} 120 690 0 0 {name=l57 lab=X2}
-C {devices/lab_pin.sym} 100 660 0 1 {name=l58 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 240 660 0 0 {name=RX3 L=678 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 240 630 0 0 {name=l59 lab=X2}
-C {devices/lab_pin.sym} 240 690 0 0 {name=l60 lab=X3}
-C {devices/lab_pin.sym} 220 660 0 1 {name=l61 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 360 660 0 0 {name=RX4 L=678 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 360 630 0 0 {name=l62 lab=X3}
-C {devices/lab_pin.sym} 360 690 0 0 {name=l63 lab=X4}
-C {devices/lab_pin.sym} 340 660 0 1 {name=l64 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 480 660 0 0 {name=RX5 L=678 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 480 630 0 0 {name=l65 lab=X4}
-C {devices/lab_pin.sym} 480 690 0 0 {name=l66 lab=X5}
-C {devices/lab_pin.sym} 460 660 0 1 {name=l67 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 660 0 0 {name=RX6 L=678 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 600 630 0 0 {name=l68 lab=X5}
-C {devices/lab_pin.sym} 600 690 0 0 {name=l69 lab=VSS}
-C {devices/lab_pin.sym} 580 660 0 1 {name=l70 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 720 660 0 0 {name=RH1 L=5000 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 720 660 0 0 {name=RH1 L=25000 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 720 630 0 0 {name=l71 lab=OUT}
-C {devices/lab_pin.sym} 720 690 0 0 {name=l72 lab=H1}
+C {devices/lab_pin.sym} 720 690 0 0 {name=l72 lab=VSS}
 C {devices/lab_pin.sym} 700 660 0 1 {name=l73 lab=VSS}
 T {25 MOhm of the reference arm resistor} 700 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 840 660 0 0 {name=RH2 L=5000 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 840 630 0 0 {name=l74 lab=H1}
-C {devices/lab_pin.sym} 840 690 0 0 {name=l75 lab=H2}
-C {devices/lab_pin.sym} 820 660 0 1 {name=l76 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 960 660 0 0 {name=RH3 L=5000 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 960 630 0 0 {name=l77 lab=H2}
-C {devices/lab_pin.sym} 960 690 0 0 {name=l78 lab=H3}
-C {devices/lab_pin.sym} 940 660 0 1 {name=l79 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1080 660 0 0 {name=RH4 L=5000 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1080 630 0 0 {name=l80 lab=H3}
-C {devices/lab_pin.sym} 1080 690 0 0 {name=l81 lab=H4}
-C {devices/lab_pin.sym} 1060 660 0 1 {name=l82 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1200 660 0 0 {name=RH5 L=5000 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1200 630 0 0 {name=l83 lab=H4}
-C {devices/lab_pin.sym} 1200 690 0 0 {name=l84 lab=VSS}
-C {devices/lab_pin.sym} 1180 660 0 1 {name=l85 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1320 660 0 0 {name=MS1 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 660 0 0 {name=MS1 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=7 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1340 630 0 0 {name=l86 lab=OUT}
 C {devices/lab_pin.sym} 1300 660 0 1 {name=l87 lab=IBIAS}
 C {devices/lab_pin.sym} 1340 690 0 0 {name=l88 lab=VSS}
 C {devices/lab_pin.sym} 1340 660 0 0 {name=l89 lab=VSS}
 T {fixed 7 x 3 nA, half the bridge current, so the shunt loads the loop less} 1300 555 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1490 660 0 0 {name=MS2 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1510 630 0 0 {name=l90 lab=OUT}
-C {devices/lab_pin.sym} 1470 660 0 1 {name=l91 lab=IBIAS}
-C {devices/lab_pin.sym} 1510 690 0 0 {name=l92 lab=VSS}
-C {devices/lab_pin.sym} 1510 660 0 0 {name=l93 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1660 660 0 0 {name=MS3 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1680 630 0 0 {name=l94 lab=OUT}
-C {devices/lab_pin.sym} 1640 660 0 1 {name=l95 lab=IBIAS}
-C {devices/lab_pin.sym} 1680 690 0 0 {name=l96 lab=VSS}
-C {devices/lab_pin.sym} 1680 660 0 0 {name=l97 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1830 660 0 0 {name=MS4 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1850 630 0 0 {name=l98 lab=OUT}
-C {devices/lab_pin.sym} 1810 660 0 1 {name=l99 lab=IBIAS}
-C {devices/lab_pin.sym} 1850 690 0 0 {name=l100 lab=VSS}
-C {devices/lab_pin.sym} 1850 660 0 0 {name=l101 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 660 0 0 {name=MS5 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 630 0 0 {name=l102 lab=OUT}
-C {devices/lab_pin.sym} 1980 660 0 1 {name=l103 lab=IBIAS}
-C {devices/lab_pin.sym} 2020 690 0 0 {name=l104 lab=VSS}
-C {devices/lab_pin.sym} 2020 660 0 0 {name=l105 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2170 660 0 0 {name=MS6 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2190 630 0 0 {name=l106 lab=OUT}
-C {devices/lab_pin.sym} 2150 660 0 1 {name=l107 lab=IBIAS}
-C {devices/lab_pin.sym} 2190 690 0 0 {name=l108 lab=VSS}
-C {devices/lab_pin.sym} 2190 660 0 0 {name=l109 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2340 660 0 0 {name=MS7 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2360 630 0 0 {name=l110 lab=OUT}
-C {devices/lab_pin.sym} 2320 660 0 1 {name=l111 lab=IBIAS}
-C {devices/lab_pin.sym} 2360 690 0 0 {name=l112 lab=VSS}
-C {devices/lab_pin.sym} 2360 660 0 0 {name=l113 lab=VSS}
 T {OUTPUT CAPACITOR} -40 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 980 0 0 {name=CL1 model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 950 0 0 {name=l114 lab=OUT}
