@@ -35,65 +35,36 @@ C {devices/lab_pin.sym} 220 530 0 0 {name=l14 lab=VSS}
 C {devices/lab_pin.sym} 180 500 0 1 {name=l15 lab=IBIAS}
 C {devices/lab_pin.sym} 220 500 0 0 {name=l16 lab=VSS}
 T {IBIAS diode, 3 nA} 140 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 500 0 0 {name=MT1 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 500 470 0 0 {name=l17 lab=TAIL}
+C {sky130_fd_pr/nfet_01v8.sym} 480 500 0 0 {name=MT1 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=10 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 500 470 0 0 {name=l17 lab=TM}
 C {devices/lab_pin.sym} 500 530 0 0 {name=l18 lab=VSS}
 C {devices/lab_pin.sym} 460 500 0 1 {name=l19 lab=IBIAS}
 C {devices/lab_pin.sym} 500 500 0 0 {name=l20 lab=VSS}
-T {preamp tail, 10 units for 30 nA} 420 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 760 500 0 0 {name=MT2 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 780 470 0 0 {name=l21 lab=TAIL}
-C {devices/lab_pin.sym} 780 530 0 0 {name=l22 lab=VSS}
-C {devices/lab_pin.sym} 740 500 0 1 {name=l23 lab=IBIAS}
-C {devices/lab_pin.sym} 780 500 0 0 {name=l24 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 500 0 0 {name=MT3 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 470 0 0 {name=l25 lab=TAIL}
-C {devices/lab_pin.sym} 1060 530 0 0 {name=l26 lab=VSS}
-C {devices/lab_pin.sym} 1020 500 0 1 {name=l27 lab=IBIAS}
-C {devices/lab_pin.sym} 1060 500 0 0 {name=l28 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1320 500 0 0 {name=MT4 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1340 470 0 0 {name=l29 lab=TAIL}
-C {devices/lab_pin.sym} 1340 530 0 0 {name=l30 lab=VSS}
-C {devices/lab_pin.sym} 1300 500 0 1 {name=l31 lab=IBIAS}
-C {devices/lab_pin.sym} 1340 500 0 0 {name=l32 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 500 0 0 {name=MT5 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 470 0 0 {name=l33 lab=TAIL}
-C {devices/lab_pin.sym} 1620 530 0 0 {name=l34 lab=VSS}
-C {devices/lab_pin.sym} 1580 500 0 1 {name=l35 lab=IBIAS}
-C {devices/lab_pin.sym} 1620 500 0 0 {name=l36 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 500 0 0 {name=MT6 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1900 470 0 0 {name=l37 lab=TAIL}
-C {devices/lab_pin.sym} 1900 530 0 0 {name=l38 lab=VSS}
-C {devices/lab_pin.sym} 1860 500 0 1 {name=l39 lab=IBIAS}
-C {devices/lab_pin.sym} 1900 500 0 0 {name=l40 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2160 500 0 0 {name=MT7 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2180 470 0 0 {name=l41 lab=TAIL}
-C {devices/lab_pin.sym} 2180 530 0 0 {name=l42 lab=VSS}
-C {devices/lab_pin.sym} 2140 500 0 1 {name=l43 lab=IBIAS}
-C {devices/lab_pin.sym} 2180 500 0 0 {name=l44 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 800 0 0 {name=MT8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 770 0 0 {name=l45 lab=TAIL}
-C {devices/lab_pin.sym} 220 830 0 0 {name=l46 lab=VSS}
-C {devices/lab_pin.sym} 180 800 0 1 {name=l47 lab=IBIAS}
-C {devices/lab_pin.sym} 220 800 0 0 {name=l48 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 480 800 0 0 {name=MT9 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 500 770 0 0 {name=l49 lab=TAIL}
-C {devices/lab_pin.sym} 500 830 0 0 {name=l50 lab=VSS}
-C {devices/lab_pin.sym} 460 800 0 1 {name=l51 lab=IBIAS}
-C {devices/lab_pin.sym} 500 800 0 0 {name=l52 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 760 800 0 0 {name=MT10 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 780 770 0 0 {name=l53 lab=TAIL}
-C {devices/lab_pin.sym} 780 830 0 0 {name=l54 lab=VSS}
-C {devices/lab_pin.sym} 740 800 0 1 {name=l55 lab=IBIAS}
-C {devices/lab_pin.sym} 780 800 0 0 {name=l56 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1100 0 0 {name=MIP L=10 W=30 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 1070 0 0 {name=l57 lab=DA}
+T {preamp tail, ten units of the IBIAS diode for 30 nA} 420 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 800 0 0 {name=MTE L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 500 770 0 0 {name=l213 lab=TAIL}
+C {devices/lab_pin.sym} 500 830 0 0 {name=l214 lab=TM}
+C {devices/lab_pin.sym} 460 800 0 1 {name=l215 lab=EN}
+C {devices/lab_pin.sym} 500 800 0 0 {name=l216 lab=VSS}
+T {tail and drain switches. When EN is low the pair, its tail and its drains float as one island and keep their bias, so the gate charge on VCTRL stays put} 420 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 760 800 0 0 {name=MDP L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 780 770 0 0 {name=l217 lab=DA}
+C {devices/lab_pin.sym} 780 830 0 0 {name=l218 lab=D1}
+C {devices/lab_pin.sym} 740 800 0 1 {name=l219 lab=EN}
+C {devices/lab_pin.sym} 780 800 0 0 {name=l220 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 800 0 0 {name=MDN L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 770 0 0 {name=l221 lab=PO}
+C {devices/lab_pin.sym} 1060 830 0 0 {name=l222 lab=D2}
+C {devices/lab_pin.sym} 1020 800 0 1 {name=l223 lab=EN}
+C {devices/lab_pin.sym} 1060 800 0 0 {name=l224 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1100 0 0 {name=MIP L=3 W=100 nf=1 ad=29 as=29 pd=200.58 ps=200.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 1070 0 0 {name=l57 lab=D1}
 C {devices/lab_pin.sym} 220 1130 0 0 {name=l58 lab=TAIL}
 C {devices/lab_pin.sym} 180 1100 0 1 {name=l59 lab=INP}
 C {devices/lab_pin.sym} 220 1100 0 0 {name=l60 lab=VSS}
 T {300 um2 a side for under 1 mV at 3 sigma with the mean} 140 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 1100 0 0 {name=MIN L=10 W=30 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 500 1070 0 0 {name=l61 lab=PO}
+C {sky130_fd_pr/nfet_01v8.sym} 480 1100 0 0 {name=MIN L=3 W=100 nf=1 ad=29 as=29 pd=200.58 ps=200.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 500 1070 0 0 {name=l61 lab=D2}
 C {devices/lab_pin.sym} 500 1130 0 0 {name=l62 lab=TAIL}
 C {devices/lab_pin.sym} 460 1100 0 1 {name=l63 lab=INN}
 C {devices/lab_pin.sym} 500 1100 0 0 {name=l64 lab=VSS}
@@ -108,57 +79,57 @@ C {devices/lab_pin.sym} 1060 1070 0 0 {name=l69 lab=VSS}
 C {devices/lab_pin.sym} 1060 1130 0 0 {name=l70 lab=VSS}
 C {devices/lab_pin.sym} 1020 1100 0 1 {name=l71 lab=PO}
 C {devices/lab_pin.sym} 1060 1100 0 0 {name=l72 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1320 1100 0 0 {name=MLD1 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1340 1070 0 0 {name=l73 lab=VDDC}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 1100 0 0 {name=MLD1 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1340 1070 0 0 {name=l73 lab=VDD}
 C {devices/lab_pin.sym} 1340 1130 0 0 {name=l74 lab=LD1}
 C {devices/lab_pin.sym} 1300 1100 0 1 {name=l75 lab=DA}
-C {devices/lab_pin.sym} 1340 1100 0 0 {name=l76 lab=VDDC}
+C {devices/lab_pin.sym} 1340 1100 0 0 {name=l76 lab=VDD}
 T {mirror load, a stack of five L=20 keeps its gm at a fifth of the pair's} 1260 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 1100 0 0 {name=MLD2 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1100 0 0 {name=MLD2 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1070 0 0 {name=l77 lab=LD1}
 C {devices/lab_pin.sym} 1620 1130 0 0 {name=l78 lab=LD2}
 C {devices/lab_pin.sym} 1580 1100 0 1 {name=l79 lab=DA}
-C {devices/lab_pin.sym} 1620 1100 0 0 {name=l80 lab=VDDC}
-C {sky130_fd_pr/pfet_01v8.sym} 1880 1100 0 0 {name=MLD3 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1100 0 0 {name=l80 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 1100 0 0 {name=MLD3 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1900 1070 0 0 {name=l81 lab=LD2}
 C {devices/lab_pin.sym} 1900 1130 0 0 {name=l82 lab=LD3}
 C {devices/lab_pin.sym} 1860 1100 0 1 {name=l83 lab=DA}
-C {devices/lab_pin.sym} 1900 1100 0 0 {name=l84 lab=VDDC}
-C {sky130_fd_pr/pfet_01v8.sym} 2160 1100 0 0 {name=MLD4 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 1100 0 0 {name=l84 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2160 1100 0 0 {name=MLD4 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2180 1070 0 0 {name=l85 lab=LD3}
 C {devices/lab_pin.sym} 2180 1130 0 0 {name=l86 lab=LD4}
 C {devices/lab_pin.sym} 2140 1100 0 1 {name=l87 lab=DA}
-C {devices/lab_pin.sym} 2180 1100 0 0 {name=l88 lab=VDDC}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1400 0 0 {name=MLD5 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2180 1100 0 0 {name=l88 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1400 0 0 {name=MLD5 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 1370 0 0 {name=l89 lab=LD4}
 C {devices/lab_pin.sym} 220 1430 0 0 {name=l90 lab=DA}
 C {devices/lab_pin.sym} 180 1400 0 1 {name=l91 lab=DA}
-C {devices/lab_pin.sym} 220 1400 0 0 {name=l92 lab=VDDC}
-C {sky130_fd_pr/pfet_01v8.sym} 480 1400 0 0 {name=MLO1 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 500 1370 0 0 {name=l93 lab=VDDC}
+C {devices/lab_pin.sym} 220 1400 0 0 {name=l92 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 1400 0 0 {name=MLO1 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 500 1370 0 0 {name=l93 lab=VDD}
 C {devices/lab_pin.sym} 500 1430 0 0 {name=l94 lab=LO1}
 C {devices/lab_pin.sym} 460 1400 0 1 {name=l95 lab=DA}
-C {devices/lab_pin.sym} 500 1400 0 0 {name=l96 lab=VDDC}
-C {sky130_fd_pr/pfet_01v8.sym} 760 1400 0 0 {name=MLO2 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 500 1400 0 0 {name=l96 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 760 1400 0 0 {name=MLO2 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 780 1370 0 0 {name=l97 lab=LO1}
 C {devices/lab_pin.sym} 780 1430 0 0 {name=l98 lab=LO2}
 C {devices/lab_pin.sym} 740 1400 0 1 {name=l99 lab=DA}
-C {devices/lab_pin.sym} 780 1400 0 0 {name=l100 lab=VDDC}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 1400 0 0 {name=MLO3 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 780 1400 0 0 {name=l100 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 1400 0 0 {name=MLO3 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1060 1370 0 0 {name=l101 lab=LO2}
 C {devices/lab_pin.sym} 1060 1430 0 0 {name=l102 lab=LO3}
 C {devices/lab_pin.sym} 1020 1400 0 1 {name=l103 lab=DA}
-C {devices/lab_pin.sym} 1060 1400 0 0 {name=l104 lab=VDDC}
-C {sky130_fd_pr/pfet_01v8.sym} 1320 1400 0 0 {name=MLO4 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 1400 0 0 {name=l104 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 1400 0 0 {name=MLO4 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1340 1370 0 0 {name=l105 lab=LO3}
 C {devices/lab_pin.sym} 1340 1430 0 0 {name=l106 lab=LO4}
 C {devices/lab_pin.sym} 1300 1400 0 1 {name=l107 lab=DA}
-C {devices/lab_pin.sym} 1340 1400 0 0 {name=l108 lab=VDDC}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 1400 0 0 {name=MLO5 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1340 1400 0 0 {name=l108 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1400 0 0 {name=MLO5 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1370 0 0 {name=l109 lab=LO4}
 C {devices/lab_pin.sym} 1620 1430 0 0 {name=l110 lab=PO}
 C {devices/lab_pin.sym} 1580 1400 0 1 {name=l111 lab=DA}
-C {devices/lab_pin.sym} 1620 1400 0 0 {name=l112 lab=VDDC}
+C {devices/lab_pin.sym} 1620 1400 0 0 {name=l112 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1700 0 0 {name=MST L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 1670 0 0 {name=l113 lab=ST}
 C {devices/lab_pin.sym} 220 1730 0 0 {name=l114 lab=VSS}
