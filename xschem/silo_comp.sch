@@ -62,7 +62,7 @@ C {devices/lab_pin.sym} 220 1070 0 0 {name=l57 lab=D1}
 C {devices/lab_pin.sym} 220 1130 0 0 {name=l58 lab=TAIL}
 C {devices/lab_pin.sym} 180 1100 0 1 {name=l59 lab=INP}
 C {devices/lab_pin.sym} 220 1100 0 0 {name=l60 lab=VSS}
-T {300 um2 a side for under 1 mV at 3 sigma with the mean} 140 1150 0 0 0.2 0.2 {}
+T {300 um2 a side for matching, short L for little channel charge on VCTRL} 140 1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 480 1100 0 0 {name=MIN L=3 W=100 nf=1 ad=29 as=29 pd=200.58 ps=200.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 500 1070 0 0 {name=l61 lab=D2}
 C {devices/lab_pin.sym} 500 1130 0 0 {name=l62 lab=TAIL}
@@ -84,7 +84,7 @@ C {devices/lab_pin.sym} 1340 1070 0 0 {name=l73 lab=VDD}
 C {devices/lab_pin.sym} 1340 1130 0 0 {name=l74 lab=LD1}
 C {devices/lab_pin.sym} 1300 1100 0 1 {name=l75 lab=DA}
 C {devices/lab_pin.sym} 1340 1100 0 0 {name=l76 lab=VDD}
-T {mirror load, a stack of five L=20 keeps its gm at a fifth of the pair's} 1260 1150 0 0 0.2 0.2 {}
+T {mirror load, a stack of five L=20. Low-Vt so that DA stays above the latch threshold at 1.5 V and 0 C} 1260 1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1100 0 0 {name=MLD2 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1070 0 0 {name=l77 lab=LD1}
 C {devices/lab_pin.sym} 1620 1130 0 0 {name=l78 lab=LD2}
