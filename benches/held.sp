@@ -6,7 +6,8 @@ SILO held run: the calibrated code from sources, precharged, then released
 * HELD CODE AND PRECHARGE
 * The code reaches the VCO through the same kit buffers that the logic drives, and the
 * comparator stays off, as after calibration.
-.param code=8 release=1.2m
+* Release after the rails have settled, about 3.5 ms after the ramp at tt.
+.param code=8 release=4m
 vc3 l_c3 0 pwl(0 0 {ramp} {vdd * floor(code / 8)})
 vc2 l_c2 0 pwl(0 0 {ramp} {vdd * (floor(code / 4) - 2 * floor(code / 8))})
 vc1 l_c1 0 pwl(0 0 {ramp} {vdd * (floor(code / 2) - 2 * floor(code / 4))})
@@ -21,8 +22,8 @@ rcomp_en comp_en 0 10k
 rcomp_clk comp_clk 0 10k
 
 * RUN END
-* The 200th output edge: 128 + 64 + 8.
-aend [q7 q6 q3] d_end count_and
+* The 256th output edge.
+aend [q8 q8] d_end count_and
 aend_level [d_end] [run_end] count_level
 
 * Gear integration keeps trapezoidal ringing off the supply current. The charge and current

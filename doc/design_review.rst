@@ -38,8 +38,8 @@ the fix taken into the design and the run or test that covers it in this reposit
      - blocks lock_cycles at ff
      - Budget in each corner's own cycles, slowest code while POR_N is low, no precharge after the last
        decision, FLL crossover placed per corner.
-     - ``lock_cycles`` row at every corner from ``tran``. Not shown yet: no power-up run has finished
-       (``signoff/pending``).
+     - ``lock_cycles`` row at every corner from ``tran`` (262, 260 and 355 cycles at tt, ss and ff on the
+       schematic, ``signoff sim ... tran`` runs of this revision).
    * - 4
      - A weak-inversion VCTRL device spreads f at VMID 0.25 to 5.4 times over corners, and code 0000 stopped
        the ring at the crossing ff, 1.5 V, 70 C with res and cap high.
@@ -82,9 +82,9 @@ the fix taken into the design and the run or test that covers it in this reposit
      - Nineteen whole-circuit power-ups took about 130 core-minutes a CI pass.
      - degrades the 30-minute target
      - ``drift`` and ``line`` calibrate once at 27 C and 1.8 V through the logic and hold the code for the
-       other conditions, with 200-cycle held runs.
-     - The run times recorded in the README. At about 4.3 s of CPU an output cycle they keep the drift
-       and line benches outside CI for now.
+       other conditions, with held runs that end on the 256th output edge.
+     - The run times recorded in the README (about 1.4 s of CPU an output cycle). The drift and line
+       benches still run outside CI (``make drift``, ``make line``).
    * - 11
      - silo_comp had no IBIAS port, though the bench list and the current budget gave it a bias.
      - minor
@@ -93,3 +93,74 @@ the fix taken into the design and the run or test that covers it in this reposit
 
 Checked with no fault shown: headroom at 1.5 V in both regulators and the OTA inputs, leakage at 70 C on
 INP and VCTRL, metastability, false operating points.
+
+Review of the first landing
+---------------------------
+
+The first landing was read as netlists and run in short decks. Its findings and what this revision did
+with them are below. Figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The OTA's bias node carried about 3,500 um2 of pfet gates charged by 1 nA, so the OTA reached half
+       its output current 8.5 to 10 ms after the ramp and the first trials saw VCTRL parked at VMID.
+     - blocks locked, lock_cycles, freq_locked
+     - Single W = 40, L = 20 um folding sources, the cascode PMOS bias taken from VCP, and an lvt
+       pull-down on VBP whose gate senses FP, so it acts only while the pair holds FP low.
+     - ``ota_start`` row (0.64, 0.76 and 0.59 ms at tt, ss and ff, at most 2 ms). The power-up bench does
+       not yet print the OTA's current and the rails at the first strobe.
+   * - 13
+     - Opening the comparator's header put its VCTRL input device into strong inversion and took 30 mV
+       from C_FILT at power-down.
+     - degrades lock_cycles
+     - The preamp runs from VDD, and EN opens switches in its tail and both drains, so the pair keeps its
+       bias while off.
+     - ``comp_step_off`` row (0.53, 0.35 and 0.34 mV at tt, ss and ff). A fresh enable after a long time
+       off still kicks VCTRL by 24 to 41 mV, which PRECHARGE absorbs at power-up.
+   * - 14
+     - C_SW leaves REF at the end of PH2, so the lock follows the clock's duty (0.18 % per percent), and
+       the ring's 36 % duty puts the lock about 2.6 % high.
+     - degrades freq_locked, drift, line
+     - Open. A ring at twice the frequency with a divide-by-two flip-flop gave 50 % duty in the VCO bench
+       but toggled on both edges in the whole circuit, and was not taken (``doc/failures.md``).
+     - ``signoff/pending`` (``duty``). The lock sits at 33.27 kHz at tt, 1.5 % high.
+   * - 15
+     - The whole circuit cost 4.3 s of CPU an output cycle, half of it in 70 res_xhigh_po bodies.
+     - blocks tran, drift, line in CI
+     - res_xhigh_po chains in the filters and regulators as fewer, longer instances (70 bodies down to
+       31), identical parallel units as one instance with mult, and an OTA of 20 MOSFETs.
+     - CPU per output cycle of ``tran`` at each corner in the README (1.4 s). The 1 s target is listed in
+       ``signoff/pending``.
+   * - 16
+     - A code more than about three steps off cannot lock, and the void run ended on 0011.
+     - blocks locked with 12
+     - The search now decides on a live OTA (12).
+     - ``tran`` picks code 1000 at tt, ss and ff and locks. Whole-circuit mismatch runs are not run
+       (``mc-whole``).
+   * - 17
+     - Two failure notes gave wrong causes (V_TOP near VDD at start, the bridge balancing near 30 kHz).
+     - minor
+     - Both notes corrected with the measured rails of a held run.
+     - ``doc/failures.md``.
+   * - 18
+     - A held run released from VMID overshot 14 % and took about 115 cycles to settle.
+     - degrades lock_cycles
+     - The OTA's mirror and fold poles moved up (2.8 to 2.9 deg of transconductance lag at 420 Hz, from
+       8.8 to 9.3 deg), and the search starts on a live OTA.
+     - ``ota_ac`` bench. After CAL_DONE at tt the loop stays within 0.5 % 53 cycles later. The held step
+       response at every corner is not run yet.
+   * - 19
+     - Single-point spikes of the supply branch current spoiled a window mean (-336 nA against 124.3 nA).
+     - degrades idd
+     - The supply current is read as the charge of an integrator on a sense source behind the decoupling
+       capacitor, and a charge that falls fails the figure.
+     - pytest cases ``test_charge_current_of_known_ramp``, ``test_spike_in_charge_sense_is_one_step`` and
+       ``test_falling_charge_fails``; ``idd`` row.

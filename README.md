@@ -44,12 +44,12 @@ reaches the analog blocks only through the kit's `sky130_fd_sc_hd__buf_1`.
 | cell | contents | ports |
 |---|---|---|
 | silo_bridge | divider of 8 res_xhigh_po segments (5 MOhm each), R_REF of 18 res_high_po segments and one res_generic_po (18.2 MOhm), C_SW of 2 pF with its two switches, C_IN and matched RC filters on both OTA inputs | VTOP VBOT INP INN PH1 PH1B PH2 PH2B VSS |
-| silo_ota | subthreshold folded cascode, nfet_01v8_lvt pair of 6 units against 2, C_FILT of 18 pF, precharge switch | VDD VSS INP INN OUT IBIAS PRECHARGE VMID |
+| silo_ota | subthreshold folded cascode, nfet_01v8_lvt pair of 6 units against 2, single W = 40 um folding sources with a start-up pull-down on their bias, C_FILT of 18 pF, precharge switch | VDD VSS INP INN OUT IBIAS PRECHARGE VMID |
 | silo_reg_top | NMOS-input OTA follower, 40 pF output capacitor, feed-forward source from a res_xhigh_po replica | VDD VSS VREF OUT IBIAS |
 | silo_reg_bot | PMOS-input OTA follower, 100 pF output capacitor, feed-forward sink | VDD VSS VREF OUT IBIAS |
 | silo_vco | pair referenced to VMID, 4-bit shifter of 8 to 23 units, three-stage ring starved on its pull-up, tapered edge restorer | VDD VSS VCTRL VMID C0 C1 C2 C3 IBIAS OUT |
 | silo_phase | non-overlapping two-phase generator with complements | VDD VSS CLK PH1 PH1B PH2 PH2B |
-| silo_comp | preamplifier, StrongARM latch, SR latch, PMOS header, output held low when off | VDD VSS EN CLK INP INN OUT IBIAS |
+| silo_comp | preamplifier on VDD with its tail and drains switched off by EN, StrongARM latch and SR latch behind a PMOS header, output held low when off | VDD VSS EN CLK INP INN OUT IBIAS |
 | silo_cal | successive-approximation start-up logic | clk por_n comp_out code[3:0] comp_en comp_clk precharge cal_done |
 
 The bench feeds 2 nA into the OTA's IBIAS and 3 nA into each of the others, all from the same VDD
@@ -60,32 +60,47 @@ kept, and the `.sch` files are maintained as sources in xschem from now on.
 
 ## Results
 
-Every figure below comes from the schematics (no layout is drawn yet). The locked rows are from one
-`.ci/run` of this revision in a clean clone (`signoff run signoff/silo.toml`, 32 minutes on 8 cores);
-the block figures are from `signoff sim signoff/silo.toml ota_offset bridge_tc reg_dv comp vco
---corner tt,ss,ff` on the same schematics. What is not met or not built is listed in `signoff/pending`,
-which CI prints.
+Every figure below comes from the schematics (no layout is drawn yet), from `signoff sim
+signoff/silo.toml BENCH --corner tt,ss,ff` runs of this revision (`--samples 20 --at vdd=1.5` for null,
+`benches/long.toml` for drift and line). CI reruns the locked rows in `signoff run`. What is not met or
+not built is listed in `signoff/pending`, which CI prints.
 
 | row | limit | figure | corner | source | status |
 |---|---|---|---|---|---|
-| locked frequency | 32.768 kHz within 3 % | not measured | tt | schematic | power-up run past its 30-minute limit |
-| locked, lock_cycles | 1, at most 400 cycles | not measured | all | schematic | tt and ss past the limit; ff stopped at 4.7 ms on "timestep too small" |
-| supply current while locked | at most 220 nA | not measured | tt | schematic | as above |
-| drift over 0 to 70 C | at most 0.75 % | not run | all | schematic | held-code bench outside CI |
-| line sensitivity | at most 1 %/V | not run | tt | schematic | held-code bench outside CI |
-| null imbalance, 3 sigma of 20 samples | at most 2 % | 1.104 % | ss | schematic | met |
-| reg_top phase margin | at least 55 deg | 66.0 to 68.3 deg | all | schematic | met |
+| locked frequency | 32.768 kHz within 3 % | 33.270 kHz | tt | schematic | met on the schematic; the extracted core is not drawn yet |
+| locked | 1 | 1 / 1 / 1 | tt / ss / ff | schematic | met |
+| lock_cycles | at most 400 cycles | 262 / 260 / 355 | tt / ss / ff | schematic | met |
+| supply current while locked | at most 220 nA (stretch 130) | 127.1 nA | tt | schematic | met, stretch met |
+| drift over 0 to 70 C | at most 0.75 % | not measured | tt | schematic | held-code bench outside CI; its 27 C held run lost V_TOP regulation (below) |
+| line sensitivity | at most 1 %/V | not measured | tt | schematic | held-code bench outside CI; its 1.5 and 1.8 V held runs lost V_TOP regulation |
+| null imbalance, 3 sigma of 20 samples | at most 2 % | 1.314 % | ss | schematic | met |
+| reg_top phase margin | at least 55 deg | 65.8 to 68.0 deg | all | schematic | met |
 | reg_bot phase margin | at least 55 deg | 118.5 to 129.2 deg | all | schematic | met |
+| OTA start-up, half output current (project row) | at most 2 ms after the ramp | 0.64 / 0.76 / 0.59 ms | tt / ss / ff | schematic | met |
+| VCTRL step at comparator power-down (project row) | within 1 mV | 0.53 / 0.35 / 0.34 mV | tt / ss / ff | schematic | met |
 | unknown outputs after reset | 0 | 0 | one run | Icarus | met |
 | model against transistors, logic bench, flow | | not built | | | pending |
 
+The search picks code 1000 at every corner. The lock sits 1.5 % above 32.768 kHz at tt because the
+bridge's balance follows the clock's duty (about 0.18 % of frequency per percent), and OUT has a duty
+near 36 %. A 50 % clock is the open repair. The power-up at ss and ff locks at the bridge's own
+frequency for those corners (26.871 and 42.820 kHz), which the specification does not bound.
+
+The held-code runs of `make drift` and `make line` at tt calibrated on code 1000 at 33.270 kHz. The 0 C
+held run locked at 33.296 kHz with Delta V at 798.3 mV. The 27 C and 1.5 V held runs locked near
+33.3 kHz after their release at 4 ms and then lost V_TOP regulation, 2.2 ms and 0.8 ms after release:
+V_TOP rose to VDD over about 2 ms, V_BOT fell to about 0.25 V and the loop settled near 40.9 kHz and
+38.7 kHz. The power-up runs, which release the loop at the end of calibration, held lock to their end.
+The cause is not found yet, and both rows stay open in `signoff/pending`.
+
 | block figure | tt | ss | ff |
 |---|---|---|---|
-| pair offset at 0 / 27 / 70 C (mV) | 31.15 / 33.91 / 38.44 | 31.21 / 33.96 / 38.49 | 31.11 / 33.87 / 38.40 |
-| slope factor n | 1.193 | 1.195 | 1.192 |
+| pair offset at 0 / 27 / 70 C (mV) | 31.10 / 33.85 / 38.37 | 31.15 / 33.90 / 38.41 | 31.06 / 33.82 / 38.33 |
+| slope factor n | 1.191 | 1.193 | 1.190 |
 | R_REF at 27 C (MOhm) | 18.21 | 20.10 | 16.05 |
-| frequency predicted by R_REF and the offset, 27 C (kHz) | 32.54 | 29.49 | 36.93 |
-| drift that it predicts, 0 to 70 C (%) | 0.121 | 0.127 | 0.120 |
+| frequency predicted by R_REF and the offset, 27 C (kHz) | 32.53 | 29.48 | 36.92 |
+| drift that it predicts, 0 to 70 C (%) | 0.127 | 0.134 | 0.124 |
+| OTA transconductance (nS) and its phase lag at 420 Hz (deg) | 47.5 / 2.78 | 50.8 / 2.88 | 42.7 / 2.89 |
 | Delta V at 27 C (mV) | 797.2 | 795.8 | 797.0 |
 | Delta V, largest change over 0 to 70 C (mV) | 2.40 | 2.11 | 3.51 |
 | Delta V, largest change over 1.5 to 1.95 V (mV) | 1.99 | 1.93 | 2.02 |
@@ -94,13 +109,17 @@ which CI prints.
 | OUT edge (ns) | 14.3 | 5.1 | 13.0 |
 | silo_vco and silo_phase current (nA) | 24.3 | 14.3 | 52.7 |
 | non-overlap gap (ns) | 20.0 | 33.4 | 13.9 |
-| comparator offset, nominal (mV) | 0.150 | -0.077 | 0.155 |
-| comparator current on / off (nA) | 31.3 / 0.008 | 29.6 / 0.006 | 41.5 / 0.017 |
+| comparator offset, nominal (mV) | 0.021 | 0.126 | 0.033 |
+| comparator decision after the clock edge, 2 mV input (ns) | 0.27 | 1.7 | 0.14 |
+| comparator current on / off (nA) | 31.6 / 0.011 | 30.1 / 0.008 | 42.0 / 0.022 |
 
-The bridge_tc frequency uses the drawn 2 pF and omits the switches' parasitics. In a design transient
-that is not kept in the repository, the bridge clocked at 32.768 kHz by ideal phases balanced within
-0.01 % of 32.768 kHz at tt, about 0.7 % above the formula. The kit's res_xhigh_po has no temperature coefficient in ngspice, so only
-R_REF's TC and the pair's offset act on the predicted drift.
+The OTA, bridge_tc and comparator figures are from `signoff sim signoff/silo.toml ota_offset bridge_tc
+comp --corner tt,ss,ff` of this revision, ota_ac from design runs of the same OTA. The regulator and VCO
+figures are from the first landing's runs; the Delta V figures were rerun at tt on the merged regulators
+and moved by under 0.1 mV. The bridge_tc frequency uses the drawn 2 pF, so it omits the MIM corner and the
+switches' parasitics, which is why the locked ss and ff frequencies differ from it. The kit's
+res_xhigh_po has no temperature coefficient in ngspice, so only R_REF's TC and the pair's offset act on
+the predicted drift.
 
 ## Set-up
 
@@ -127,39 +146,46 @@ Other targets:
 | bench | kind | what it shows |
 |---|---|---|
 | tran | deck `benches/tran.sp`, post `silo.post` | supply ramp, calibration through the logic and lock; freq_khz, code, locked, lock_cycles, idd_na |
-| drift, line | command `silo.held` | calibrate once at 27 C and 1.8 V, then hold the code and run 0 and 70 C, or 1.5 and 1.95 V, for 200 cycles from the precharged state; Delta V at each condition |
+| drift, line | command `silo.held` | calibrate once at 27 C and 1.8 V, then hold the code and run 0 and 70 C, or 1.5 and 1.95 V, released from VMID at 4 ms and ended on the 256th output edge; Delta V at each condition |
 | null | deck | INP voltage at which the OTA output crosses VMID, referred to frequency, over mismatch |
 | reg | deck | each regulator's phase margin at the locked operating point, the switched arm replaced by its average resistor |
+| ota_start | deck | time after the supply ramp at which the OTA's output current reaches half its final value |
+| ota_ac | deck | the OTA's transconductance and its phase lag at 420 Hz, the top of the loop's crossover range |
 | ota_offset, bridge_tc | decks | the 3:1 pair's designed offset and slope factor at 0, 27 and 70 C, and the frequency it predicts with R_REF |
 | reg_dv | deck | Delta V over temperature and supply |
 | vco | deck | frequency at VMID for codes 0, 7, 8 and 15, relative gain, OUT edge, current of silo_vco and silo_phase |
-| comp | deck | comparator offset and its current on and off |
+| comp | deck | comparator offset, decision time, VCTRL step at power-down and power-up on an 18 pF MIM load fed through 1 GOhm, current on and off |
 | logic | command, Icarus | reset test of `rtl/silo_cal.sv` |
 
+The supply current is read as charge. A sense source sits behind the bench's decoupling capacitor and a
+current-controlled source integrates its current on 1 nF, so a single-point spike of the branch current
+adds only its own charge to the window.
+
 The measurements in `silo/` (edges, cycle frequencies, the lock count exactly as the lock_cycles row
-defines it, window means) have pytest tests in `tests/` on synthetic waveforms described in
-`tests/cases/`.
+defines it, window means, the current from charge) have pytest tests in `tests/` on synthetic waveforms
+described in `tests/cases/`.
 
 ## CPU time
 
-The whole circuit costs about 4.3 s of one core for each output cycle at tt (300 us from a settled
-operating point took 43 s, with gear integration and default tolerances). A power-up of 480 cycles
-therefore takes about 35 minutes, beyond the 30-minute limit of its bench, and the held-code drift and
-line benches, a power-up and two or three held runs of 200 cycles each, take about an hour a corner.
-These two benches are make targets outside CI until the simulation is faster. The CI time is then set
-by the three power-up runs, which run side by side and stop at their limit.
+The whole circuit costs 1.39 to 1.48 s of one core for each output cycle, from the timed power-up runs
+below (480 cycles each, gear integration, default tolerances, with the XSPICE devices forcing trtol to
+1). The first landing cost 4.3 s. Most of the saving comes from fewer res_xhigh_po bodies (70 down to
+31) and an OTA of 20 MOSFETs in place of about 90. The 1 s target is not met yet and stays in
+`signoff/pending`. The cycles of a locked power-up scatter by 0.106 % rms at tt, which keeps the lock
+test's 0.5 % clear.
 
 | bench | CPU time, one corner | where measured |
 |---|---|---|
-| tran | over 30 minutes at tt and ss (stopped at the limit), 18 minutes at ff before the timestep failure | `.ci/run` and `signoff sim` runs of this revision |
-| null | about 18 s a sample, 20 samples | design runs |
-| reg | 1.5 to 5 s | design runs |
-| logic | about 1 s | `.ci/run` |
-| ota_offset, bridge_tc, reg_dv | 17 s, 34 to 63 s, 2 to 8 s | design runs |
-| vco | about 5 minutes | `signoff sim ... vco --corner tt` of this revision |
-| comp | about 4 s nominal, 75 s for 20 samples | design runs |
+| tran | 11.8, 11.1 and 11.5 minutes at tt, ss and ff (1.48, 1.39 and 1.44 s an output cycle), with up to six simulations sharing the 8 cores | `signoff sim signoff/silo.toml tran --corner C` of this revision |
+| drift, line (tt) | about 12 minutes for the calibration and 5 to 6 minutes for each held run of 256 cycles (1.2 to 1.45 s an output cycle) | `signoff sim benches/long.toml drift` and `line` of this revision |
+| null | about 14 s for 20 samples on 2 jobs | `make mc` of this revision |
+| reg, ota_start, ota_ac | 1 to 5 s each | design runs |
+| comp | 6 s | `signoff sim ... comp --corner tt` of this revision |
+| ota_offset, bridge_tc, reg_dv | 17 s, 34 to 63 s, 2 to 8 s | design runs of the first landing |
+| vco | about 5 minutes | design runs of the first landing |
+| logic | about 1 s | design runs |
 
-On 2 cores the CI budget is set by the three power-up runs, two at a time, so about 60 minutes for
-them plus about 10 minutes for the rest, inside the 120-minute limit. On 8 cores CI took 32 minutes,
-just over the 30-minute aim, set by the power-up runs that stop at their limit. The drift and line
-benches can come back into CI only once the whole circuit runs several times faster.
+CI runs the three power-up runs side by side and the short benches around them, so on 8 cores it takes
+about as long as the slowest power-up, near 12 minutes. On 2 cores the power-ups run two at a time, about
+35 minutes, inside the 120-minute limit. The drift and line benches stay outside CI for now. Each needs a
+power-up and three held runs, about 30 minutes a corner, and both are still open.

@@ -23,6 +23,20 @@ simulations.
   1.15, so the pair's PTAT term (527 ppm/K) already equals res_high_po's linear TC. One res_generic_po
   segment (1.6 % of R_REF) is kept as the specified series pair, and the residual drift is the tc2 bend
   (bridge_tc bench, 0.12 % at every corner).
+- **The OTA woke 9 ms after the ramp.** Its folding sources and their diode were series stacks of 10 and
+  25 pfet_01v8 at L = 20 um, about 3,500 um2 of gate on VBP charged by 1 nA, so the first SAR trials saw a
+  dead OTA (ota_start t_half 9.0, 9.9 and 8.3 ms at tt, ss, ff). The stacks were there because the kit's
+  continuous models have no bin beyond L = 20 um (single devices at L = 50 to 150 um fail with "could not
+  find a valid modelname"). Fixed with single W = 40, L = 20 um folding sources (their area is kept for the
+  null figure), an lvt pull-down on VBP whose gate senses FP, so it acts only while the pair holds FP low,
+  and the cascode PMOS bias taken from VCP: 0.64, 0.76 and 0.59 ms. A first cut at W = 20 read 1.487 %
+  on null, and a standard-Vt pull-down barely conducted at ss (1.33 ms).
+- **ota_start failed before its first step at ss.** The nfet_01v8 W = 0.42, L = 20 um bin at ss has a
+  negative Pclm, which BSIM4 treats as fatal in a transient ("timestep too small; initial timepoint").
+  The VCN diode is W = 1 um.
+- **The mirror and fold stacks put poles near crossover.** 400 um2 of gate on the mirror node XL at 1 nA
+  and the fold stacks gave 8.8 to 9.3 deg of transconductance phase lag at 420 Hz (ota_ac). Single
+  W = 4, L = 20 um mirror devices give 2.78 to 2.89 deg, at 0.2 mV more offset a side.
 
 ## Regulators
 
@@ -43,6 +57,12 @@ simulations.
   reference arm has +514 ppm/K. Fixed with a PTAT offset from an 8:1 pair in the replica amplifier.
 - **Mismatch pushed the top OTA output to 0.61 of its tail** (V_TOP sigma 21 mV). A single small replica
   source (W/L 1/4). Fixed with 4/16 units.
+- **One lumped replica resistor cost 22 deg of replica-loop margin.** Merging the reg_top replica
+  (16 segments of 3200 um) and the nulling resistor (14 of 678 um) into single res_xhigh_po instances
+  put half of each one's poly capacitance on its end nodes, and the reg bench at tt read 50.5 deg for the
+  replica loop and 56.7 deg for pm_top, against 72.7 and 66.3 deg before. Four replica segments and two
+  nulling segments give 70.5 and 66.1 deg (pm_top 65.8 to 68.0 deg over the corners), with 6 bodies
+  in place of 30.
 - **nfet_01v8 at L = 24 um has no model bin** ("could not find a valid modelname"). L = 20 um is used.
 
 ## VCO, phase generator and comparator
@@ -64,8 +84,45 @@ simulations.
 - **The ring did not start at ss** with L = 0.5 um input devices. L = 1 um is used.
 - **The restorer missed the low-swing ring.** A plain first stage could not see the 0 to 0.45 V ring
   nodes. Its first stage is a copy of a ring stage with its NMOS at half the ring's current density.
+- **A divide-by-two VCO for a 50 % clock was tried and not taken.** The lock follows the duty of the
+  phases, and the ring starved on its pull-up gives about 36 %. The attempt ran the ring at twice the
+  output frequency and divided it by a static six-NAND edge-triggered flip-flop, for 49.95 to 49.99 %
+  duty at tt, ss and ff in the vco bench. Its steps, for the next attempt:
+  - A transmission-gate master-slave divider raced at ff, because the clock complement opens the master
+    one gate before the true clock closes the slave, and OUT toggled on both edges.
+  - The restorer drew 17.7 nA at the doubled frequency, because its first stage rose at 1.1 nA and the
+    30 nA second stage conducted through a microsecond-long edge. Limits of about 2.2, 9, 70 nA and 3 uA
+    brought silo_vco plus silo_phase to 26.4 nA at tt. With the first-stage limiter at 6 units that stage
+    tripped above the ring's 0.3 V swing at ff and stopped, so its nfet ran at half the ring's current
+    density with the ring's channel length.
+  - At ff the ring nodes swung only 0.3 to 0.5 V, RO rose slowly and the flip-flop toggled more than once
+    per ring period. A low-Vt first stage and 18 nA and 140 nA limits on stages 2 and 3 did not cure it.
+  - In the power-up bench at tt the same netlist toggled OUT on both edges of RO with glitches of 0.02
+    to 0.5 us, and ngspice stopped with "time reversal" errors from the Icarus shim at 2.37 ms.
+  - About 8 fF of MIM on each shifter node SB0 to SB3 let a code step bench run its four steps at ff
+    without "timestep too small". The landed VCO keeps its bare shifter nodes; its ff power-up run of this
+    revision finished without a solver failure.
+  The duty repair is listed in signoff/pending.
+- **The phase generator without resistors was not taken either.** It was built from two cross-coupled
+  NOR gates with a weak always-on pfet (0.42/12 um) beside each output for the gap (8.6 ns at tt, 5.5 ns
+  at ff; at the supply end of the NOR stack the gap was only 0.7 ns). With the landed VCO it locked at
+  tt (33.267 kHz, 127.5 nA, 9 min 41 s of CPU for 480 cycles against about 11 min), but its cycles
+  scattered by 0.134 % rms against 0.106 %, and lock_cycles read 374 against 262, too close to 400.
 - **The VCO bench's stop fired at t = 0,** because the divider output is low before the first edge. The
   stop is armed by a flip-flop.
+- **Turning the comparator off pulled VCTRL down by about 30 mV.** The header collapsed the preamp's
+  tail and drains, and its input device on VCTRL went into strong inversion. The preamp now runs from VDD
+  and EN opens switches in its tail and in both drains, so the pair keeps its gate-source voltage while
+  off. Gating the tail alone still moved VCTRL by 3.8 mV (W = 30, L = 10) and 2.6 mV (W = 100, L = 3),
+  because the kit's model gives the pair 0.4 to 0.7 pF of gate capacitance in weak inversion. With the
+  drain switches the step is 0.34 to 0.54 mV at tt, ss and ff on 18 pF (comp bench). After a long time
+  off, leakage pulls the floating pair to about 3 mV and a fresh enable kicks VCTRL by +24 to +41 mV. The
+  comparator is enabled only under PRECHARGE at power-up, so that step is absorbed.
+- **The comparator never decided at ss.** Its standard-Vt PMOS loads put the preamp outputs at 0.31 V
+  at 1.5 V and 0 C, below the latch's threshold. The loads are pfet_01v8_lvt.
+- **Open: comparator offset 1.30 mV at 3 sigma** at tt and ff over 20 samples, against the 1 mV that half
+  a code step needs (1.18 mV before the input pair went to W = 100, L = 3). A pair of 600 um2 raised the
+  power-down step to 1.00 mV.
 
 ## Whole circuit and benches
 
@@ -79,19 +136,17 @@ simulations.
 - **reltol = 1e-4 made the whole circuit seven times slower.** 2 ms of the power-up took 323 s and 96,000
   iterations at reltol = 1e-4 against 49 s and 9,900 iterations at the default 1e-3. The benches run at
   the default.
-- **The rails start far from their targets.** Until the ring runs, the switched arm draws nothing, so
-  reg_top's feed-forward source pulls V_TOP toward VDD (1.77 V at tt) and the 12 nA OTA slews it back at
-  about 0.45 V/ms once the bridge is clocked. The VCO's bias decoupling (200 fF MIM on three bias nodes)
-  held the ring near 11 kHz for the first 2 ms. The decoupling is now 50 fF and the start-up logic waits
-  96 cycles after POR_N, at the slowest code, before its first trial.
-- **The OTA does not slew while INP is above about 1 V.** With V_TOP near VDD the pair leaves its input
-  range and the output current falls to nearly zero, so VCTRL sits at VMID until the rails settle. This is
-  a start-up delay, listed with the lock figures.
+- **The rails take about 3 ms to reach their targets.** An earlier note here said that V_TOP starts near
+  VDD; that was wrong. In a held run of this revision at tt (schematic, released from VMID at 1.2 ms),
+  V_TOP was 0.30 V at 0.5 ms, 0.36 V at 1.5 ms and 1.10 V at 3 ms, and V_BOT reached 0.30 V at about
+  3.5 ms, because the regulator OTAs slew their 40 pF and 100 pF output capacitors with a few nA. The
+  VCO's bias decoupling (200 fF MIM on three bias nodes) also held the ring near 11 kHz for the first
+  2 ms and is now 50 fF. The start-up logic waits 96 cycles after POR_N, at the slowest code, before its
+  first trial, about 5 ms at tt. Open: listed in signoff/pending.
 
 ## Power-up bench attempts
 
-The tran rows (freq_locked, locked, lock_cycles, idd) have no figure yet. Each attempt below is a run of
-`benches/tran.sp` on the schematics.
+Each attempt below is a run of `benches/tran.sp` on the schematics. The fifth is the first that locks.
 
 1. reltol = 1e-4 and a 0.1 us print step: after 16 CPU-minutes the run was still inside the first
    millisecond. Cause: the near-zero supply at the start of the ramp and the tight reltol (entries above).
@@ -110,5 +165,10 @@ The tran rows (freq_locked, locked, lock_cycles, idd) have no figure yet. Each a
    so the run is void. Read as an indication only, its output shows the search finishing at edge 209
    with code 0011, the frequency creeping from 29.4 to 30.0 kHz over the last 200 cycles with cycles
    scattered by about 1 %, so not locked by the row's definition, and 125 nA of supply current over the
-   last 20 cycles. The bridge therefore balanced near 30 kHz in the whole circuit, against 32.77 kHz for
-   the bridge alone with ideal phases. Open: the cause of the 9 % shift is not found yet.
+   last 20 cycles. An earlier version of this note read that as the bridge balancing near 30 kHz. It was
+   not: code 0011 tops out near 30.5 kHz at tt, so the creep was VCTRL pinned at the top of that code's
+   range, after the first two trials had been decided on a dead OTA (its bias woke at about 9 ms).
+5. This revision (the OTA, comparator and regulator repairs, the VCO and phase generator of the first
+   landing): tt locks at 33.270 kHz on code 1000 with lock_cycles 262 and 127.1 nA, ss at 26.871 kHz
+   (260 cycles, 108.7 nA) and ff at 42.820 kHz (355 cycles, 164.0 nA), with 1.39 to 1.48 s of CPU an
+   output cycle (`signoff sim signoff/silo.toml tran --corner C`).
