@@ -4,8 +4,7 @@ SILO held run: the calibrated code from sources, precharged, then released
 .include $ROOT/benches/silo_env.inc
 
 * HELD CODE AND PRECHARGE
-* The code reaches the VCO through the same kit buffers that the logic drives, and the
-* comparator stays off, as after calibration.
+* The code reaches the VCO through the same kit buffers that the logic drives.
 * Release after the rails have settled, about 3.5 ms after the ramp at tt.
 .param code=8 release=4m
 vc3 l_c3 0 pwl(0 0 {ramp} {vdd * floor(code / 8)})
@@ -18,7 +17,10 @@ xout_c2 l_c2 0 0 vdd vdd c2 sky130_fd_sc_hd__buf_1
 xout_c1 l_c1 0 0 vdd vdd c1 sky130_fd_sc_hd__buf_1
 xout_c0 l_c0 0 0 vdd vdd c0 sky130_fd_sc_hd__buf_1
 xout_pre l_precharge 0 0 vdd vdd precharge sky130_fd_sc_hd__buf_1
-rcomp_en comp_en 0 10k
+* The comparator is enabled from the end of the ramp to the release, as the logic does. A comparator
+* never enabled since power-up let V_TOP run away about 2 ms after the release at tt.
+vcomp_en l_comp_en 0 pwl(0 0 {ramp} 0 {ramp + 1n} {vdd} {release} {vdd} {release + 1n} 0)
+xout_en l_comp_en 0 0 vdd vdd comp_en sky130_fd_sc_hd__buf_1
 rcomp_clk comp_clk 0 10k
 
 * RUN END
