@@ -71,8 +71,8 @@ not built is listed in `signoff/pending`, which CI prints.
 | locked | 1 | 1 / 1 / 1 | tt / ss / ff | schematic | met |
 | lock_cycles | at most 400 cycles | 262 / 260 / 355 | tt / ss / ff | schematic | met |
 | supply current while locked | at most 220 nA (stretch 130) | 127.1 nA | tt | schematic | met, stretch met |
-| drift over 0 to 70 C | at most 0.75 % | not measured | tt | schematic | held-code bench outside CI; its 27 C held run lost V_TOP regulation (below) |
-| line sensitivity | at most 1 %/V | not measured | tt | schematic | held-code bench outside CI; its 1.5 and 1.8 V held runs lost V_TOP regulation |
+| drift over 0 to 70 C | at most 0.75 % | not measured | all | schematic | held-code bench outside CI; held runs lose the rails (below) |
+| line sensitivity | at most 1 %/V | not measured | tt | schematic | held-code bench outside CI; 33.320 kHz at 1.5 V, the other supplies not finished |
 | null imbalance, 3 sigma of 20 samples | at most 2 % | 1.314 % | ss | schematic | met |
 | reg_top phase margin | at least 55 deg | 65.8 to 68.0 deg | all | schematic | met |
 | reg_bot phase margin | at least 55 deg | 118.5 to 129.2 deg | all | schematic | met |
@@ -86,12 +86,12 @@ bridge's balance follows the clock's duty (about 0.18 % of frequency per percent
 near 36 %. A 50 % clock is the open repair. The power-up at ss and ff locks at the bridge's own
 frequency for those corners (26.871 and 42.820 kHz), which the specification does not bound.
 
-The held-code runs of `make drift` and `make line` at tt calibrated on code 1000 at 33.270 kHz. The 0 C
-held run locked at 33.296 kHz with Delta V at 798.3 mV. The 27 C and 1.5 V held runs locked near
-33.3 kHz after their release at 4 ms and then lost V_TOP regulation, 2.2 ms and 0.8 ms after release:
-V_TOP rose to VDD over about 2 ms, V_BOT fell to about 0.25 V and the loop settled near 40.9 kHz and
-38.7 kHz. The power-up runs, which release the loop at the end of calibration, held lock to their end.
-The cause is not found yet, and both rows stay open in `signoff/pending`.
+The held-code runs of `make drift` and `make line` at tt calibrated on code 1000 at 33.270 kHz. The
+1.5 V held run locked at 33.320 kHz with Delta V at 796.7 mV. The 0 C held run locked at 33.29 kHz and
+then, at about 7.9 ms, left the supply range on both rails, and earlier held runs with the comparator
+never enabled lost V_TOP regulation 1 to 2 ms after their release, so there is no drift or line figure
+yet. The drift bench's calibration at ss and ff (1.8 V, 27 C) stopped on "timestep too small". These
+are listed in `signoff/pending` and `doc/failures.md`.
 
 | block figure | tt | ss | ff |
 |---|---|---|---|
@@ -186,6 +186,7 @@ test's 0.5 % clear.
 | logic | about 1 s | design runs |
 
 CI runs the three power-up runs side by side and the short benches around them, so on 8 cores it takes
-about as long as the slowest power-up, near 12 minutes. On 2 cores the power-ups run two at a time, about
+about as long as the slowest power-up. One `.ci/run` of this revision in a clean clone with an empty HOME
+took 14 minutes (41 CPU-minutes) on 8 cores shared with four other simulations, and ended SIGNOFF OPEN. On 2 cores the power-ups run two at a time, about
 35 minutes, inside the 120-minute limit. The drift and line benches stay outside CI for now. Each needs a
 power-up and three held runs, about 30 minutes a corner, and both are still open.

@@ -143,6 +143,21 @@ simulations.
   VCO's bias decoupling (200 fF MIM on three bias nodes) also held the ring near 11 kHz for the first
   2 ms and is now 50 fF. The start-up logic waits 96 cycles after POR_N, at the slowest code, before its
   first trial, about 5 ms at tt. Open: listed in signoff/pending.
+- **Held runs lose the rails after a few milliseconds of lock.** The first held runs of this revision
+  kept COMP_EN low from power-up. At tt the 27 C and 1.5 V runs locked near 33.3 kHz after the release at
+  4 ms, and then V_TOP rose to VDD over about 2 ms, V_BOT fell to about 0.25 V and the loop settled near
+  40.9 and 38.7 kHz; the 0 C run held to its end. The 27 C deck held 33.28 kHz to its end (8.6 ms) both
+  with COMP_EN high from 0.2 to 3 ms and with the first landing's reg_top (replica in 16 segments rather
+  than 4). The held bench now enables the comparator until its release, as the logic does. In its next
+  run at tt the 0 C held run locked at 33.29 kHz and then, at about 7.9 ms, V_TOP and V_BOT read -0.92 V
+  and 3.78 V, outside the supply, which points to a false solution of the simulator (the kit's
+  res_xhigh_po body can give one) rather than a state of the circuit, while the 1.5 V held run stayed
+  locked (33.320 kHz, Delta V 796.7 mV). The power-up runs, which hold lock for about 8 ms after
+  CAL_DONE, never showed it. Open: listed in signoff/pending.
+- **Calibration runs at ss and ff, 1.8 V, 27 C stopped on "timestep too small".** The drift bench
+  calibrates every corner at 1.8 V and 27 C, a crossing that the power-up bench does not run. At ss the
+  step failed on the body node of a silo_phase nfet at 8.1 ms, and at ff on the shifter node SB3 at
+  7.2 ms, the case that the shifter-node capacitors of the divide-by-two VCO attempt mended. Open.
 
 ## Power-up bench attempts
 
