@@ -94,11 +94,15 @@ def lock(edges, done_time, tolerance=0.005, last=20, hold=40):
 
 # WINDOW MEANS
 
+def check_window(time, start, stop):
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run, {time[0]:g} to {time[-1]:g} s")
+
+
 def window_mean(time, value, start, stop):
     """Mean of value over [start, stop], by the trapezoid rule on the simulator's own points."""
     time, value = np.asarray(time, float), np.asarray(value, float)
-    if not time[0] <= start < stop <= time[-1]:
-        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run, {time[0]:g} to {time[-1]:g} s")
+    check_window(time, start, stop)
     inside = (time > start) & (time < stop)
     points = np.concatenate(([start], time[inside], [stop]))
     values = np.concatenate((np.interp([start], time, value), value[inside], np.interp([stop], time, value)))
@@ -108,8 +112,7 @@ def window_mean(time, value, start, stop):
 def charge_current(time, charge_volts, start, stop, farad):
     """Mean current over [start, stop] from an integrator's voltage, which holds the charge drawn."""
     time, charge_volts = np.asarray(time, float), np.asarray(charge_volts, float)
-    if not time[0] <= start < stop <= time[-1]:
-        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run, {time[0]:g} to {time[-1]:g} s")
+    check_window(time, start, stop)
     drawn = np.interp([start, stop], time, charge_volts) * farad
     current = float(drawn[1] - drawn[0]) / (stop - start)
     if not current > 0:

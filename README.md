@@ -102,7 +102,7 @@ are listed in `signoff/pending` and `doc/failures.md`.
 | drift that it predicts, 0 to 70 C (%) | 0.127 | 0.134 | 0.124 |
 | OTA transconductance (nS) and its phase lag at 420 Hz (deg) | 47.5 / 2.78 | 50.8 / 2.88 | 42.7 / 2.89 |
 | Delta V at 27 C (mV) | 797.2 | 795.8 | 797.0 |
-| Delta V, largest change over 0 to 70 C (mV) | 2.40 | 2.11 | 3.51 |
+| Delta V, largest change over 0 to 70 C (mV) | 2.40 | 2.11 | 3.52 |
 | Delta V, largest change over 1.5 to 1.95 V (mV) | 1.99 | 1.93 | 2.02 |
 | VCO at VMID, codes 0 / 8 / 15 (kHz) | 18.49 / 32.11 / 43.07 | 14.19 / 25.94 / 35.65 | 26.60 / 44.23 / 58.05 |
 | VCO relative gain at code 8 (1/V) | 3.49 | 4.22 | 2.84 |
@@ -113,10 +113,9 @@ are listed in `signoff/pending` and `doc/failures.md`.
 | comparator decision after the clock edge, 2 mV input (ns) | 0.27 | 1.7 | 0.14 |
 | comparator current on / off (nA) | 31.6 / 0.011 | 30.1 / 0.008 | 42.0 / 0.022 |
 
-The OTA, bridge_tc and comparator figures are from `signoff sim signoff/silo.toml ota_offset bridge_tc
-comp --corner tt,ss,ff` of this revision, ota_ac from design runs of the same OTA. The regulator and VCO
-figures are from the first landing's runs; the Delta V figures were rerun at tt on the merged regulators
-and moved by under 0.1 mV. The bridge_tc frequency uses the drawn 2 pF, so it omits the MIM corner and the
+The OTA, bridge_tc, Delta V and comparator figures are from `signoff sim signoff/silo.toml ota_offset
+bridge_tc reg_dv comp --corner tt,ss,ff` of this revision, ota_ac from design runs of the same OTA. The
+VCO figures are from the first landing's runs, on the same silo_vco and silo_phase. The bridge_tc frequency uses the drawn 2 pF, so it omits the MIM corner and the
 switches' parasitics, which is why the locked ss and ff frequencies differ from it. The kit's
 res_xhigh_po has no temperature coefficient in ngspice, so only R_REF's TC and the pair's offset act on
 the predicted drift.
@@ -170,7 +169,7 @@ described in `tests/cases/`.
 The whole circuit costs 1.39 to 1.48 s of one core for each output cycle, from the timed power-up runs
 below (480 cycles each, gear integration, default tolerances, with the XSPICE devices forcing trtol to
 1). The first landing cost 4.3 s. Most of the saving comes from fewer res_xhigh_po bodies (70 down to
-31) and an OTA of 20 MOSFETs in place of about 90. The 1 s target is not met yet and stays in
+31) and an OTA of 20 MOSFETs in place of about 125. The 1 s target is not met yet and stays in
 `signoff/pending`. The cycles of a locked power-up scatter by 0.106 % rms at tt, which keeps the lock
 test's 0.5 % clear.
 
@@ -178,7 +177,7 @@ test's 0.5 % clear.
 |---|---|---|
 | tran | 11.8, 11.1 and 11.5 minutes at tt, ss and ff (1.48, 1.39 and 1.44 s an output cycle), with up to six simulations sharing the 8 cores | `signoff sim signoff/silo.toml tran --corner C` of this revision |
 | drift, line (tt) | about 12 minutes for the calibration and 5 to 6 minutes for each held run of 256 cycles (1.2 to 1.45 s an output cycle) | `signoff sim benches/long.toml drift` and `line` of this revision |
-| null | about 14 s for 20 samples on 2 jobs | `make mc` of this revision |
+| null | about 14 s for 20 samples on 2 jobs | `signoff sim ... null --corner ss --samples 20 --at vdd=1.5 -j 2` of this revision |
 | reg, ota_start, ota_ac | 1 to 5 s each | design runs |
 | comp | 6 s | `signoff sim ... comp --corner tt` of this revision |
 | ota_offset, bridge_tc, reg_dv | 17 s, 34 to 63 s, 2 to 8 s | design runs of the first landing |
@@ -186,7 +185,8 @@ test's 0.5 % clear.
 | logic | about 1 s | design runs |
 
 CI runs the three power-up runs side by side and the short benches around them, so on 8 cores it takes
-about as long as the slowest power-up. One `.ci/run` of this revision in a clean clone with an empty HOME
-took 14 minutes (41 CPU-minutes) on 8 cores shared with four other simulations, and ended SIGNOFF OPEN. On 2 cores the power-ups run two at a time, about
+about as long as the slowest power-up. Two `.ci/run` passes of this revision in a clean clone with an empty HOME
+took 14 and 12 minutes (41 and 36 CPU-minutes) on 8 cores, the first shared with four other
+simulations, and ended SIGNOFF OPEN. On 2 cores the power-ups run two at a time, about
 35 minutes, inside the 120-minute limit. The drift and line benches stay outside CI for now. Each needs a
 power-up and three held runs, about 30 minutes a corner, and both are still open.

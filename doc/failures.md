@@ -143,6 +143,13 @@ simulations.
   VCO's bias decoupling (200 fF MIM on three bias nodes) also held the ring near 11 kHz for the first
   2 ms and is now 50 fF. The start-up logic waits 96 cycles after POR_N, at the slowest code, before its
   first trial, about 5 ms at tt. Open: listed in signoff/pending.
+- **The drift and line benches could not run.** Their command bench listed only silo_bridge in its
+  cell key, so $SIGNOFF_NETLIST held no other block and ngspice stopped on "unknown subckt" for
+  silo_reg_top. The benches now list every cell of silo_top and the kit buffer.
+- **Held runs were released while the rails were still ramping.** The held bench released VCTRL at
+  1.2 ms, but the rails reach their targets only at about 3.5 ms at tt, so a held run's step response
+  mixed the loop with the rails' own start-up. The release is now at 4 ms, and the run ends on the 256th
+  output edge so that about 125 cycles follow it.
 - **Held runs lose the rails after a few milliseconds of lock.** The first held runs of this revision
   kept COMP_EN low from power-up. At tt the 27 C and 1.5 V runs locked near 33.3 kHz after the release at
   4 ms, and then V_TOP rose to VDD over about 2 ms, V_BOT fell to about 0.25 V and the loop settled near
