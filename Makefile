@@ -10,7 +10,7 @@ CORNER ?= tt
 VDD ?= 1.8
 TEMP ?= 27
 
-.PHONY: all netlist cosim tran mc drift line pytest signoff test clean
+.PHONY: all netlist cosim tran mc drift line step pytest signoff test clean
 
 all: netlist cosim
 
@@ -38,12 +38,15 @@ tran: all
 mc: all
 	signoff sim signoff/silo.toml null --corner ss --samples 20 --at vdd=$(VDD)
 
-# Held-code drift and line runs, too long for CI at the present simulation speed.
+# HELD-CODE BENCHES
 drift: all
-	signoff sim benches/long.toml drift --corner $(CORNER)
+	signoff sim signoff/silo.toml drift --corner $(CORNER)
 
 line: all
-	signoff sim benches/long.toml line --corner tt
+	signoff sim signoff/silo.toml line --corner tt
+
+step: all
+	signoff sim signoff/silo.toml step --corner $(CORNER)
 
 # TESTS
 pytest:

@@ -1,36 +1,44 @@
-SILO held run: the calibrated code from sources, precharged, then released
+SILO held run: the calibrated code from its operating point, precharged, then released
 .include $ROOT/spice/silo_core.spice
 .include $ROOT/spice/silo_top.spice
 .include $ROOT/benches/silo_env.inc
 
-* HELD CODE AND PRECHARGE
+* PRECHARGED START
+* Every source starts at its final value, so the rails and biases start from the operating point
+* that calibration left them in, and the comparator is off, as after calibration.
+.param settled=1
+.ic v(xsilo.xvco.r1)=0 v(charge)=0 v(xsilo.vtop)=1.1 v(xsilo.vbot)=0.3
+
+* HELD CODE
 * The code reaches the VCO through the same kit buffers that the logic drives.
-* Release after the rails have settled, about 3.5 ms after the ramp at tt.
-.param code=8 release=4m
-vc3 l_c3 0 pwl(0 0 {ramp} {vdd * floor(code / 8)})
-vc2 l_c2 0 pwl(0 0 {ramp} {vdd * (floor(code / 4) - 2 * floor(code / 8))})
-vc1 l_c1 0 pwl(0 0 {ramp} {vdd * (floor(code / 2) - 2 * floor(code / 4))})
-vc0 l_c0 0 pwl(0 0 {ramp} {vdd * (code - 2 * floor(code / 2))})
-vpre l_precharge 0 pwl(0 0 {ramp} {vdd} {release} {vdd} {release + 1n} 0)
+.param code=8
+vc3 l_c3 0 {vdd * floor(code / 8)}
+vc2 l_c2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+vc1 l_c1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+vc0 l_c0 0 {vdd * (code - 2 * floor(code / 2))}
 xout_c3 l_c3 0 0 vdd vdd c3 sky130_fd_sc_hd__buf_1
 xout_c2 l_c2 0 0 vdd vdd c2 sky130_fd_sc_hd__buf_1
 xout_c1 l_c1 0 0 vdd vdd c1 sky130_fd_sc_hd__buf_1
 xout_c0 l_c0 0 0 vdd vdd c0 sky130_fd_sc_hd__buf_1
-xout_pre l_precharge 0 0 vdd vdd precharge sky130_fd_sc_hd__buf_1
-* The comparator is enabled from the end of the ramp to the release, as the logic does. A comparator
-* never enabled since power-up let V_TOP run away about 2 ms after the release at tt.
-vcomp_en l_comp_en 0 pwl(0 0 {ramp} 0 {ramp + 1n} {vdd} {release} {vdd} {release + 1n} 0)
+vcomp_en l_comp_en 0 0
 xout_en l_comp_en 0 0 vdd vdd comp_en sky130_fd_sc_hd__buf_1
 rcomp_clk comp_clk 0 10k
 
+* RELEASE
+* PRECHARGE holds VCTRL at VMID for the first 32 output edges, while REF settles to its ripple.
+apre [q5 q6 q7] d_pre count_nor
+.model count_nor d_nor
+apre_level [d_pre] [l_precharge] hold_level
+.model hold_level dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
+xout_pre l_precharge 0 0 vdd vdd precharge sky130_fd_sc_hd__buf_1
+
 * RUN END
-* The 256th output edge.
-aend [q8 q8] d_end count_and
+* The 150th output edge: 128 + 16 + 4 + 2.
+aend [q7 q4 q2 q1] d_end count_and
 aend_level [d_end] [run_end] count_level
 
 * Gear integration keeps trapezoidal ringing off the supply current. The charge and current
-* tolerances stay at their defaults, which cost about 1 % of the ring's free-running frequency
-* against 1e-16 and 1e-15 but run the whole circuit 1.5 times faster.
+* tolerances stay at their defaults, as in the power-up bench.
 .option method=gear
 
 .control

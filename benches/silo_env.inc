@@ -1,14 +1,15 @@
 * Bench around silo_top: ramped supply, references and bias currents, with a cycle counter on the output.
+* With settled=1 every source starts at its final value, so a run starts from the operating point.
 * Every bench current is taken from vdd, so the supply source carries all of it.
 
-.param ramp=100u
+.param ramp=100u settled=0
 .param ib_ota=2n ib_top=3n ib_bot=3n ib_vco=3n ib_comp=3n
 
 * SUPPLY
 * The decoupling capacitor sits ahead of the sense source, so only the circuit's own current is
 * integrated. The supply current is read as charge, because single-point spikes of the branch
 * current spoiled a window mean of it.
-vsupply supply 0 pwl(0 0 {ramp} {vdd})
+vsupply supply 0 pwl(0 {settled * vdd} {ramp} {vdd})
 rsupply supply vdd_source 1
 csupply vdd_source 0 1n
 vsense vdd_source vdd 0
@@ -20,19 +21,19 @@ ccharge charge 0 1n
 rcharge charge 0 1e14
 
 * REFERENCES
-vref_top ref_top_src 0 pwl(0 0 {ramp} 1.1)
+vref_top ref_top_src 0 pwl(0 {settled * 1.1} {ramp} 1.1)
 rref_top ref_top_src vref_top 100k
-vref_bot ref_bot_src 0 pwl(0 0 {ramp} 0.3)
+vref_bot ref_bot_src 0 pwl(0 {settled * 0.3} {ramp} 0.3)
 rref_bot ref_bot_src vref_bot 100k
-vref_mid ref_mid_src 0 pwl(0 0 {ramp} 0.75)
+vref_mid ref_mid_src 0 pwl(0 {settled * 0.75} {ramp} 0.75)
 rref_mid ref_mid_src vmid 100k
 
 * BIAS CURRENTS
-iota vdd ib_ota pwl(0 0 {ramp} {ib_ota})
-itop vdd ib_top pwl(0 0 {ramp} {ib_top})
-ibot vdd ib_bot pwl(0 0 {ramp} {ib_bot})
-ivco vdd ib_vco pwl(0 0 {ramp} {ib_vco})
-icomp vdd ib_comp pwl(0 0 {ramp} {ib_comp})
+iota vdd ib_ota pwl(0 {settled * ib_ota} {ramp} {ib_ota})
+itop vdd ib_top pwl(0 {settled * ib_top} {ramp} {ib_top})
+ibot vdd ib_bot pwl(0 {settled * ib_bot} {ramp} {ib_bot})
+ivco vdd ib_vco pwl(0 {settled * ib_vco} {ramp} {ib_vco})
+icomp vdd ib_comp pwl(0 {settled * ib_comp} {ramp} {ib_comp})
 
 * OSCILLATOR
 xsilo vdd 0 vref_top vref_bot vmid ib_ota ib_top ib_bot ib_vco ib_comp

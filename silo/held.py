@@ -1,4 +1,4 @@
-"""Drift and line benches: calibrate once through the logic at 27 C and 1.8 V, then hold the code."""
+"""Held-code benches: calibrate once through the logic at 27 C and 1.8 V, then hold the code."""
 
 import os
 import subprocess
@@ -14,11 +14,16 @@ CALIBRATION = {"temp": 27.0, "vdd": 1.8}
 CONDITIONS = {
     "drift": [{"temp": 0.0, "vdd": 1.8}, {"temp": 27.0, "vdd": 1.8}, {"temp": 70.0, "vdd": 1.8}],
     "line": [{"temp": 27.0, "vdd": 1.5}, {"temp": 27.0, "vdd": 1.8}, {"temp": 27.0, "vdd": 1.95}],
+    "step": [{"temp": 27.0, "vdd": 1.8}],
 }
+RELEASE_EDGE = 32  # benches/held.sp
+LAST = 20
+SETTLED_PCT = 0.1  # mean of the last 20 cycles against the 20 before them
+LOCK_PCT = 0.5
 
 
 class BenchError(Exception):
-    """A simulation of the bench failed."""
+    """A simulation of the bench failed, or its result is undecided."""
 
 
 def deck(root, template, header, netlist, settings):
@@ -56,19 +61,35 @@ def held_figures(path):
     vdd = float(np.max(out[time >= time[-1] / 2]))
     edges = measure.rising_edges(time, out, vdd / 2)
     frequencies = measure.cycle_frequencies(edges)
-    if frequencies.size < 60:
-        raise measure.MeasureError(f"{frequencies.size} cycles in a held run, fewer than 60")
-    window = (float(edges[-21]), float(edges[-1]))
-    reference = float(np.mean(frequencies[-20:]))
-    spread = float(np.max(np.abs(frequencies[-40:] / reference - 1.0)))
+    if frequencies.size < 2 * LAST + RELEASE_EDGE:
+        raise measure.MeasureError(f"{frequencies.size} cycles in a held run, fewer than {2 * LAST + RELEASE_EDGE}")
+    window = (float(edges[-LAST - 1]), float(edges[-1]))
+    reference = float(np.mean(frequencies[-LAST:]))
+    trend = abs(float(np.mean(frequencies[-2 * LAST:-LAST])) / reference - 1.0) * 100.0
     top = measure.window_mean(*columns["vtop"], *window)
     bottom = measure.window_mean(*columns["vbot"], *window)
-    return {"freq_hz": reference, "settled_pct": spread * 100.0, "dv_v": top - bottom}
+    return {"freq_hz": reference, "trend_pct": trend, "dv_v": top - bottom,
+            "frequencies": frequencies}
+
+
+def step_response(frequencies):
+    """Overshoot in percent of the step, and cycles from the release until every later cycle lies
+    within 0.5 % of the final frequency."""
+    before = float(np.mean(frequencies[RELEASE_EDGE - 10:RELEASE_EDGE - 1]))
+    final = float(np.mean(frequencies[-LAST:]))
+    after = frequencies[RELEASE_EDGE - 1:]
+    step = final - before
+    if abs(step) < 1e-3 * final:
+        raise measure.MeasureError(f"a step of {step / final * 100:.3f} % is too small to read an overshoot")
+    overshoot = max(0.0, float(np.max((after - final) / step))) * 100.0
+    outside = np.nonzero(np.abs(after / final - 1.0) * 100.0 > LOCK_PCT)[0]
+    settle = int(outside[-1]) + 1 if outside.size else 0
+    return {"step_pct": step / before * 100.0, "overshoot_pct": overshoot, "settle_cycles": settle}
 
 
 def main(argv):
     if len(argv) != 2 or argv[1] not in CONDITIONS:
-        print("usage: python3 -m silo.held drift|line", file=sys.stderr)
+        print("usage: python3 -m silo.held drift|line|step", file=sys.stderr)
         return 2
     kind = argv[1]
     root = Path.cwd()
@@ -76,33 +97,41 @@ def main(argv):
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
     # CALIBRATION
-    output = simulate(folder / "calibration", deck(root, "tran.sp", header, netlist, CALIBRATION), "ngspice.log")
+    output = simulate(folder / "calibration", deck(root, "calibrate.sp", header, netlist, CALIBRATION), "ngspice.log")
     check_temperature(output, CALIBRATION["temp"])
-    calibrated = post.power_up(folder / "calibration" / "tran.txt")
-    if not calibrated["locked"]:
-        raise BenchError("the calibration run did not lock, so there is no code to hold")
-    code = calibrated["code"]
+    code, cycles = post.calibrated_code(folder / "calibration" / "calibrate.txt")
     print(f"code = {code}")
-    print(f"cal_freq_khz = {calibrated['freq_hz'] / 1e3:.5f}")
+    print(f"cal_cycles = {cycles}")
 
     # HELD RUNS
+    # The step bench holds the next code up, so that the loop must slew a whole code step.
+    held_code = code + 1 if kind == "step" and code < 15 else code - 1 if kind == "step" else code
     frequencies = {}
     for condition in CONDITIONS[kind]:
         name = f"t{condition['temp']:g}_v{condition['vdd']:g}"
-        settings = {"code": code, **condition}
+        settings = {"code": held_code, **condition}
         output = simulate(folder / name, deck(root, "held.sp", header, netlist, settings), "ngspice.log")
         check_temperature(output, condition["temp"])
         figures = held_figures(folder / name / "held.txt")
-        key = condition["temp"] if kind == "drift" else condition["vdd"]
-        frequencies[key] = figures["freq_hz"]
+        if figures["trend_pct"] > SETTLED_PCT:
+            raise BenchError(f"{name}: the last 20 cycles differ by {figures['trend_pct']:.3f} % from the 20 "
+                             f"before them, so the held run has not settled")
         label = f"{condition['temp']:g}c" if kind == "drift" else f"{condition['vdd']:g}v".replace(".", "p")
         print(f"freq_{label}_khz = {figures['freq_hz'] / 1e3:.5f}")
         print(f"dv_{label}_mv = {figures['dv_v'] * 1e3:.3f}")
-        print(f"settle_{label}_pct = {figures['settled_pct']:.4f}")
+        print(f"trend_{label}_pct = {figures['trend_pct']:.4f}")
+        if kind == "step":
+            response = step_response(figures["frequencies"])
+            print(f"held_code = {held_code}")
+            print(f"step_pct = {response['step_pct']:.3f}")
+            print(f"overshoot_pct = {response['overshoot_pct']:.2f}")
+            print(f"settle_cycles = {response['settle_cycles']}")
+        key = condition["temp"] if kind == "drift" else condition["vdd"]
+        frequencies[key] = figures["freq_hz"]
 
     if kind == "drift":
         print(f"drift_pct = {measure.worst_drift(frequencies, 27.0):.4f}")
-    else:
+    elif kind == "line":
         print(f"line_pct_per_v = {measure.span_per_volt(frequencies, 1.8):.4f}")
     return 0
 

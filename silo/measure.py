@@ -92,6 +92,15 @@ def lock(edges, done_time, tolerance=0.005, last=20, hold=40):
     return result
 
 
+def scatter(edges, cycles):
+    """Rms deviation of the last `cycles` cycle frequencies from their mean, relative to it."""
+    frequencies = cycle_frequencies(edges)
+    if frequencies.size < cycles:
+        raise MeasureError(f"{frequencies.size} cycles, fewer than the {cycles} that the scatter needs")
+    last = frequencies[-cycles:]
+    return float(np.std(last) / np.mean(last))
+
+
 # WINDOW MEANS
 
 def check_window(time, start, stop):

@@ -9,6 +9,10 @@ from silo import held, measure, post
 CASES = Path(__file__).parent / "cases"
 VDD = 1.8
 EDGE = 1e-9
+STROBE_EDGE = 100
+RAIL_EDGE = 120
+RAIL_ERROR = 4e-3
+VCTRL_SLOPE = 1.0  # V/s
 
 
 def pwl(points, grid):
@@ -45,7 +49,9 @@ def synthesize(case, folder):
     before, after = (value * 1e-9 for value in case["supply_na"])
     supply = [(0.0, before), (switch - EDGE / 2, before), (switch + EDGE / 2, after), (stop, after)]
 
-    grid = np.unique(np.array([t for t, _ in out + done + supply]))
+    strobe = edges[STROBE_EDGE] + periods[STROBE_EDGE] / 2
+    marks = [strobe - EDGE / 2, strobe + EDGE / 2, edges[RAIL_EDGE], edges[RAIL_EDGE] + EDGE]
+    grid = np.unique(np.array([t for t, _ in out + done + supply] + marks))
     columns = [pwl(out, grid), pwl(done, grid)]
     for bit in (3, 2, 1, 0):
         level = VDD if case["code"] >> bit & 1 else 0.0
@@ -53,6 +59,14 @@ def synthesize(case, folder):
     current = pwl(supply, grid)
     charge = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(grid))))
     columns.append(charge / post.CHARGE_FARAD)
+
+    # the first strobe at STROBE_EDGE, the rails off their targets until RAIL_EDGE, VCTRL rising
+    strobe = edges[STROBE_EDGE] + periods[STROBE_EDGE] / 2
+    rails = edges[RAIL_EDGE]
+    columns.append(pwl([(0.0, 0.0), (strobe - EDGE / 2, 0.0), (strobe + EDGE / 2, VDD), (stop, VDD)], grid))
+    columns.append(pwl([(0.0, 1.1 + RAIL_ERROR), (rails, 1.1 + RAIL_ERROR), (rails + EDGE, 1.1), (stop, 1.1)], grid))
+    columns.append(pwl([(0.0, 0.3 - RAIL_ERROR), (rails, 0.3 - RAIL_ERROR), (rails + EDGE, 0.3), (stop, 0.3)], grid))
+    columns.append(0.75 + VCTRL_SLOPE * grid)
 
     table = np.column_stack([array for column in columns for array in (grid, column)])
     path = folder / "tran.txt"
@@ -144,6 +158,31 @@ def test_window_mean_of_pulse():
 def test_current_window_outside_run_fails():
     with pytest.raises(measure.MeasureError):
         measure.window_mean([0.0, 1.0], [1.0, 1.0], 0.5, 2.0)
+
+
+def test_first_strobe_figures(tmp_path):
+    case = load("steady_32k.json")
+    path, edges, _ = synthesize(case, tmp_path)
+    strobe = post.power_up(path)["strobe"]
+    assert strobe["time_s"] == pytest.approx(edges[STROBE_EDGE] + 0.5 / 32768.0, rel=1e-6)
+    assert strobe["vtop_v"] == pytest.approx(RAIL_ERROR, rel=1e-6)
+    assert strobe["vbot_v"] == pytest.approx(-RAIL_ERROR, rel=1e-6)
+    assert strobe["ota_a"] == pytest.approx(post.FILTER_FARAD * VCTRL_SLOPE, rel=1e-6)
+
+
+def test_steady_run_has_no_scatter(tmp_path):
+    case = load("steady_32k.json")
+    path, _, _ = synthesize(case, tmp_path)
+    assert post.power_up(path)["scatter_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_scatter_of_alternating_cycles():
+    period = 1 / 32768.0
+    periods = [period * (1 + 0.001 * (-1) ** k) for k in range(200)]
+    edges = np.concatenate(([0.0], np.cumsum(periods)))
+    assert measure.scatter(edges, 100) == pytest.approx(0.001, rel=1e-2)
+    with pytest.raises(measure.MeasureError):
+        measure.scatter(edges[:50], 100)
 
 
 def test_supply_current_sign(tmp_path):
@@ -238,7 +277,7 @@ def test_held_run_frequency_and_bridge_voltage(tmp_path):
     figures = held.held_figures(tmp_path / "held.txt")
     assert figures["freq_hz"] == pytest.approx(40000.0, rel=1e-6)
     assert figures["dv_v"] == pytest.approx(0.798, abs=1e-9)
-    assert figures["settled_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["trend_pct"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_held_run_too_short_fails(tmp_path):
@@ -258,3 +297,42 @@ def test_deck_overrides_follow_the_template(tmp_path):
     assert f".include {tmp_path}/x.inc" in lines
     assert lines.index(".param code=5") > lines.index(".param code=8")
     assert ".temp 70" in lines and lines[-1] == ".end"
+
+
+def test_step_response_of_damped_loop():
+    """A loop released at edge 32 from 2 % low, overshooting by a quarter of the step once."""
+    final = 33000.0
+    frequencies = np.full(150, final)
+    frequencies[:held.RELEASE_EDGE - 1] = final * 0.98
+    frequencies[held.RELEASE_EDGE - 1:held.RELEASE_EDGE + 9] = final * 0.99
+    frequencies[held.RELEASE_EDGE + 9:held.RELEASE_EDGE + 19] = final * 1.005
+    frequencies[held.RELEASE_EDGE + 19] = final * 1.006
+    response = held.step_response(frequencies)
+    assert response["step_pct"] == pytest.approx(100 / 98 * 2, rel=1e-6)
+    assert response["overshoot_pct"] == pytest.approx(30.0, rel=1e-6)
+    assert response["settle_cycles"] == 21
+
+
+def test_step_too_small_fails():
+    with pytest.raises(measure.MeasureError):
+        held.step_response(np.full(150, 33000.0))
+
+
+# CALIBRATION RUNS
+
+def calibration_file(case, folder):
+    path, _, _ = synthesize(case, folder)
+    table = np.loadtxt(path)[:, :2 * len(post.CALIBRATION_COLUMNS)]
+    np.savetxt(folder / "calibrate.txt", table, fmt="%.12e")
+    return folder / "calibrate.txt"
+
+
+def test_calibrated_code_and_cycles(tmp_path):
+    case = load("steady_32k.json")
+    assert post.calibrated_code(calibration_file(case, tmp_path)) == (7, 151)
+
+
+def test_calibration_without_done_fails(tmp_path):
+    case = load("never_done.json")
+    with pytest.raises(measure.MeasureError):
+        post.calibrated_code(calibration_file(case, tmp_path))
