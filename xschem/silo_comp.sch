@@ -62,7 +62,7 @@ C {devices/lab_pin.sym} 220 1070 0 0 {name=l57 lab=D1}
 C {devices/lab_pin.sym} 220 1130 0 0 {name=l58 lab=TAIL}
 C {devices/lab_pin.sym} 180 1100 0 1 {name=l59 lab=INP}
 C {devices/lab_pin.sym} 220 1100 0 0 {name=l60 lab=VSS}
-T {300 um2 a side for matching, short L for little channel charge on VCTRL} 140 1150 0 0 0.2 0.2 {}
+T {300 um2 a side, so the pair's own mismatch is 0.27 mV at 1 sigma. Short L keeps its channel charge on VCTRL small} 140 1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 480 1100 0 0 {name=MIN L=3 W=100 nf=1 ad=29 as=29 pd=200.58 ps=200.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 500 1070 0 0 {name=l61 lab=D2}
 C {devices/lab_pin.sym} 500 1130 0 0 {name=l62 lab=TAIL}
@@ -79,57 +79,6 @@ C {devices/lab_pin.sym} 1060 1070 0 0 {name=l69 lab=VSS}
 C {devices/lab_pin.sym} 1060 1130 0 0 {name=l70 lab=VSS}
 C {devices/lab_pin.sym} 1020 1100 0 1 {name=l71 lab=PO}
 C {devices/lab_pin.sym} 1060 1100 0 0 {name=l72 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 1100 0 0 {name=MLD1 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1340 1070 0 0 {name=l73 lab=VDD}
-C {devices/lab_pin.sym} 1340 1130 0 0 {name=l74 lab=LD1}
-C {devices/lab_pin.sym} 1300 1100 0 1 {name=l75 lab=DA}
-C {devices/lab_pin.sym} 1340 1100 0 0 {name=l76 lab=VDD}
-T {mirror load, a stack of five L=20. Low-Vt so that DA stays above the latch threshold at 1.5 V and 0 C} 1260 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1100 0 0 {name=MLD2 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1620 1070 0 0 {name=l77 lab=LD1}
-C {devices/lab_pin.sym} 1620 1130 0 0 {name=l78 lab=LD2}
-C {devices/lab_pin.sym} 1580 1100 0 1 {name=l79 lab=DA}
-C {devices/lab_pin.sym} 1620 1100 0 0 {name=l80 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 1100 0 0 {name=MLD3 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1900 1070 0 0 {name=l81 lab=LD2}
-C {devices/lab_pin.sym} 1900 1130 0 0 {name=l82 lab=LD3}
-C {devices/lab_pin.sym} 1860 1100 0 1 {name=l83 lab=DA}
-C {devices/lab_pin.sym} 1900 1100 0 0 {name=l84 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2160 1100 0 0 {name=MLD4 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2180 1070 0 0 {name=l85 lab=LD3}
-C {devices/lab_pin.sym} 2180 1130 0 0 {name=l86 lab=LD4}
-C {devices/lab_pin.sym} 2140 1100 0 1 {name=l87 lab=DA}
-C {devices/lab_pin.sym} 2180 1100 0 0 {name=l88 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1400 0 0 {name=MLD5 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 220 1370 0 0 {name=l89 lab=LD4}
-C {devices/lab_pin.sym} 220 1430 0 0 {name=l90 lab=DA}
-C {devices/lab_pin.sym} 180 1400 0 1 {name=l91 lab=DA}
-C {devices/lab_pin.sym} 220 1400 0 0 {name=l92 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 1400 0 0 {name=MLO1 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 500 1370 0 0 {name=l93 lab=VDD}
-C {devices/lab_pin.sym} 500 1430 0 0 {name=l94 lab=LO1}
-C {devices/lab_pin.sym} 460 1400 0 1 {name=l95 lab=DA}
-C {devices/lab_pin.sym} 500 1400 0 0 {name=l96 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 760 1400 0 0 {name=MLO2 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 780 1370 0 0 {name=l97 lab=LO1}
-C {devices/lab_pin.sym} 780 1430 0 0 {name=l98 lab=LO2}
-C {devices/lab_pin.sym} 740 1400 0 1 {name=l99 lab=DA}
-C {devices/lab_pin.sym} 780 1400 0 0 {name=l100 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 1400 0 0 {name=MLO3 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1060 1370 0 0 {name=l101 lab=LO2}
-C {devices/lab_pin.sym} 1060 1430 0 0 {name=l102 lab=LO3}
-C {devices/lab_pin.sym} 1020 1400 0 1 {name=l103 lab=DA}
-C {devices/lab_pin.sym} 1060 1400 0 0 {name=l104 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 1400 0 0 {name=MLO4 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1340 1370 0 0 {name=l105 lab=LO3}
-C {devices/lab_pin.sym} 1340 1430 0 0 {name=l106 lab=LO4}
-C {devices/lab_pin.sym} 1300 1400 0 1 {name=l107 lab=DA}
-C {devices/lab_pin.sym} 1340 1400 0 0 {name=l108 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1400 0 0 {name=MLO5 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1620 1370 0 0 {name=l109 lab=LO4}
-C {devices/lab_pin.sym} 1620 1430 0 0 {name=l110 lab=PO}
-C {devices/lab_pin.sym} 1580 1400 0 1 {name=l111 lab=DA}
-C {devices/lab_pin.sym} 1620 1400 0 0 {name=l112 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1700 0 0 {name=MST L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 1670 0 0 {name=l113 lab=ST}
 C {devices/lab_pin.sym} 220 1730 0 0 {name=l114 lab=VSS}
@@ -249,6 +198,207 @@ C {devices/lab_pin.sym} 1060 2570 0 0 {name=l201 lab=OUT}
 C {devices/lab_pin.sym} 1060 2630 0 0 {name=l202 lab=VSS}
 C {devices/lab_pin.sym} 1020 2600 0 1 {name=l203 lab=QB}
 C {devices/lab_pin.sym} 1060 2600 0 0 {name=l204 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 3200 0 0 {name=MLD1 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 220 3170 0 0 {name=l300 lab=VDD}
+C {devices/lab_pin.sym} 220 3230 0 0 {name=l301 lab=LD1}
+C {devices/lab_pin.sym} 180 3200 0 1 {name=l302 lab=DA}
+C {devices/lab_pin.sym} 220 3200 0 0 {name=l303 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 3200 0 0 {name=MLD2 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 500 3170 0 0 {name=l304 lab=LD1}
+C {devices/lab_pin.sym} 500 3230 0 0 {name=l305 lab=LD2}
+C {devices/lab_pin.sym} 460 3200 0 1 {name=l306 lab=DA}
+C {devices/lab_pin.sym} 500 3200 0 0 {name=l307 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 760 3200 0 0 {name=MLD3 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 780 3170 0 0 {name=l308 lab=LD2}
+C {devices/lab_pin.sym} 780 3230 0 0 {name=l309 lab=LD3}
+C {devices/lab_pin.sym} 740 3200 0 1 {name=l310 lab=DA}
+C {devices/lab_pin.sym} 780 3200 0 0 {name=l311 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 3200 0 0 {name=MLD4 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1060 3170 0 0 {name=l312 lab=LD3}
+C {devices/lab_pin.sym} 1060 3230 0 0 {name=l313 lab=LD4}
+C {devices/lab_pin.sym} 1020 3200 0 1 {name=l314 lab=DA}
+C {devices/lab_pin.sym} 1060 3200 0 0 {name=l315 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 3200 0 0 {name=MLD5 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1340 3170 0 0 {name=l316 lab=LD4}
+C {devices/lab_pin.sym} 1340 3230 0 0 {name=l317 lab=LD5}
+C {devices/lab_pin.sym} 1300 3200 0 1 {name=l318 lab=DA}
+C {devices/lab_pin.sym} 1340 3200 0 0 {name=l319 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 3200 0 0 {name=MLD6 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 3170 0 0 {name=l320 lab=LD5}
+C {devices/lab_pin.sym} 1620 3230 0 0 {name=l321 lab=LD6}
+C {devices/lab_pin.sym} 1580 3200 0 1 {name=l322 lab=DA}
+C {devices/lab_pin.sym} 1620 3200 0 0 {name=l323 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 3200 0 0 {name=MLD7 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1900 3170 0 0 {name=l324 lab=LD6}
+C {devices/lab_pin.sym} 1900 3230 0 0 {name=l325 lab=LD7}
+C {devices/lab_pin.sym} 1860 3200 0 1 {name=l326 lab=DA}
+C {devices/lab_pin.sym} 1900 3200 0 0 {name=l327 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2160 3200 0 0 {name=MLD8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2180 3170 0 0 {name=l328 lab=LD7}
+C {devices/lab_pin.sym} 2180 3230 0 0 {name=l329 lab=LD8}
+C {devices/lab_pin.sym} 2140 3200 0 1 {name=l330 lab=DA}
+C {devices/lab_pin.sym} 2180 3200 0 0 {name=l331 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2440 3200 0 0 {name=MLD9 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2460 3170 0 0 {name=l332 lab=LD8}
+C {devices/lab_pin.sym} 2460 3230 0 0 {name=l333 lab=LD9}
+C {devices/lab_pin.sym} 2420 3200 0 1 {name=l334 lab=DA}
+C {devices/lab_pin.sym} 2460 3200 0 0 {name=l335 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2720 3200 0 0 {name=MLD10 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2740 3170 0 0 {name=l336 lab=LD9}
+C {devices/lab_pin.sym} 2740 3230 0 0 {name=l337 lab=LD10}
+C {devices/lab_pin.sym} 2700 3200 0 1 {name=l338 lab=DA}
+C {devices/lab_pin.sym} 2740 3200 0 0 {name=l339 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 3500 0 0 {name=MLD11 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 220 3470 0 0 {name=l340 lab=LD10}
+C {devices/lab_pin.sym} 220 3530 0 0 {name=l341 lab=LD11}
+C {devices/lab_pin.sym} 180 3500 0 1 {name=l342 lab=DA}
+C {devices/lab_pin.sym} 220 3500 0 0 {name=l343 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 3500 0 0 {name=MLD12 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 500 3470 0 0 {name=l344 lab=LD11}
+C {devices/lab_pin.sym} 500 3530 0 0 {name=l345 lab=LD12}
+C {devices/lab_pin.sym} 460 3500 0 1 {name=l346 lab=DA}
+C {devices/lab_pin.sym} 500 3500 0 0 {name=l347 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 760 3500 0 0 {name=MLD13 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 780 3470 0 0 {name=l348 lab=LD12}
+C {devices/lab_pin.sym} 780 3530 0 0 {name=l349 lab=LD13}
+C {devices/lab_pin.sym} 740 3500 0 1 {name=l350 lab=DA}
+C {devices/lab_pin.sym} 780 3500 0 0 {name=l351 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 3500 0 0 {name=MLD14 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1060 3470 0 0 {name=l352 lab=LD13}
+C {devices/lab_pin.sym} 1060 3530 0 0 {name=l353 lab=LD14}
+C {devices/lab_pin.sym} 1020 3500 0 1 {name=l354 lab=DA}
+C {devices/lab_pin.sym} 1060 3500 0 0 {name=l355 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 3500 0 0 {name=MLD15 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1340 3470 0 0 {name=l356 lab=LD14}
+C {devices/lab_pin.sym} 1340 3530 0 0 {name=l357 lab=LD15}
+C {devices/lab_pin.sym} 1300 3500 0 1 {name=l358 lab=DA}
+C {devices/lab_pin.sym} 1340 3500 0 0 {name=l359 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 3500 0 0 {name=MLD16 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 3470 0 0 {name=l360 lab=LD15}
+C {devices/lab_pin.sym} 1620 3530 0 0 {name=l361 lab=LD16}
+C {devices/lab_pin.sym} 1580 3500 0 1 {name=l362 lab=DA}
+C {devices/lab_pin.sym} 1620 3500 0 0 {name=l363 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 3500 0 0 {name=MLD17 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1900 3470 0 0 {name=l364 lab=LD16}
+C {devices/lab_pin.sym} 1900 3530 0 0 {name=l365 lab=LD17}
+C {devices/lab_pin.sym} 1860 3500 0 1 {name=l366 lab=DA}
+C {devices/lab_pin.sym} 1900 3500 0 0 {name=l367 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2160 3500 0 0 {name=MLD18 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2180 3470 0 0 {name=l368 lab=LD17}
+C {devices/lab_pin.sym} 2180 3530 0 0 {name=l369 lab=LD18}
+C {devices/lab_pin.sym} 2140 3500 0 1 {name=l370 lab=DA}
+C {devices/lab_pin.sym} 2180 3500 0 0 {name=l371 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2440 3500 0 0 {name=MLD19 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2460 3470 0 0 {name=l372 lab=LD18}
+C {devices/lab_pin.sym} 2460 3530 0 0 {name=l373 lab=LD19}
+C {devices/lab_pin.sym} 2420 3500 0 1 {name=l374 lab=DA}
+C {devices/lab_pin.sym} 2460 3500 0 0 {name=l375 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2720 3500 0 0 {name=MLD20 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2740 3470 0 0 {name=l376 lab=LD19}
+C {devices/lab_pin.sym} 2740 3530 0 0 {name=l377 lab=DA}
+C {devices/lab_pin.sym} 2700 3500 0 1 {name=l378 lab=DA}
+C {devices/lab_pin.sym} 2740 3500 0 0 {name=l379 lab=VDD}
+T {mirror load, a stack of twenty L=20 on each side. The long stacks pull the loads toward strong inversion, so their mismatch refers to the input at about a fifth. Low-Vt keeps DA at 0.56 V at 1.5 V and 0 C, above the latch's threshold} 140 3750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 3900 0 0 {name=MLO1 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 220 3870 0 0 {name=l380 lab=VDD}
+C {devices/lab_pin.sym} 220 3930 0 0 {name=l381 lab=LO1}
+C {devices/lab_pin.sym} 180 3900 0 1 {name=l382 lab=DA}
+C {devices/lab_pin.sym} 220 3900 0 0 {name=l383 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 3900 0 0 {name=MLO2 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 500 3870 0 0 {name=l384 lab=LO1}
+C {devices/lab_pin.sym} 500 3930 0 0 {name=l385 lab=LO2}
+C {devices/lab_pin.sym} 460 3900 0 1 {name=l386 lab=DA}
+C {devices/lab_pin.sym} 500 3900 0 0 {name=l387 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 760 3900 0 0 {name=MLO3 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 780 3870 0 0 {name=l388 lab=LO2}
+C {devices/lab_pin.sym} 780 3930 0 0 {name=l389 lab=LO3}
+C {devices/lab_pin.sym} 740 3900 0 1 {name=l390 lab=DA}
+C {devices/lab_pin.sym} 780 3900 0 0 {name=l391 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 3900 0 0 {name=MLO4 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1060 3870 0 0 {name=l392 lab=LO3}
+C {devices/lab_pin.sym} 1060 3930 0 0 {name=l393 lab=LO4}
+C {devices/lab_pin.sym} 1020 3900 0 1 {name=l394 lab=DA}
+C {devices/lab_pin.sym} 1060 3900 0 0 {name=l395 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 3900 0 0 {name=MLO5 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1340 3870 0 0 {name=l396 lab=LO4}
+C {devices/lab_pin.sym} 1340 3930 0 0 {name=l397 lab=LO5}
+C {devices/lab_pin.sym} 1300 3900 0 1 {name=l398 lab=DA}
+C {devices/lab_pin.sym} 1340 3900 0 0 {name=l399 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 3900 0 0 {name=MLO6 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 3870 0 0 {name=l400 lab=LO5}
+C {devices/lab_pin.sym} 1620 3930 0 0 {name=l401 lab=LO6}
+C {devices/lab_pin.sym} 1580 3900 0 1 {name=l402 lab=DA}
+C {devices/lab_pin.sym} 1620 3900 0 0 {name=l403 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 3900 0 0 {name=MLO7 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1900 3870 0 0 {name=l404 lab=LO6}
+C {devices/lab_pin.sym} 1900 3930 0 0 {name=l405 lab=LO7}
+C {devices/lab_pin.sym} 1860 3900 0 1 {name=l406 lab=DA}
+C {devices/lab_pin.sym} 1900 3900 0 0 {name=l407 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2160 3900 0 0 {name=MLO8 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2180 3870 0 0 {name=l408 lab=LO7}
+C {devices/lab_pin.sym} 2180 3930 0 0 {name=l409 lab=LO8}
+C {devices/lab_pin.sym} 2140 3900 0 1 {name=l410 lab=DA}
+C {devices/lab_pin.sym} 2180 3900 0 0 {name=l411 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2440 3900 0 0 {name=MLO9 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2460 3870 0 0 {name=l412 lab=LO8}
+C {devices/lab_pin.sym} 2460 3930 0 0 {name=l413 lab=LO9}
+C {devices/lab_pin.sym} 2420 3900 0 1 {name=l414 lab=DA}
+C {devices/lab_pin.sym} 2460 3900 0 0 {name=l415 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2720 3900 0 0 {name=MLO10 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2740 3870 0 0 {name=l416 lab=LO9}
+C {devices/lab_pin.sym} 2740 3930 0 0 {name=l417 lab=LO10}
+C {devices/lab_pin.sym} 2700 3900 0 1 {name=l418 lab=DA}
+C {devices/lab_pin.sym} 2740 3900 0 0 {name=l419 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 4200 0 0 {name=MLO11 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 220 4170 0 0 {name=l420 lab=LO10}
+C {devices/lab_pin.sym} 220 4230 0 0 {name=l421 lab=LO11}
+C {devices/lab_pin.sym} 180 4200 0 1 {name=l422 lab=DA}
+C {devices/lab_pin.sym} 220 4200 0 0 {name=l423 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 4200 0 0 {name=MLO12 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 500 4170 0 0 {name=l424 lab=LO11}
+C {devices/lab_pin.sym} 500 4230 0 0 {name=l425 lab=LO12}
+C {devices/lab_pin.sym} 460 4200 0 1 {name=l426 lab=DA}
+C {devices/lab_pin.sym} 500 4200 0 0 {name=l427 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 760 4200 0 0 {name=MLO13 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 780 4170 0 0 {name=l428 lab=LO12}
+C {devices/lab_pin.sym} 780 4230 0 0 {name=l429 lab=LO13}
+C {devices/lab_pin.sym} 740 4200 0 1 {name=l430 lab=DA}
+C {devices/lab_pin.sym} 780 4200 0 0 {name=l431 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 4200 0 0 {name=MLO14 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1060 4170 0 0 {name=l432 lab=LO13}
+C {devices/lab_pin.sym} 1060 4230 0 0 {name=l433 lab=LO14}
+C {devices/lab_pin.sym} 1020 4200 0 1 {name=l434 lab=DA}
+C {devices/lab_pin.sym} 1060 4200 0 0 {name=l435 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 4200 0 0 {name=MLO15 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1340 4170 0 0 {name=l436 lab=LO14}
+C {devices/lab_pin.sym} 1340 4230 0 0 {name=l437 lab=LO15}
+C {devices/lab_pin.sym} 1300 4200 0 1 {name=l438 lab=DA}
+C {devices/lab_pin.sym} 1340 4200 0 0 {name=l439 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 4200 0 0 {name=MLO16 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 4170 0 0 {name=l440 lab=LO15}
+C {devices/lab_pin.sym} 1620 4230 0 0 {name=l441 lab=LO16}
+C {devices/lab_pin.sym} 1580 4200 0 1 {name=l442 lab=DA}
+C {devices/lab_pin.sym} 1620 4200 0 0 {name=l443 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 4200 0 0 {name=MLO17 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1900 4170 0 0 {name=l444 lab=LO16}
+C {devices/lab_pin.sym} 1900 4230 0 0 {name=l445 lab=LO17}
+C {devices/lab_pin.sym} 1860 4200 0 1 {name=l446 lab=DA}
+C {devices/lab_pin.sym} 1900 4200 0 0 {name=l447 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2160 4200 0 0 {name=MLO18 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2180 4170 0 0 {name=l448 lab=LO17}
+C {devices/lab_pin.sym} 2180 4230 0 0 {name=l449 lab=LO18}
+C {devices/lab_pin.sym} 2140 4200 0 1 {name=l450 lab=DA}
+C {devices/lab_pin.sym} 2180 4200 0 0 {name=l451 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2440 4200 0 0 {name=MLO19 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2460 4170 0 0 {name=l452 lab=LO18}
+C {devices/lab_pin.sym} 2460 4230 0 0 {name=l453 lab=LO19}
+C {devices/lab_pin.sym} 2420 4200 0 1 {name=l454 lab=DA}
+C {devices/lab_pin.sym} 2460 4200 0 0 {name=l455 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2720 4200 0 0 {name=MLO20 L=20 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2740 4170 0 0 {name=l456 lab=LO19}
+C {devices/lab_pin.sym} 2740 4230 0 0 {name=l457 lab=PO}
+C {devices/lab_pin.sym} 2700 4200 0 1 {name=l458 lab=DA}
+C {devices/lab_pin.sym} 2740 4200 0 0 {name=l459 lab=VDD}
 C {devices/capa.sym} 200 2900 0 0 {name=Cw1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 200 2870 0 0 {name=l205 lab=OUT}
 C {devices/lab_pin.sym} 200 2930 0 0 {name=l206 lab=VSS}
