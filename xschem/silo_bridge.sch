@@ -146,8 +146,8 @@ C {devices/lab_pin.sym} 520 570 0 1 {name=l95 lab=REF}
 C {devices/lab_pin.sym} 520 630 0 1 {name=l96 lab=REF}
 C {devices/lab_pin.sym} 480 600 0 0 {name=l97 lab=PH2B}
 C {devices/lab_pin.sym} 520 600 0 1 {name=l98 lab=VSS}
-T {C_IN 10 pF on REF and matched filters of one 30 MOhm res_xhigh_po (0.35 x 4068 um, no DC current, so no segments) and 3 pF hold the gate ripple to 2.7 mV peak-to-peak} 0 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=CIN model=cap_mim_m3_1 W=70.41 L=70.41 MF=1 spiceprefix=X}
+T {C_IN 6.6 pF on REF and matched filters of one 30 MOhm res_xhigh_po (0.35 x 4068 um, no DC current, so no segments) and 2 pF. Larger values (10 and 3 pF) left 57.5 deg of loop margin at ss} 0 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=CIN model=cap_mim_m3_1 W=57.45 L=57.45 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 870 0 1 {name=l99 lab=REF}
 C {devices/lab_pin.sym} 0 930 0 1 {name=l100 lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 900 0 0 {name=RFP1 L=4068 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
@@ -158,10 +158,10 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 1100 0 0 {name=RFN1 L=4068 model=res_
 C {devices/lab_pin.sym} 200 1070 0 1 {name=l104 lab=TAP}
 C {devices/lab_pin.sym} 200 1130 0 1 {name=l105 lab=INN}
 C {devices/lab_pin.sym} 180 1100 0 0 {name=l106 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 900 0 0 {name=CFP model=cap_mim_m3_1 W=38.58 L=38.58 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 900 0 0 {name=CFP model=cap_mim_m3_1 W=31.62 L=31.62 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 870 0 1 {name=l137 lab=INP}
 C {devices/lab_pin.sym} 900 930 0 1 {name=l138 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1100 0 0 {name=CFN model=cap_mim_m3_1 W=38.58 L=38.58 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1100 0 0 {name=CFN model=cap_mim_m3_1 W=31.62 L=31.62 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 1070 0 1 {name=l139 lab=INN}
 C {devices/lab_pin.sym} 900 1130 0 1 {name=l140 lab=VSS}
 T {estimated wire loads} 0 1300 0 0 0.2 0.2 {}
