@@ -25,8 +25,8 @@ xout_en l_comp_en 0 0 vdd vdd comp_en sky130_fd_sc_hd__buf_1
 rcomp_clk comp_clk 0 10k
 
 * RELEASE
-* PRECHARGE holds VCTRL at VMID for the first 32 output edges, while REF settles to its ripple.
-apre [q5 q6 q7] d_pre count_nor
+* PRECHARGE holds VCTRL at VMID for the first 16 output edges, while REF settles to its ripple.
+apre [q4 q5 q6 q7] d_pre count_nor
 .model count_nor d_nor
 apre_level [d_pre] [l_precharge] hold_level
 .model hold_level dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)

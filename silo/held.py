@@ -16,7 +16,7 @@ CONDITIONS = {
     "line": [{"temp": 27.0, "vdd": 1.5}, {"temp": 27.0, "vdd": 1.8}, {"temp": 27.0, "vdd": 1.95}],
     "step": [{"temp": 27.0, "vdd": 1.8}],
 }
-RELEASE_EDGE = 32  # benches/held.sp
+RELEASE_EDGE = 16  # benches/held.sp
 LAST = 20
 SETTLED_PCT = 0.1  # mean of the last 20 cycles against the 20 before them
 LOCK_PCT = 0.5

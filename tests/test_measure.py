@@ -300,7 +300,7 @@ def test_deck_overrides_follow_the_template(tmp_path):
 
 
 def test_step_response_of_damped_loop():
-    """A loop released at edge 32 from 2 % low, overshooting by a quarter of the step once."""
+    """A loop released from 2 % low, overshooting by a quarter of the step once."""
     final = 33000.0
     frequencies = np.full(150, final)
     frequencies[:held.RELEASE_EDGE - 1] = final * 0.98

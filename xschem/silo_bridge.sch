@@ -146,15 +146,15 @@ C {devices/lab_pin.sym} 520 570 0 1 {name=l95 lab=REF}
 C {devices/lab_pin.sym} 520 630 0 1 {name=l96 lab=REF}
 C {devices/lab_pin.sym} 480 600 0 0 {name=l97 lab=PH2B}
 C {devices/lab_pin.sym} 520 600 0 1 {name=l98 lab=VSS}
-T {C_IN 6.6 pF on REF and matched filters of one 30 MOhm res_xhigh_po (0.35 x 4068 um, no DC current, so no segments) and 2 pF. Larger values (10 and 3 pF) left 57.5 deg of loop margin at ss} 0 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=CIN model=cap_mim_m3_1 W=57.45 L=57.45 MF=1 spiceprefix=X}
+T {C_IN 10 pF on REF sets the ripple that C_SW samples. Matched filters of one 20 MOhm res_xhigh_po (0.35 x 2712 um, no DC current, so no segments) and 2 pF keep their pole above 4 kHz, since 30 MOhm and 3 pF left 57.5 deg of loop margin at ss} 0 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=CIN model=cap_mim_m3_1 W=70.41 L=70.41 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 870 0 1 {name=l99 lab=REF}
 C {devices/lab_pin.sym} 0 930 0 1 {name=l100 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 900 0 0 {name=RFP1 L=4068 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 900 0 0 {name=RFP1 L=2712 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 870 0 1 {name=l101 lab=REF}
 C {devices/lab_pin.sym} 200 930 0 1 {name=l102 lab=INP}
 C {devices/lab_pin.sym} 180 900 0 0 {name=l103 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 1100 0 0 {name=RFN1 L=4068 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 1100 0 0 {name=RFN1 L=2712 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 1070 0 1 {name=l104 lab=TAP}
 C {devices/lab_pin.sym} 200 1130 0 1 {name=l105 lab=INN}
 C {devices/lab_pin.sym} 180 1100 0 0 {name=l106 lab=VSS}
