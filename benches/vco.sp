@@ -1,4 +1,4 @@
-SILO VCO with phase generator: frequency against code, relative gain, output edge, current
+SILO VCO with phase generator: frequency against code, relative gain, output edge and duty, current
 
 .param vctl = 0.75
 .param c0 = 0 c1 = 0 c2 = 0 c3 = 1
@@ -102,6 +102,13 @@ if fall > rise
   let edge = fall
 end
 echo edge_ns = $&edge
+
+* DUTY
+meas tran hr when v(clk)=$&vh rise=10
+meas tran hf when v(clk)=$&vh fall=1 td=$&hr
+meas tran hn when v(clk)=$&vh rise=11
+let duty = (hf - hr) / (hn - hr) * 100
+echo duty_pct = $&duty
 
 * NON-OVERLAP
 meas tran a1 when v(ph1)=$&vlo fall=10
