@@ -120,9 +120,46 @@ simulations.
   comparator is enabled only under PRECHARGE at power-up, so that step is absorbed.
 - **The comparator never decided at ss.** Its standard-Vt PMOS loads put the preamp outputs at 0.31 V
   at 1.5 V and 0 C, below the latch's threshold. The loads are pfet_01v8_lvt.
-- **Open: comparator offset 1.30 mV at 3 sigma** at tt and ff over 20 samples, against the 1 mV that half
-  a code step needs (1.18 mV before the input pair went to W = 100, L = 3). A pair of 600 um2 raised the
-  power-down step to 1.00 mV.
+- **Comparator offset 1.30 mV at 3 sigma.** The mirror loads (five pfet_01v8_lvt at W = 2, L = 20 um a
+  side) ran in moderate inversion, and their mismatch reached the input at 0.33 of its own size, 0.36 mV
+  at 1 sigma against the pair's 0.27 mV. Offset sources placed on the loads, the pair and the latch of a
+  copy of the netlist at tt showed that the latch adds less than 0.01 mV behind the preamp's gain, so more
+  gain would not help. A pair of 600 um2 had raised the power-down step to 1.00 mV. Stacks of twenty loads
+  a side reach the input at 0.20: 0.90, 0.90 and 0.92 mV at 3 sigma at tt, ss and ff over 20 samples. The
+  preamp output sits at 0.565 V at ss, and the slower decision there is 48 ns.
+- **A larger comparator pair failed at ff.** Pairs of W = 120 and 130 um (L = 3) with the twenty-stacks
+  stopped on "timestep too small" at ff, in the comp bench's first enable after a long time off. W = 100
+  runs at every corner.
+- **A second divide-by-two VCO, on the kit's flip-flop, was not taken either.** sky130_fd_sc_hd__dfxbp_1
+  with Q_N fed back to D, behind the restorer (limits of 30 nA, 150 nA and 3 uA) and a ring with its MOS
+  loads cut to W = 0.42, L = 1 um (70.2 kHz at tt, code 1000), toggled OUT on both edges of the restorer
+  output, and silo_vco plus silo_phase drew 39 to 57 nA at tt. On an ideal 66.7 kHz pulse at tt the
+  flip-flop divides with 0.8 ns edges and toggles on both edges with 2.4 ns edges: a slow clock leaves
+  both latches partly open, and the loop through Q_N takes a few hundred picoseconds. The restorer's
+  edges were 1.2 to 3.5 ns rising and 9.6 ns falling. A divider on this ring needs a clock edge well under
+  1 ns, delay in its D path, or latches clocked by non-overlapping phases.
+- **A current-limited Schmitt trigger after the replica stage never tripped.** With both stacks limited to
+  about 10 nA, the feedback nfet (a follower from VDD) held the middle node near VDD less its threshold,
+  so the input had to come within tens of millivolts of VDD, and the replica stage peaked at 1.6 V.
+- **Merged shifter units broke the ff power-up.** silo_vco with its parallel units as single mult = m = N
+  instances (99 MOSFETs down to 47) locked at tt (33.281 kHz, 259 cycles) and ss, but cost 1.63 s of CPU an
+  output cycle at tt on a loaded machine against 1.48 s, and at ff stopped at 8.0 ms on "timestep too
+  small" on COMP_EN, with and without 8 fF of MIM on SB0 to SB3. The landed VCO keeps its separate units.
+- **No placement of the phases removes the duty effect.** With C_SW charge-shared onto REF at the start of
+  PH2 and REF charged through R_REF, the mean of REF stands below the value that C_SW carries away by
+  (I T / 2)(d2^2 / (C_IN + C_SW) - d1^2 / C_IN), where d1 and d2 are the phases' shares of the period. Its
+  slope in d2 never vanishes, so no placement of the phases removes the duty effect. The duty bench reads
+  -0.177, -0.173 and -0.179 % of frequency per percent of duty at tt, ss and ff, and OUT's duty spans
+  33.1 to 36.3 % over the corners (vco bench), about 0.57 % of lock. Three attempts at a 50 % clock have
+  failed (the six-NAND divider, the kit flip-flop, the Schmitt restorer). The next one is a toggle
+  flip-flop built from two latches clocked by silo_phase's own non-overlapping phases, which cannot race,
+  with the bridge clocked at half the output frequency and C_SW doubled. Open: listed in signoff/pending.
+- **Loop phase margin 57.5 deg at ss.** The loop bench put the bridge's REF and input-filter poles only two
+  to three times above the 310 Hz crossover at ss, for 30 deg of lag (22 at tt, 15 at ff). C_IN cut from 10
+  to 6.6 pF gave 60.7 deg, and with 2 pF filter capacitors 65.0 deg, but the larger REF ripple raised the
+  duty effect: a held run at tt locked at 33.735 kHz against 33.30 kHz before, next to the 33.751 kHz
+  limit. C_IN is back at 10 pF, and filters of 20 MOhm and 2 pF give 65.1, 72.0 and 77.6 deg at ss, tt
+  and ff with crossovers of 322, 281 and 237 Hz.
 
 ## Whole circuit and benches
 
