@@ -67,12 +67,13 @@ C {devices/lab_pin.sym} 720 630 0 0 {name=l71 lab=OUT}
 C {devices/lab_pin.sym} 720 690 0 0 {name=l72 lab=VSS}
 C {devices/lab_pin.sym} 700 660 0 1 {name=l73 lab=VSS}
 T {25 MOhm of the reference arm resistor} 700 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1320 660 0 0 {name=MS1 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=7 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1320 660 0 0 {name=MS1 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=2 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1340 630 0 0 {name=l86 lab=OUT}
-C {devices/lab_pin.sym} 1300 660 0 1 {name=l87 lab=IBIAS}
+C {devices/lab_pin.sym} 1300 660 0 1 {name=l87 lab=MD}
 C {devices/lab_pin.sym} 1340 690 0 0 {name=l88 lab=VSS}
 C {devices/lab_pin.sym} 1340 660 0 0 {name=l89 lab=VSS}
-T {fixed 7 x 3 nA, half the bridge current, so the shunt loads the loop less} 1300 555 0 0 0.2 0.2 {}
+T {two copies of M3, about half the bridge current at balance; the sink follows the VREF side of the pair,
+which doubles the loop's transconductance and lets go of OUT while it is below VREF at power-up} 1300 555 0 0 0.2 0.2 {}
 T {OUTPUT CAPACITOR} -40 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 980 0 0 {name=CL1 model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 950 0 0 {name=l114 lab=OUT}

@@ -135,3 +135,11 @@ C {devices/lab_pin.sym} 510 1650 0 0 {name=l252 lab=VSS}
 C {devices/capa.sym} 680 1620 0 0 {name=Cw3 m=1 value=3f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 680 1590 0 0 {name=l253 lab=Y}
 C {devices/lab_pin.sym} 680 1650 0 0 {name=l254 lab=VSS}
+T {START-UP BOOST} -40 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1940 0 0 {name=MK L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=8 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 1910 0 0 {name=l255 lab=VDD}
+C {devices/lab_pin.sym} -20 1940 0 1 {name=l256 lab=VREF}
+C {devices/lab_pin.sym} 20 1970 0 0 {name=l257 lab=OUT}
+C {devices/lab_pin.sym} 20 1940 0 0 {name=l258 lab=OUT}
+T {follower from VREF, body on its source in an isolated p-well, so it keeps its strength as OUT rises;
+8 units carry 7 nA 0.2 V below VREF, and 10 pA (tt) to 0.2 nA (ff, 70 C) once settled} -20 1835 0 0 0.2 0.2 {}
