@@ -68,7 +68,8 @@ print vtop_v vbot_v bridge_na regs_na top_tail_na top_out_na top_out_share bot_t
 
 * TOP LOOP
 * Each follower closes its loop inside the cell, so the loop gain is taken from the closed-loop
-* response as T = H/(1 - H). VREF drives only the input pair, since the replica follows OUT.
+* response as T = H/(1 - H). VREF drives only the input pair, since the replica follows OUT and
+* the start-up follower carries picoamperes at this point.
 ac dec 20 0.01 1e6
 let closed = v(vtop)/v(vref_top)
 let loop = closed/(1-closed)
