@@ -13,36 +13,36 @@ C {devices/ipin.sym} -400 200 0 0 {name=p6 lab=PH1B}
 C {devices/ipin.sym} -400 240 0 0 {name=p7 lab=PH2}
 C {devices/ipin.sym} -400 280 0 0 {name=p8 lab=PH2B}
 C {devices/iopin.sym} -400 320 0 0 {name=p9 lab=VSS}
-T {divider R1 and R2: four 5 MOhm segments each, 0.35 x 678 um, sized for 0.6 % of frequency at 3 sigma} 0 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 -200 0 0 {name=RD1 L=678 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+T {divider R1 and R2: four 5 MOhm res_high_po segments each, 0.35 x 5018 um. res_xhigh_po segments reached a false solution of kilovolts in held runs} 0 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 -200 0 0 {name=RD1 L=5018 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -230 0 1 {name=l1 lab=VTOP}
 C {devices/lab_pin.sym} 0 -170 0 1 {name=l2 lab=d1}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l3 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 100 -200 0 0 {name=RD2 L=678 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 100 -200 0 0 {name=RD2 L=5018 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 -230 0 1 {name=l4 lab=d1}
 C {devices/lab_pin.sym} 100 -170 0 1 {name=l5 lab=d2}
 C {devices/lab_pin.sym} 80 -200 0 0 {name=l6 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 -200 0 0 {name=RD3 L=678 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 200 -200 0 0 {name=RD3 L=5018 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 -230 0 1 {name=l7 lab=d2}
 C {devices/lab_pin.sym} 200 -170 0 1 {name=l8 lab=d3}
 C {devices/lab_pin.sym} 180 -200 0 0 {name=l9 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 300 -200 0 0 {name=RD4 L=678 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 300 -200 0 0 {name=RD4 L=5018 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 -230 0 1 {name=l10 lab=d3}
 C {devices/lab_pin.sym} 300 -170 0 1 {name=l11 lab=TAP}
 C {devices/lab_pin.sym} 280 -200 0 0 {name=l12 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 400 -200 0 0 {name=RD5 L=678 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 -200 0 0 {name=RD5 L=5018 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 -230 0 1 {name=l13 lab=TAP}
 C {devices/lab_pin.sym} 400 -170 0 1 {name=l14 lab=d5}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l15 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 500 -200 0 0 {name=RD6 L=678 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 500 -200 0 0 {name=RD6 L=5018 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 500 -230 0 1 {name=l16 lab=d5}
 C {devices/lab_pin.sym} 500 -170 0 1 {name=l17 lab=d6}
 C {devices/lab_pin.sym} 480 -200 0 0 {name=l18 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 -200 0 0 {name=RD7 L=678 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 -200 0 0 {name=RD7 L=5018 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 -230 0 1 {name=l19 lab=d6}
 C {devices/lab_pin.sym} 600 -170 0 1 {name=l20 lab=d7}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l21 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 700 -200 0 0 {name=RD8 L=678 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 700 -200 0 0 {name=RD8 L=5018 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 -230 0 1 {name=l22 lab=d7}
 C {devices/lab_pin.sym} 700 -170 0 1 {name=l23 lab=VBOT}
 C {devices/lab_pin.sym} 680 -200 0 0 {name=l24 lab=VSS}

@@ -43,12 +43,12 @@ C {devices/lab_pin.sym} 1060 470 0 0 {name=l21 lab=X1}
 C {devices/lab_pin.sym} 1060 530 0 0 {name=l22 lab=VSS}
 C {devices/lab_pin.sym} 1020 500 0 1 {name=l23 lab=PH2}
 C {devices/lab_pin.sym} 1060 500 0 0 {name=l24 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1320 500 0 0 {name=RD1 L=405.4 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1320 500 0 0 {name=RD1 L=1150 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1320 470 0 0 {name=l25 lab=X1}
 C {devices/lab_pin.sym} 1320 530 0 0 {name=l26 lab=D1}
 C {devices/lab_pin.sym} 1300 500 0 1 {name=l27 lab=VSS}
-T {3 MOhm, sets the gap with the node load} 1260 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 800 0 0 {name=RS1P L=135.1 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+T {1.15 MOhm res_high_po, sets the gap with its own 50 fF} 1260 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 200 800 0 0 {name=RS1P L=1000 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 770 0 0 {name=l28 lab=VDD}
 C {devices/lab_pin.sym} 200 830 0 0 {name=l29 lab=SP1}
 C {devices/lab_pin.sym} 180 800 0 1 {name=l30 lab=VSS}
@@ -63,11 +63,11 @@ C {devices/lab_pin.sym} 780 770 0 0 {name=l35 lab=Z1}
 C {devices/lab_pin.sym} 780 830 0 0 {name=l36 lab=SN1}
 C {devices/lab_pin.sym} 740 800 0 1 {name=l37 lab=D1}
 C {devices/lab_pin.sym} 780 800 0 0 {name=l38 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1040 800 0 0 {name=RS1N L=135.1 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1040 800 0 0 {name=RS1N L=1000 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1040 770 0 0 {name=l39 lab=SN1}
 C {devices/lab_pin.sym} 1040 830 0 0 {name=l40 lab=VSS}
 C {devices/lab_pin.sym} 1020 800 0 1 {name=l41 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1320 800 0 0 {name=RP1P L=27 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1320 800 0 0 {name=RP1P L=199 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1320 770 0 0 {name=l42 lab=VDD}
 C {devices/lab_pin.sym} 1320 830 0 0 {name=l43 lab=PP1}
 C {devices/lab_pin.sym} 1300 800 0 1 {name=l44 lab=VSS}
@@ -82,11 +82,11 @@ C {devices/lab_pin.sym} 1900 770 0 0 {name=l49 lab=PH1}
 C {devices/lab_pin.sym} 1900 830 0 0 {name=l50 lab=PN1}
 C {devices/lab_pin.sym} 1860 800 0 1 {name=l51 lab=Z1}
 C {devices/lab_pin.sym} 1900 800 0 0 {name=l52 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2160 800 0 0 {name=RP1N L=27 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2160 800 0 0 {name=RP1N L=199 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2160 770 0 0 {name=l53 lab=PN1}
 C {devices/lab_pin.sym} 2160 830 0 0 {name=l54 lab=VSS}
 C {devices/lab_pin.sym} 2140 800 0 1 {name=l55 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 1100 0 0 {name=RB1P L=27 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 200 1100 0 0 {name=RB1P L=199 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 1070 0 0 {name=l56 lab=VDD}
 C {devices/lab_pin.sym} 200 1130 0 0 {name=l57 lab=BP1}
 C {devices/lab_pin.sym} 180 1100 0 1 {name=l58 lab=VSS}
@@ -100,7 +100,7 @@ C {devices/lab_pin.sym} 780 1070 0 0 {name=l63 lab=PH1B}
 C {devices/lab_pin.sym} 780 1130 0 0 {name=l64 lab=BN1}
 C {devices/lab_pin.sym} 740 1100 0 1 {name=l65 lab=PH1}
 C {devices/lab_pin.sym} 780 1100 0 0 {name=l66 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1040 1100 0 0 {name=RB1N L=27 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1040 1100 0 0 {name=RB1N L=199 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1040 1070 0 0 {name=l67 lab=BN1}
 C {devices/lab_pin.sym} 1040 1130 0 0 {name=l68 lab=VSS}
 C {devices/lab_pin.sym} 1020 1100 0 1 {name=l69 lab=VSS}
@@ -125,12 +125,12 @@ C {devices/lab_pin.sym} 1060 1370 0 0 {name=l82 lab=X2}
 C {devices/lab_pin.sym} 1060 1430 0 0 {name=l83 lab=VSS}
 C {devices/lab_pin.sym} 1020 1400 0 1 {name=l84 lab=PH1}
 C {devices/lab_pin.sym} 1060 1400 0 0 {name=l85 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1320 1400 0 0 {name=RD2 L=405.4 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1320 1400 0 0 {name=RD2 L=1150 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1320 1370 0 0 {name=l86 lab=X2}
 C {devices/lab_pin.sym} 1320 1430 0 0 {name=l87 lab=D2}
 C {devices/lab_pin.sym} 1300 1400 0 1 {name=l88 lab=VSS}
-T {3 MOhm, sets the gap with the node load} 1260 1450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 1700 0 0 {name=RS2P L=135.1 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+T {1.15 MOhm res_high_po, sets the gap with its own 50 fF} 1260 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 200 1700 0 0 {name=RS2P L=1000 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 1670 0 0 {name=l89 lab=VDD}
 C {devices/lab_pin.sym} 200 1730 0 0 {name=l90 lab=SP2}
 C {devices/lab_pin.sym} 180 1700 0 1 {name=l91 lab=VSS}
@@ -145,11 +145,11 @@ C {devices/lab_pin.sym} 780 1670 0 0 {name=l96 lab=Z2}
 C {devices/lab_pin.sym} 780 1730 0 0 {name=l97 lab=SN2}
 C {devices/lab_pin.sym} 740 1700 0 1 {name=l98 lab=D2}
 C {devices/lab_pin.sym} 780 1700 0 0 {name=l99 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1040 1700 0 0 {name=RS2N L=135.1 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1040 1700 0 0 {name=RS2N L=1000 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1040 1670 0 0 {name=l100 lab=SN2}
 C {devices/lab_pin.sym} 1040 1730 0 0 {name=l101 lab=VSS}
 C {devices/lab_pin.sym} 1020 1700 0 1 {name=l102 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1320 1700 0 0 {name=RP2P L=27 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1320 1700 0 0 {name=RP2P L=199 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1320 1670 0 0 {name=l103 lab=VDD}
 C {devices/lab_pin.sym} 1320 1730 0 0 {name=l104 lab=PP2}
 C {devices/lab_pin.sym} 1300 1700 0 1 {name=l105 lab=VSS}
@@ -164,11 +164,11 @@ C {devices/lab_pin.sym} 1900 1670 0 0 {name=l110 lab=PH2}
 C {devices/lab_pin.sym} 1900 1730 0 0 {name=l111 lab=PN2}
 C {devices/lab_pin.sym} 1860 1700 0 1 {name=l112 lab=Z2}
 C {devices/lab_pin.sym} 1900 1700 0 0 {name=l113 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2160 1700 0 0 {name=RP2N L=27 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2160 1700 0 0 {name=RP2N L=199 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2160 1670 0 0 {name=l114 lab=PN2}
 C {devices/lab_pin.sym} 2160 1730 0 0 {name=l115 lab=VSS}
 C {devices/lab_pin.sym} 2140 1700 0 1 {name=l116 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 2000 0 0 {name=RB2P L=27 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 200 2000 0 0 {name=RB2P L=199 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 1970 0 0 {name=l117 lab=VDD}
 C {devices/lab_pin.sym} 200 2030 0 0 {name=l118 lab=BP2}
 C {devices/lab_pin.sym} 180 2000 0 1 {name=l119 lab=VSS}
@@ -182,7 +182,7 @@ C {devices/lab_pin.sym} 780 1970 0 0 {name=l124 lab=PH2B}
 C {devices/lab_pin.sym} 780 2030 0 0 {name=l125 lab=BN2}
 C {devices/lab_pin.sym} 740 2000 0 1 {name=l126 lab=PH2}
 C {devices/lab_pin.sym} 780 2000 0 0 {name=l127 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1040 2000 0 0 {name=RB2N L=27 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1040 2000 0 0 {name=RB2N L=199 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1040 1970 0 0 {name=l128 lab=BN2}
 C {devices/lab_pin.sym} 1040 2030 0 0 {name=l129 lab=VSS}
 C {devices/lab_pin.sym} 1020 2000 0 1 {name=l130 lab=VSS}
