@@ -543,3 +543,16 @@ C {devices/capa.sym} 1320 4700 0 0 {name=Cw5 m=1 value=1f footprint=1206 device=
 C {devices/lab_pin.sym} 1320 4670 0 0 {name=l399 lab=R3}
 C {devices/lab_pin.sym} 1320 4730 0 0 {name=l400 lab=VSS}
 T {Cw1 to Cw5 are estimated wire loads} 200 4760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 3200 0 0 {name=CSB0 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1880 3170 0 0 {name=lsb0a lab=SB0}
+C {devices/lab_pin.sym} 1880 3230 0 0 {name=lsb0b lab=VDD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 3200 0 0 {name=CSB1 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 2160 3170 0 0 {name=lsb1a lab=SB1}
+C {devices/lab_pin.sym} 2160 3230 0 0 {name=lsb1b lab=VDD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2440 3200 0 0 {name=CSB2 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 2440 3170 0 0 {name=lsb2a lab=SB2}
+C {devices/lab_pin.sym} 2440 3230 0 0 {name=lsb2b lab=VDD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2720 3200 0 0 {name=CSB3 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 2720 3170 0 0 {name=lsb3a lab=SB3}
+C {devices/lab_pin.sym} 2720 3230 0 0 {name=lsb3b lab=VDD}
+T {8 fF on each shifter node, so that a code step does not stop the solver on a node of almost no capacitance} 1820 3250 0 0 0.2 0.2 {}

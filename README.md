@@ -43,13 +43,13 @@ reaches the analog blocks only through the kit's `sky130_fd_sc_hd__buf_1`.
 
 | cell | contents | ports |
 |---|---|---|
-| silo_bridge | divider of 8 res_xhigh_po segments (5 MOhm each), R_REF of 18 res_high_po segments and one res_generic_po (18.2 MOhm), C_SW of 2 pF with its two switches, C_IN and matched RC filters on both OTA inputs | VTOP VBOT INP INN PH1 PH1B PH2 PH2B VSS |
+| silo_bridge | divider of 8 res_high_po segments (5 MOhm each), R_REF of 18 res_high_po segments and one res_generic_po (18.2 MOhm), C_SW of 2 pF with its two switches, C_IN of 10 pF and matched 20 MOhm, 2 pF filters on both OTA inputs | VTOP VBOT INP INN PH1 PH1B PH2 PH2B VSS |
 | silo_ota | subthreshold folded cascode, nfet_01v8_lvt pair of 6 units against 2, single W = 40 um folding sources with a start-up pull-down on their bias, C_FILT of 18 pF, precharge switch | VDD VSS INP INN OUT IBIAS PRECHARGE VMID |
-| silo_reg_top | NMOS-input OTA follower, 40 pF output capacitor, feed-forward source from a res_xhigh_po replica | VDD VSS VREF OUT IBIAS |
-| silo_reg_bot | PMOS-input OTA follower, 100 pF output capacitor, feed-forward sink | VDD VSS VREF OUT IBIAS |
+| silo_reg_top | NMOS-input OTA follower, 40 pF output capacitor, feed-forward source from a res_xhigh_po replica, VREF follower for start-up | VDD VSS VREF OUT IBIAS |
+| silo_reg_bot | PMOS-input OTA follower, 100 pF output capacitor, feed-forward sink mirrored from the pair | VDD VSS VREF OUT IBIAS |
 | silo_vco | pair referenced to VMID, 4-bit shifter of 8 to 23 units, three-stage ring starved on its pull-up, tapered edge restorer | VDD VSS VCTRL VMID C0 C1 C2 C3 IBIAS OUT |
-| silo_phase | non-overlapping two-phase generator with complements | VDD VSS CLK PH1 PH1B PH2 PH2B |
-| silo_comp | preamplifier on VDD with its tail and drains switched off by EN, StrongARM latch and SR latch behind a PMOS header, output held low when off | VDD VSS EN CLK INP INN OUT IBIAS |
+| silo_phase | non-overlapping two-phase generator with complements, current-limited by res_high_po | VDD VSS CLK PH1 PH1B PH2 PH2B |
+| silo_comp | preamplifier on VDD with its tail and drains switched off by EN and loads of twenty L = 20 um units, StrongARM latch and SR latch behind a PMOS header, output held low when off | VDD VSS EN CLK INP INN OUT IBIAS |
 | silo_cal | successive-approximation start-up logic | clk por_n comp_out code[3:0] comp_en comp_clk precharge cal_done |
 
 The bench feeds 2 nA into the OTA's IBIAS and 3 nA into each of the others, all from the same VDD

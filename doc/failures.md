@@ -65,6 +65,31 @@ simulations.
   in place of 30.
 - **nfet_01v8 at L = 24 um has no model bin** ("could not find a valid modelname"). L = 20 um is used.
 
+- **Held runs lost the rails to a false solution of the kit's res_xhigh_po, not to the regulators.** In
+  the 0 C held run at tt, divider nodes D5 and D6 went to -2,785 and +2,863 V in one 13 ns step at
+  7.875 ms. The model's body resistance, rbody (1.1228 - 0.1228 sqrt(1 + (1.304 Efac V)^2)), turns
+  negative above about 4.8 kV across a 678 um segment, so once a step lands there the solution stays. The
+  divider then drove about 250 uA into V_BOT. The same fault voided two power-up runs with the new
+  regulators, in silo_phase's 135 um limiters (SN2 at +17,954 V at 15.62 ms, SN1 at +13,149 V at
+  7.676 ms). Before the event both regulator OTAs ran below 12 % of their tails, and forced-rail sweeps
+  found one DC solution for each rail at tt, ss and ff, 0 and 70 C. The divider and the phase
+  generator's limiters are now res_high_po of the same resistance, a plain resistor in the kit's model.
+  The input filters and the regulators keep res_xhigh_po, where no run has shown the fault.
+- **The rails took 3.7 ms at tt and 5.8 ms at ss to settle.** The replica amplifier is starved while OUT
+  is low, so V_TOP sat near 0.35 V on the 12 nA OTA, and the fixed 21 nA sink held V_BOT back. Fixed with
+  a VREF follower on reg_top (8 lvt units, body on source, so it needs an isolated p-well) and a sink
+  copied from reg_bot's pair, which doubles its loop gm: 1.34, 1.61 and 1.39 ms for the top rail and 1.18,
+  1.38 and 1.12 ms for the bottom rail at tt, ss and ff (rail_start bench). Attempts not taken:
+  - a reg_bot follower helped only below 0.05 V (bottom rail 2.28 ms at ss with 4 units, 2.24 with 16)
+  - a reg_top follower with its body on VSS lost strength above 0.7 V (2.01 to 2.13 ms)
+  - an all-resistive bottom sink gave 0.8 dB of DC loop gain at ff
+  - a VREF-gated cascode on the fixed sink put V_BOT at 0.324 V at tt and 0.343 V at ss
+  - a bottom tail of 9 units gave 1.53, 1.80 and 1.30 ms for 10.5 nA more
+- **A DC operating point is not the locked state.** With the switches static the C_SW arm passes no
+  current, so reg_top's feed-forward exceeds its load and the operating point puts V_TOP at 1.77 V. The
+  held bench therefore starts from an operating point with both rails held at their targets by `.ic`,
+  and the rails then settle within about 40 cycles.
+
 ## VCO, phase generator and comparator
 
 - **Mirror ratios five times off.** Scaling mirror devices by width fails in subthreshold: at L = 8 um a
