@@ -115,8 +115,9 @@ with them are below. Figures are from the schematic.
      - blocks locked, lock_cycles, freq_locked
      - Single W = 40, L = 20 um folding sources, the cascode PMOS bias taken from VCP, and an lvt
        pull-down on VBP whose gate senses FP, so it acts only while the pair holds FP low.
-     - ``ota_start`` row (0.64, 0.76 and 0.59 ms at tt, ss and ff, at most 2 ms). The power-up bench does
-       not yet print the OTA's current and the rails at the first strobe.
+     - ``ota_start`` row (0.64, 0.76 and 0.59 ms at tt, ss and ff, at most 2 ms). The power-up bench prints
+       the rails' distance from their final values (V_TOP 4.3 to 7.2 mV low) and the OTA's output current
+       (0.61 to 0.83 nA) at the first strobe. ``rail_start`` bench (rails within 1.61 ms).
    * - 13
      - Opening the comparator's header put its VCTRL input device into strong inversion and took 30 mV
        from C_FILT at power-down.
@@ -129,22 +130,25 @@ with them are below. Figures are from the schematic.
      - C_SW leaves REF at the end of PH2, so the lock follows the clock's duty (0.18 % per percent), and
        the ring's 36 % duty puts the lock about 2.6 % high.
      - degrades freq_locked, drift, line
-     - Open. A ring at twice the frequency with a divide-by-two flip-flop gave 50 % duty in the VCO bench
-       but toggled on both edges in the whole circuit, and was not taken (``doc/failures.md``).
-     - ``signoff/pending`` (``duty``). The lock sits at 33.27 kHz at tt, 1.5 % high.
+     - Open. Three attempts at a 50 % clock failed (a six-NAND divider, the kit flip-flop, a Schmitt
+       restorer), and no placement of the phases removes the effect (``doc/failures.md``).
+     - ``duty`` bench (-0.173 to -0.179 % per percent) and the duty figure of ``vco`` (33.1 to 36.3 %);
+       ``signoff/pending`` (``duty``). The lock sits at 33.25 kHz at tt, 1.5 % high.
    * - 15
      - The whole circuit cost 4.3 s of CPU an output cycle, half of it in 70 res_xhigh_po bodies.
      - blocks tran, drift, line in CI
      - res_xhigh_po chains in the filters and regulators as fewer, longer instances (70 bodies down to
        31), identical parallel units as one instance with mult, and an OTA of 20 MOSFETs.
-     - CPU per output cycle of ``tran`` at each corner in the README (1.4 s). The 1 s target is listed in
-       ``signoff/pending``.
+     - CPU per output cycle of ``tran`` at each corner in the README (1.4 to 1.7 s). The divider and the
+       phase generator's limiters are now res_high_po (22 fewer behavioural bodies, 9 left). The 1 s target
+       and the convergence run against a tight-tolerance run are listed in ``signoff/pending``.
    * - 16
      - A code more than about three steps off cannot lock, and the void run ended on 0011.
      - blocks locked with 12
      - The search now decides on a live OTA (12).
-     - ``tran`` picks code 1000 at tt, ss and ff and locks. Whole-circuit mismatch runs are not run
-       (``mc-whole``).
+     - ``tran`` picks code 1000 at tt, ss and ff and locks. ``calibrate --samples 3`` at tt and ff: the
+       samples that finished chose code 1001, one step from nominal; the others were voided by the
+       Icarus shim or did not finish (``mc-whole`` in ``signoff/pending``).
    * - 17
      - Two failure notes gave wrong causes (V_TOP near VDD at start, the bridge balancing near 30 kHz).
      - minor
@@ -155,8 +159,9 @@ with them are below. Figures are from the schematic.
      - degrades lock_cycles
      - The OTA's mirror and fold poles moved up (2.8 to 2.9 deg of transconductance lag at 420 Hz, from
        8.8 to 9.3 deg), and the search starts on a live OTA.
-     - ``ota_ac`` bench. After CAL_DONE at tt the loop stays within 0.5 % 53 cycles later. The held step
-       response at every corner is not run yet.
+     - ``loop_crossover`` and ``loop_pm`` rows from the ``loop`` bench (282, 320 and 237 Hz, 71.9, 65.3 and
+       77.6 deg at tt, ss and ff). ``step`` bench: 7.0 % overshoot and 66 cycles at tt; at ff its held run
+       did not settle, and ss is not run (``held-step``).
    * - 19
      - Single-point spikes of the supply branch current spoiled a window mean (-336 nA against 124.3 nA).
      - degrades idd
@@ -164,3 +169,22 @@ with them are below. Figures are from the schematic.
        capacitor, and a charge that falls fails the figure.
      - pytest cases ``test_charge_current_of_known_ramp``, ``test_spike_in_charge_sense_is_one_step`` and
        ``test_falling_charge_fails``; ``idd`` row.
+   * - 20
+     - Held and power-up runs left the supply range (divider nodes at -2,785 and +2,863 V, a phase-generator
+       node at +17,954 V), because the kit's res_xhigh_po body resistance turns negative above a few kV.
+     - blocks drift, line, locked
+     - The divider and the phase generator's limiters are res_high_po of the same resistance.
+     - The whole-circuit runs of this revision that failed stopped on Icarus time-reversal errors, a
+       shifter-node timestep or unsettled held runs, not on this fault (their logs); ``doc/failures.md``.
+   * - 21
+     - The loop bench read 57.5 deg of margin at ss, with the REF and input-filter poles 2 to 3 times above
+       the crossover.
+     - degrades lock_cycles, drift
+     - Input filters of 20 MOhm and 2 pF (C_IN kept at 10 pF, since a smaller one raised the duty effect).
+     - ``loop_pm`` row, 65.3 deg at ss.
+   * - 22
+     - The comparator's loads reached its input at 0.33 of their mismatch, for 1.30 mV at 3 sigma against the
+       1 mV that half a code step needs.
+     - degrades locked (wrong code)
+     - Loads of twenty L = 20 um units a side.
+     - ``comp --samples 20``: 0.896, 0.902 and 0.918 mV at tt, ss and ff.

@@ -61,64 +61,84 @@ kept, and the `.sch` files are maintained as sources in xschem from now on.
 ## Results
 
 Every figure below comes from the schematics (no layout is drawn yet), from `signoff sim
-signoff/silo.toml BENCH --corner tt,ss,ff` runs of this revision (`--samples 20 --at vdd=1.5` for null,
-`benches/long.toml` for drift and line). CI reruns the locked rows in `signoff run`. What is not met or
-not built is listed in `signoff/pending`, which CI prints.
+signoff/silo.toml BENCH --corner C` runs of this revision unless a row names another run. CI reruns the
+locked rows and the project's rows in `signoff run`. What is not met or not built is listed in
+`signoff/pending`, which CI prints.
 
 | row | limit | figure | corner | source | status |
 |---|---|---|---|---|---|
-| locked frequency | 32.768 kHz within 3 % | 33.270 kHz | tt | schematic | met on the schematic; the extracted core is not drawn yet |
+| locked frequency | 32.768 kHz within 3 % | 33.254 kHz | tt | schematic | met on the schematic; the extracted core is not drawn yet |
 | locked | 1 | 1 / 1 / 1 | tt / ss / ff | schematic | met |
-| lock_cycles | at most 400 cycles | 262 / 260 / 355 | tt / ss / ff | schematic | met |
-| supply current while locked | at most 220 nA (stretch 130) | 127.1 nA | tt | schematic | met, stretch met |
-| drift over 0 to 70 C | at most 0.75 % | not measured | all | schematic | held-code bench outside CI; held runs lose the rails (below) |
-| line sensitivity | at most 1 %/V | not measured | tt | schematic | held-code bench outside CI; 33.320 kHz at 1.5 V, the other supplies not finished |
-| null imbalance, 3 sigma of 20 samples | at most 2 % | 1.314 % | ss | schematic | met |
-| reg_top phase margin | at least 55 deg | 65.8 to 68.0 deg | all | schematic | met |
-| reg_bot phase margin | at least 55 deg | 118.5 to 129.2 deg | all | schematic | met |
+| lock_cycles | at most 400 cycles | 392 / 256 / 262 | tt / ss / ff | schematic | met, with 8 cycles to spare at tt |
+| supply current while locked | at most 220 nA (stretch 130) | 130.53 nA | tt | schematic | met, stretch missed by 0.5 nA |
+| drift over 0 to 70 C | at most 0.75 % | no figure | all | schematic | the held runs do not settle to 0.1 % in 150 cycles (pending) |
+| line sensitivity | at most 1 %/V | no figure | tt | schematic | the 1.8 V held run does not settle (pending); 0.434 %/V on the previous netlist |
+| null imbalance, 3 sigma of 20 samples | at most 2 % | 0.845 % | ss | schematic | met (`--samples 20 --at vdd=1.5`) |
+| reg_top phase margin | at least 55 deg | 66.5 to 68.5 deg | all | schematic | met |
+| reg_bot phase margin | at least 55 deg | 104.1 to 110.4 deg | all | schematic | met |
+| loop crossover (project row) | 200 to 420 Hz | 282 / 320 / 237 Hz | tt / ss / ff | schematic | met |
+| loop phase margin (project row) | at least 60 deg | 71.9 / 65.3 / 77.6 deg | tt / ss / ff | schematic | met |
 | OTA start-up, half output current (project row) | at most 2 ms after the ramp | 0.64 / 0.76 / 0.59 ms | tt / ss / ff | schematic | met |
-| VCTRL step at comparator power-down (project row) | within 1 mV | 0.53 / 0.35 / 0.34 mV | tt / ss / ff | schematic | met |
+| VCTRL step at comparator power-down (project row) | within 1 mV | 0.43 / 0.13 / 0.30 mV | tt / ss / ff | schematic | met |
 | unknown outputs after reset | 0 | 0 | one run | Icarus | met |
 | model against transistors, logic bench, flow | | not built | | | pending |
 
-The search picks code 1000 at every corner. The lock sits 1.5 % above 32.768 kHz at tt because the
-bridge's balance follows the clock's duty (about 0.18 % of frequency per percent), and OUT has a duty
-near 36 %. A 50 % clock is the open repair. The power-up at ss and ff locks at the bridge's own
-frequency for those corners (26.871 and 42.820 kHz), which the specification does not bound.
+The search picks code 1000 at every corner in the power-up bench. The lock sits 1.5 % above 32.768 kHz
+at tt because the bridge's balance follows the clock's duty (0.177 % of frequency per percent, duty bench)
+and OUT has a duty near 36 %. Single cycles of a locked power-up scatter by 0.168, 0.150 and 0.170 % rms at
+tt, ss and ff (last 100 cycles), against 0.106 % at tt before this revision, and a late cycle outside
+0.5 % is what puts lock_cycles at 392 at tt. At the first comparator strobe V_TOP is 4.7, 4.3 and 7.2 mV
+below its final value and V_BOT 1.2, 1.4 and 2.0 mV above it, and the OTA drives 0.61 to 0.83 nA into
+C_FILT (tt, ss, ff; `strobe_*` figures of the power-up bench).
 
-The held-code runs of `make drift` and `make line` at tt calibrated on code 1000 at 33.270 kHz. The
-1.5 V held run locked at 33.320 kHz with Delta V at 796.7 mV. The 0 C held run locked at 33.29 kHz and
-then, at about 7.9 ms, left the supply range on both rails, and earlier held runs with the comparator
-never enabled lost V_TOP regulation 1 to 2 ms after their release, so there is no drift or line figure
-yet. The drift bench's calibration at ss and ff (1.8 V, 27 C) stopped on "timestep too small". These
-are listed in `signoff/pending` and `doc/failures.md`.
+The held runs start from an operating point with the rails at their targets, precharge VCTRL for 16
+cycles and run 150 cycles in all. The VCO's frequency at VMID rises about 20 % from 27 to 70 C, so a held
+run at another temperature starts far from lock, and together with the cycle scatter the last 20 cycles
+do not always agree with the 20 before them to 0.1 %. The bench then voids its figure rather than report
+an unsettled one. On the previous netlist (before the shifter capacitors) the line bench settled at every
+supply and gave 33.318, 33.253 and 33.283 kHz at 1.5, 1.8 and 1.95 V, 0.434 %/V. The step bench (the
+next code up, released from VMID) gave 7.0 % overshoot and 66 cycles to settle within 0.5 % for a -6.7 %
+step at tt on that netlist.
 
 | block figure | tt | ss | ff |
 |---|---|---|---|
 | pair offset at 0 / 27 / 70 C (mV) | 31.10 / 33.85 / 38.37 | 31.15 / 33.90 / 38.41 | 31.06 / 33.82 / 38.33 |
 | slope factor n | 1.191 | 1.193 | 1.190 |
-| R_REF at 27 C (MOhm) | 18.21 | 20.10 | 16.05 |
-| frequency predicted by R_REF and the offset, 27 C (kHz) | 32.53 | 29.48 | 36.92 |
-| drift that it predicts, 0 to 70 C (%) | 0.127 | 0.134 | 0.124 |
-| OTA transconductance (nS) and its phase lag at 420 Hz (deg) | 47.5 / 2.78 | 50.8 / 2.88 | 42.7 / 2.89 |
-| Delta V at 27 C (mV) | 797.2 | 795.8 | 797.0 |
-| Delta V, largest change over 0 to 70 C (mV) | 2.40 | 2.11 | 3.52 |
-| Delta V, largest change over 1.5 to 1.95 V (mV) | 1.99 | 1.93 | 2.02 |
-| VCO at VMID, codes 0 / 8 / 15 (kHz) | 18.49 / 32.11 / 43.07 | 14.19 / 25.94 / 35.65 | 26.60 / 44.23 / 58.05 |
-| VCO relative gain at code 8 (1/V) | 3.49 | 4.22 | 2.84 |
-| OUT edge (ns) | 14.3 | 5.1 | 13.0 |
-| silo_vco and silo_phase current (nA) | 24.3 | 14.3 | 52.7 |
-| non-overlap gap (ns) | 20.0 | 33.4 | 13.9 |
-| comparator offset, nominal (mV) | 0.021 | 0.126 | 0.033 |
-| comparator decision after the clock edge, 2 mV input (ns) | 0.27 | 1.7 | 0.14 |
-| comparator current on / off (nA) | 31.6 / 0.011 | 30.1 / 0.008 | 42.0 / 0.022 |
+| bridge gain (V per unit of frequency) / pole (Hz) | 0.1986 / 1180 | 0.1988 / 956 | 0.1981 / 1499 |
+| OTA transconductance (nS) / phase lag at crossover (deg) | 47.5 / 1.9 | 50.8 / 2.2 | 42.7 / 1.6 |
+| VCO at VMID, codes 0 / 8 / 15 (kHz) | 18.50 / 32.12 / 43.08 | 14.19 / 25.93 / 35.64 | 26.61 / 44.25 / 58.06 |
+| VCO relative gain at code 8 (1/V) | 3.51 | 4.25 | 2.86 |
+| OUT duty (%) | 35.85 | 36.26 | 33.10 |
+| lock shift against duty (% per %) | -0.177 | -0.173 | -0.179 |
+| silo_vco and silo_phase current (nA) | 27.6 | | |
+| rails settled after the ramp, top / bottom (ms) | 1.34 / 1.18 | 1.61 / 1.38 | 1.39 / 1.12 |
+| comparator offset, 3 sigma of 20 samples (mV) | 0.896 | 0.902 | 0.918 |
+| comparator decision after the clock, 2 mV input (ns) | 0.33 | 48 | 0.14 |
+| comparator current on / off (nA) | 31.3 / 0.011 | 30.1 / 0.008 | 41.3 / 0.022 |
 
-The OTA, bridge_tc, Delta V and comparator figures are from `signoff sim signoff/silo.toml ota_offset
-bridge_tc reg_dv comp --corner tt,ss,ff` of this revision, ota_ac from design runs of the same OTA. The
-VCO figures are from the first landing's runs, on the same silo_vco and silo_phase. The bridge_tc frequency uses the drawn 2 pF, so it omits the MIM corner and the
-switches' parasitics, which is why the locked ss and ff frequencies differ from it. The kit's
-res_xhigh_po has no temperature coefficient in ngspice, so only R_REF's TC and the pair's offset act on
-the predicted drift.
+The bridge, OTA gain and VCO gain rows come from the loop bench, the VCO code and duty rows from the vco
+and duty benches (tt of this revision, ss and ff of the previous phase generator, whose resistors were
+res_xhigh_po), the rails from rail_start, and the pair offset from the ota_offset runs of the first
+landing (the OTA is unchanged since). The current of silo_vco and silo_phase rose from 24.3 to 27.6 nA at
+tt with the res_high_po limiters, whose own capacitance lengthens the phase generator's edges.
+
+### Crossings
+
+Each block's short benches ran once at the crossings, outside CI, with the corners of a development
+configuration (ss with res and cap low, ff with res and cap high, ff at 1.5 V and 70 C).
+
+| figure | ss, res and cap low | ff, res and cap high | ff, 1.5 V |
+|---|---|---|---|
+| loop crossover (Hz) / margin (deg) | 415 / 69.3 | 189 / 74.5 (misses 200 Hz) | 234 / 77.6 |
+| bridge lock (kHz) against VCO code 15 at VMID (kHz) | 44.5 against 35.6 (cannot lock) | 24.6 against 58.1 | 41.7 against 50.6 |
+| null, 3 sigma of 20 samples (%) | 0.845 | 0.917 | 0.900 |
+| pm_top / pm_bottom (deg) | 69.6 / 108.6 | 64.8 / 106.7 | 68.8 / 111.4 |
+| rails settled, top / bottom (ms) | 1.46 / 0.90 | 2.49 / 1.64 | 1.09 / 1.00 |
+| ota_start (ms) | 0.76 | 0.61 | 0.61 |
+| comp_step_off (mV) | 0.16 | 0.24 | 0.00 |
+| lock shift against duty (% per %) | -0.177 | -0.170 | -0.178 |
+
+The power-ups at the crossings are not run yet.
 
 ## Set-up
 
@@ -138,14 +158,18 @@ Other targets:
 | `make cosim` | the start-up logic compiled for d_cosim (`build/cosim/silo_cal_cosim.vvp`) |
 | `make tran CORNER=ss VDD=1.5 TEMP=0` | the power-up bench; prints the frequency, the chosen code and the cycles to lock |
 | `make mc VDD=1.5` | the bridge-and-OTA null bench over 20 fixed-seed mismatch samples at ss and 0 C |
-| `make drift CORNER=tt`, `make line` | the held-code drift and line benches, outside CI (see below) |
+| `make drift CORNER=tt`, `make line`, `make step CORNER=tt` | the held-code benches (drift and line also run in CI) |
 
 ## Benches
 
 | bench | kind | what it shows |
 |---|---|---|
-| tran | deck `benches/tran.sp`, post `silo.post` | supply ramp, calibration through the logic and lock; freq_khz, code, locked, lock_cycles, idd_na |
-| drift, line | command `silo.held` | calibrate once at 27 C and 1.8 V, then hold the code and run 0 and 70 C, or 1.5 and 1.95 V, released from VMID at 4 ms and ended on the 256th output edge; Delta V at each condition |
+| tran | deck `benches/tran.sp`, post `silo.post` | supply ramp, calibration through the logic and lock; freq_khz, code, locked, lock_cycles, idd_na, the cycle scatter, and the rails and OTA output current at the first strobe |
+| drift, line, step | command `silo.held` | calibrate once through the logic at 27 C and 1.8 V (`benches/calibrate.sp`, ended at CAL_DONE), then hold the code and run 0 and 70 C, or 1.5 and 1.95 V, or the next code up, for 150 cycles from an operating point with the rails at their targets, released from VMID after 16 cycles; Delta V at each condition, and overshoot and settling cycles for step. A held run whose last 20 cycles differ from the 20 before them by more than 0.1 % voids the figure |
+| calibrate | deck, post `silo.post calibrate` | the search alone, ended at CAL_DONE; the chosen code, used with `--samples` for the whole-circuit mismatch runs |
+| loop | command `silo.loop` | the loop's crossover and phase margin from the bridge and OTA in `.ac` (switched arm as its average resistor) and the VCO's gain from two short transients |
+| duty | deck | the bridge's balance at 35, 50 and 65 % clock duty, in percent of frequency per percent |
+| rail_start | deck | settling time of both rails from the supply ramp |
 | null | deck | INP voltage at which the OTA output crosses VMID, referred to frequency, over mismatch |
 | reg | deck | each regulator's phase margin at the locked operating point, the switched arm replaced by its average resistor |
 | ota_start | deck | time after the supply ramp at which the OTA's output current reaches half its final value |
@@ -166,27 +190,24 @@ described in `tests/cases/`.
 
 ## CPU time
 
-The whole circuit costs 1.39 to 1.48 s of one core for each output cycle, from the timed power-up runs
-below (480 cycles each, gear integration, default tolerances, with the XSPICE devices forcing trtol to
-1). The first landing cost 4.3 s. Most of the saving comes from fewer res_xhigh_po bodies (70 down to
-31) and an OTA of 20 MOSFETs in place of about 125. The 1 s target is not met yet and stays in
-`signoff/pending`. The cycles of a locked power-up scatter by 0.106 % rms at tt, which keeps the lock
-test's 0.5 % clear.
+The whole circuit costs about 1.4 s of one core for each output cycle: the power-ups took 788, 676 and
+796 s of CPU for 480 cycles at tt, ss and ff (1.64, 1.41 and 1.66 s a cycle with up to twelve simulations
+sharing the 8 cores), and 669 and 654 s at tt and ss (1.40 and 1.37 s) on the previous netlist with fewer
+runs beside them. The first landing cost 4.3 s a cycle. The 1 s target is not met and stays in
+`signoff/pending`. Merging the VCO's parallel units was tried and not taken (`doc/failures.md`).
 
 | bench | CPU time, one corner | where measured |
 |---|---|---|
-| tran | 11.8, 11.1 and 11.5 minutes at tt, ss and ff (1.48, 1.39 and 1.44 s an output cycle), with up to six simulations sharing the 8 cores | `signoff sim signoff/silo.toml tran --corner C` of this revision |
-| drift, line (tt) | about 12 minutes for the calibration and 5 to 6 minutes for each held run of 256 cycles (1.2 to 1.45 s an output cycle) | `signoff sim benches/long.toml drift` and `line` of this revision |
-| null | about 14 s for 20 samples on 2 jobs | `signoff sim ... null --corner ss --samples 20 --at vdd=1.5 -j 2` of this revision |
-| reg, ota_start, ota_ac | 1 to 5 s each | design runs |
-| comp | 6 s | `signoff sim ... comp --corner tt` of this revision |
-| ota_offset, bridge_tc, reg_dv | 17 s, 34 to 63 s, 2 to 8 s | design runs of the first landing |
-| vco | about 5 minutes | design runs of the first landing |
-| logic | about 1 s | design runs |
+| tran | 11 to 13 minutes | `signoff sim signoff/silo.toml tran --corner C` of this revision |
+| drift, line | about 4 minutes for the calibration and 4 to 5 minutes for each held run of 150 cycles, 13 to 15 minutes when every condition settles | `signoff sim signoff/silo.toml drift` and `line` |
+| step | about 12 minutes | `signoff sim ... step --corner tt` of the previous netlist |
+| loop | about 70 s | `signoff sim ... loop --corner C` |
+| null | about 17 s for 20 samples | `signoff sim ... null --corner ss --samples 20 --at vdd=1.5` |
+| reg, ota_start, comp, duty, rail_start | a few seconds to about a minute each | design runs |
+| vco | about 2.5 minutes | `signoff sim ... vco --corner tt` |
 
-CI runs the three power-up runs side by side and the short benches around them, so on 8 cores it takes
-about as long as the slowest power-up. Two `.ci/run` passes of this revision in a clean clone with an empty HOME
-took 14 and 12 minutes (41 and 36 CPU-minutes) on 8 cores, the first shared with four other
-simulations, and ended SIGNOFF OPEN. On 2 cores the power-ups run two at a time, about
-35 minutes, inside the 120-minute limit. The drift and line benches stay outside CI for now. Each needs a
-power-up and three held runs, about 30 minutes a corner, and both are still open.
+`.ci/run` of this revision in a clean clone with an empty HOME took 12 minutes 19 seconds and 77
+CPU-minutes on 8 cores and ended SIGNOFF OPEN, with 12 of 19 spec items passed. The drift and line benches
+stopped early there, at their first unsettled held run. When every held run settles they cost about
+15 minutes a corner, so a pass needs about 130 CPU-minutes, near 70 minutes on 2 cores, inside the
+120-minute limit.
