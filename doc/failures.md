@@ -228,6 +228,29 @@ simulations.
   step failed on the body node of a silo_phase nfet at 8.1 ms, and at ff on the shifter node SB3 at
   7.2 ms, the case that the shifter-node capacitors of the divide-by-two VCO attempt mended. Open.
 
+- **Drift and line have no figure yet: three attempts.** Each is a held-code bench run of
+  `signoff sim signoff/silo.toml drift|line --corner C`.
+  1. Held runs of 256 edges from the supply ramp, released at 4 ms (previous revision): the rails left
+     the supply range in the 0 C run at tt (the res_xhigh_po fault above), and the ss and ff calibrations
+     stopped on "timestep too small".
+  2. Held runs of 150 cycles from an operating point with the rails held at their targets, released at
+     the 32nd edge: at tt the 0 and 27 C runs settled (33.282 and 33.302 kHz, Delta V 798.3 and
+     798.7 mV) but the 70 C run did not, because the VCO at VMID runs at 40.9 kHz there against a lock
+     near 33.4 kHz, and the loop needs about 6 time constants of 20 cycles to come within 0.05 %. Its last
+     20 cycles differed from the 20 before them by 0.310 %. The 1.95 V line run also wandered by about
+     0.2 % in 10-cycle means after lock.
+  3. Released at the 16th edge, with the res_high_po divider and limiters and the shifter capacitors: the
+     line bench settled at every supply on the netlist before the shifter capacitors (0.434 %/V), but with
+     them its 1.8 V run differed by 0.117 %, the tt drift bench's 0 C run by 0.119 % and the ff drift
+     bench's 27 C run by 0.135 %. Single cycles now scatter by 0.14 to 0.17 % rms, against 0.106 % in the
+     previous revision, which leaves the 0.1 % settling test little room.
+  Open: listed in signoff/pending. A VCO whose frequency at VMID follows temperature less, or a lower
+  cycle scatter, would let the held runs settle inside 150 cycles.
+- **Icarus time-reversal errors void some power-ups.** The ff power-up of the netlist without the shifter
+  capacitors stopped at 4.68 ms, and two of three mismatch calibrations at tt and at ff stopped the same
+  way, when ngspice rejected a step after the logic had been advanced past it. The runs of the final
+  netlist at tt, ss and ff finished. Open: listed in signoff/pending.
+
 ## Power-up bench attempts
 
 Each attempt below is a run of `benches/tran.sp` on the schematics. The fifth is the first that locks.
