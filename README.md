@@ -98,7 +98,7 @@ do not always agree with the 20 before them to 0.1 %. The bench then voids its f
 an unsettled one. On the previous netlist (before the shifter capacitors) the line bench settled at every
 supply and gave 33.318, 33.253 and 33.283 kHz at 1.5, 1.8 and 1.95 V, 0.434 %/V. The step bench (the
 next code up, released from VMID) gave 7.0 % overshoot and 66 cycles to settle within 0.5 % for a -6.7 %
-step at tt on that netlist.
+step at tt on an earlier netlist of this revision, whose divider was still res_xhigh_po.
 
 | block figure | tt | ss | ff |
 |---|---|---|---|
