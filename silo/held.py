@@ -26,13 +26,16 @@ class BenchError(Exception):
     """A simulation of the bench failed, or its result is undecided."""
 
 
-def deck(root, template, header, netlist, settings):
-    """A runnable deck: the template with the corner's header and cells, and settings that override its own."""
-    lines = (root / "benches" / template).read_text().replace("$ROOT", str(root)).splitlines()
-    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
-    overrides = [f".param {name}={value:g}" for name, value in settings.items() if name != "temp"]
-    overrides.append(f".temp {settings['temp']:g}")
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body, *overrides, ".end", ""])
+def deck(root, template, header, netlist, settings=None, lines=()):
+    """A runnable deck: the template with the corner's header and cells, extra lines ahead of its body,
+    and settings that override its own (none keeps the corner's temperature)."""
+    text = (root / "benches" / template).read_text().replace("$ROOT", str(root)).splitlines()
+    body = [line for line in text[1:] if line.strip().lower() != ".end"]
+    overrides = []
+    if settings:
+        overrides = [f".param {name}={value:g}" for name, value in settings.items() if name != "temp"]
+        overrides.append(f".temp {settings['temp']:g}")
+    return "\n".join([text[0], f".include {header}", f".include {netlist}", *lines, *body, *overrides, ".end", ""])
 
 
 def simulate(folder, text, log_name):

@@ -18,12 +18,6 @@ CSW_PATTERN = re.compile(r"^XCSW\s+\S+\s+\S+\s+sky130_fd_pr__cap_mim_m3_1\s+W=(\
 
 # DECKS
 
-def deck(root, template, header, netlist, lines=()):
-    """A runnable deck: the template's title, the corner's header and cells, extra lines, then the body."""
-    text = (root / "benches" / template).read_text().splitlines()
-    return "\n".join([text[0], f".include {header}", f".include {netlist}", *lines, *text[1:], ""])
-
-
 def switched_capacitor(netlist):
     """Instance line of a copy of the bridge's C_SW, read from the netlist, to measure it at the corner."""
     found = CSW_PATTERN.findall(Path(netlist).read_text())
@@ -135,7 +129,7 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
     # BRIDGE AND OTA
-    text = deck(root, "loop_ac.sp", header, netlist, [switched_capacitor(netlist)])
+    text = held.deck(root, "loop_ac.sp", header, netlist, lines=[switched_capacitor(netlist)])
     output = held.simulate(folder / "ac", text, "ngspice.log")
     arm = figure(output, "rsw_ohm")
     csw = figure(output, "csw_f")
@@ -147,7 +141,7 @@ def main():
     # VCO
     frequencies = []
     for name, control in (("vco_low", VMID - VCO_STEP), ("vco_high", VMID + VCO_STEP)):
-        text = deck(root, "loop_vco.sp", header, netlist, [f".param vctl={control:.4f}"])
+        text = held.deck(root, "loop_vco.sp", header, netlist, lines=[f".param vctl={control:.4f}"])
         held.simulate(folder / name, text, "ngspice.log")
         time, out = measure.read_wrdata(folder / name / "vco.txt", ["out"])["out"]
         frequencies.append(settled_frequency(time, out, float(os.environ["SIGNOFF_VDD"]) / 2))

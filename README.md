@@ -199,8 +199,9 @@ runs beside them. The first landing cost 4.3 s a cycle. The 1 s target is not me
 | bench | CPU time, one corner | where measured |
 |---|---|---|
 | tran | 11 to 13 minutes | `signoff sim signoff/silo.toml tran --corner C` of this revision |
-| drift, line | about 4 minutes for the calibration and 4 to 5 minutes for each held run of 150 cycles, 13 to 15 minutes when every condition settles | `signoff sim signoff/silo.toml drift` and `line` |
-| step | about 12 minutes | `signoff sim ... step --corner tt` of the previous netlist |
+| drift, line | 1.57 s an output cycle for drift at tt (565 s for the 209-cycle calibration and one held run), 1.55 s at ff (789 s, two held runs), 1.38 s at ss on the netlist before the shifter capacitors (705 s, two held runs), 1.52 s for line at tt (775 s, two held runs); about 13 to 15 minutes a corner when all three held runs settle | `signoff sim signoff/silo.toml drift` and `line` of this revision, on a shared machine |
+| calibrate | 1.7 to 2.5 s an output cycle over 209 cycles, three samples side by side at tt and ff | `signoff sim ... calibrate --samples 3` |
+| step | 1.5 s an output cycle at ff (549 s for 359 cycles); about 12 minutes at tt on an earlier netlist of this revision | `signoff sim ... step --corner C` |
 | loop | about 70 s | `signoff sim ... loop --corner C` |
 | null | about 17 s for 20 samples | `signoff sim ... null --corner ss --samples 20 --at vdd=1.5` |
 | reg, ota_start, comp, duty, rail_start | a few seconds to about a minute each | design runs |
