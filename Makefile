@@ -10,7 +10,7 @@ CORNER ?= tt
 VDD ?= 1.8
 TEMP ?= 27
 
-.PHONY: all netlist cosim tran mc drift line step pytest signoff test clean
+.PHONY: all netlist cosim tran mc drift line step pytest signoff test datasheet clean
 
 all: netlist cosim
 
@@ -56,6 +56,12 @@ signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: pytest signoff
+
+# DATASHEET
+# From the tables of the last sign-off run; a fresh clone runs sign-off first.
+datasheet:
+	@test -f build/signoff/silo/spec/values.csv || $(MAKE) signoff
+	python3 -m silo.datasheet
 
 clean:
 	rm -rf build

@@ -26,10 +26,12 @@ rcomp_clk comp_clk 0 10k
 
 * RELEASE
 * PRECHARGE holds VCTRL at VMID for the first 16 output edges, while REF settles to its ripple.
+* A continued run (precharged=0) starts VCTRL where the run before it ended, by .ic, and never precharges.
+.param precharged=1
 apre [q4 q5 q6 q7] d_pre count_nor
 .model count_nor d_nor
 apre_level [d_pre] [l_precharge] hold_level
-.model hold_level dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
+.model hold_level dac_bridge(out_low=0 out_high={vdd * precharged} t_rise=1n t_fall=1n)
 xout_pre l_precharge 0 0 vdd vdd precharge sky130_fd_sc_hd__buf_1
 
 * RUN END
@@ -43,9 +45,9 @@ aend_level [d_end] [run_end] count_level
 
 .control
 set num_threads=1
-save v(clk_out) v(xsilo.vtop) v(xsilo.vbot) v(run_end)
+save v(clk_out) v(xsilo.vtop) v(xsilo.vbot) v(xsilo.vctrl) v(run_end)
 stop when v(run_end) > 0.5
 tran 10n 20m 0 1u
-wrdata held.txt v(clk_out) v(xsilo.vtop) v(xsilo.vbot)
+wrdata held.txt v(clk_out) v(xsilo.vtop) v(xsilo.vbot) v(xsilo.vctrl)
 .endc
 .end

@@ -3,13 +3,14 @@
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from silo import measure, post
 
-HELD_COLUMNS = ["out", "vtop", "vbot"]
+HELD_COLUMNS = ["out", "vtop", "vbot", "vctrl"]
 CALIBRATION = {"temp": 27.0, "vdd": 1.8}
 CONDITIONS = {
     "drift": [{"temp": 0.0, "vdd": 1.8}, {"temp": 27.0, "vdd": 1.8}, {"temp": 70.0, "vdd": 1.8}],
@@ -18,7 +19,8 @@ CONDITIONS = {
 }
 RELEASE_EDGE = 16  # benches/held.sp
 LAST = 20
-SETTLED_PCT = 0.1  # mean of the last 20 cycles against the 20 before them
+SETTLED_PCT = 0.1  # change of the frequency over 20 cycles at the end of the run
+TREND_CYCLES = 60
 LOCK_PCT = 0.5
 
 
@@ -57,6 +59,16 @@ def check_temperature(output, temp):
         raise BenchError(f"the run simulated at {sorted(found)} C, not {temp:g} C")
 
 
+def trend_pct(frequencies):
+    """Change of the frequency over 20 cycles, in percent of the last 20 cycles' mean, from a
+    least-squares line through the last 60 cycles."""
+    tail = np.asarray(frequencies[-TREND_CYCLES:], dtype=float)
+    if tail.size < TREND_CYCLES:
+        raise measure.MeasureError(f"{tail.size} cycles, fewer than the {TREND_CYCLES} that the trend needs")
+    slope = np.polyfit(np.arange(tail.size), tail, 1)[0]
+    return abs(float(slope) * LAST / float(np.mean(tail[-LAST:]))) * 100.0
+
+
 def held_figures(path):
     """Locked frequency and bridge voltage over the last 20 cycles of a held run."""
     columns = measure.read_wrdata(path, HELD_COLUMNS)
@@ -64,14 +76,15 @@ def held_figures(path):
     vdd = float(np.max(out[time >= time[-1] / 2]))
     edges = measure.rising_edges(time, out, vdd / 2)
     frequencies = measure.cycle_frequencies(edges)
-    if frequencies.size < 2 * LAST + RELEASE_EDGE:
-        raise measure.MeasureError(f"{frequencies.size} cycles in a held run, fewer than {2 * LAST + RELEASE_EDGE}")
+    if frequencies.size < TREND_CYCLES + RELEASE_EDGE:
+        raise measure.MeasureError(f"{frequencies.size} cycles in a held run, fewer than {TREND_CYCLES + RELEASE_EDGE}")
     window = (float(edges[-LAST - 1]), float(edges[-1]))
     reference = float(np.mean(frequencies[-LAST:]))
-    trend = abs(float(np.mean(frequencies[-2 * LAST:-LAST])) / reference - 1.0) * 100.0
+    trend = trend_pct(frequencies)
     top = measure.window_mean(*columns["vtop"], *window)
     bottom = measure.window_mean(*columns["vbot"], *window)
-    return {"freq_hz": reference, "trend_pct": trend, "dv_v": top - bottom,
+    control = measure.window_mean(*columns["vctrl"], *window)
+    return {"freq_hz": reference, "trend_pct": trend, "dv_v": top - bottom, "vctrl_v": control,
             "frequencies": frequencies}
 
 
@@ -109,20 +122,41 @@ def main(argv):
     # HELD RUNS
     # The step bench holds the next code up, so that the loop must slew a whole code step.
     held_code = code + 1 if kind == "step" and code < 15 else code - 1 if kind == "step" else code
-    frequencies = {}
-    for condition in CONDITIONS[kind]:
-        name = f"t{condition['temp']:g}_v{condition['vdd']:g}"
-        settings = {"code": held_code, **condition}
-        output = simulate(folder / name, deck(root, "held.sp", header, netlist, settings), "ngspice.log")
+
+    # The held runs are independent, so they run side by side, one ngspice thread each.
+    def held_run(name, condition, lines=(), precharged=1):
+        settings = {"code": held_code, "precharged": precharged, **condition}
+        output = simulate(folder / name, deck(root, "held.sp", header, netlist, settings, lines), "ngspice.log")
         check_temperature(output, condition["temp"])
-        figures = held_figures(folder / name / "held.txt")
-        if figures["trend_pct"] > SETTLED_PCT:
-            raise BenchError(f"{name}: the last 20 cycles differ by {figures['trend_pct']:.3f} % from the 20 "
-                             f"before them, so the held run has not settled")
+        return name, held_figures(folder / name / "held.txt")
+
+    with ThreadPoolExecutor(max_workers=len(CONDITIONS[kind])) as pool:
+        runs = [pool.submit(held_run, f"t{condition['temp']:g}_v{condition['vdd']:g}", condition)
+                for condition in CONDITIONS[kind]]
+        results = [run.result() for run in runs]
+        first_trend = [figures["trend_pct"] for _, figures in results]
+
+        # A condition far from the 27 C lock (the VCO at VMID runs about 20 % fast at 70 C) has not
+        # settled after 150 cycles, so drift and line continue it for 150 more from its last VCTRL.
+        if kind != "step":
+            later = {index: pool.submit(held_run, f"{name}_continued", CONDITIONS[kind][index],
+                                        [f".ic v(xsilo.vctrl)={figures['vctrl_v']:.6f}"], 0)
+                     for index, (name, figures) in enumerate(results) if figures["trend_pct"] > SETTLED_PCT}
+            for index, run in later.items():
+                results[index] = run.result()
+
+    frequencies = {}
+    unsettled = []
+    for condition, (name, figures), trend in zip(CONDITIONS[kind], results, first_trend):
         label = f"{condition['temp']:g}c" if kind == "drift" else f"{condition['vdd']:g}v".replace(".", "p")
         print(f"freq_{label}_khz = {figures['freq_hz'] / 1e3:.5f}")
         print(f"dv_{label}_mv = {figures['dv_v'] * 1e3:.3f}")
         print(f"trend_{label}_pct = {figures['trend_pct']:.4f}")
+        if name.endswith("_continued"):
+            print(f"trend_{label}_first_pct = {trend:.4f}")
+        print(f"cycles_{label} = {300 if name.endswith('_continued') else 150}")
+        if figures["trend_pct"] > SETTLED_PCT:
+            unsettled.append(f"{name} moves by {figures['trend_pct']:.3f} % over 20 cycles")
         if kind == "step":
             response = step_response(figures["frequencies"])
             print(f"held_code = {held_code}")
@@ -131,6 +165,8 @@ def main(argv):
             print(f"settle_cycles = {response['settle_cycles']}")
         key = condition["temp"] if kind == "drift" else condition["vdd"]
         frequencies[key] = figures["freq_hz"]
+    if unsettled:
+        raise BenchError("held runs not settled at the end of the run: " + "; ".join(unsettled))
 
     if kind == "drift":
         print(f"drift_pct = {measure.worst_drift(frequencies, 27.0):.4f}")

@@ -271,21 +271,48 @@ def test_held_run_frequency_and_bridge_voltage(tmp_path):
     top = np.full_like(grid, 1.1)
     bottom = np.full_like(grid, 0.3)
     bottom[grid > edges[-30]] = 0.302
-    table = np.column_stack([grid, out, grid, top, grid, bottom])
+    control = np.full_like(grid, 0.71)
+    table = np.column_stack([grid, out, grid, top, grid, bottom, grid, control])
     np.savetxt(tmp_path / "held.txt", table, fmt="%.12e")
 
     figures = held.held_figures(tmp_path / "held.txt")
     assert figures["freq_hz"] == pytest.approx(40000.0, rel=1e-6)
     assert figures["dv_v"] == pytest.approx(0.798, abs=1e-9)
     assert figures["trend_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["vctrl_v"] == pytest.approx(0.71, abs=1e-9)
 
 
 def test_held_run_too_short_fails(tmp_path):
     grid = [0.0, 1e-5, 2e-5]
-    table = np.column_stack([grid, [0.0, 1.8, 0.0], grid, [1.1] * 3, grid, [0.3] * 3])
+    table = np.column_stack([grid, [0.0, 1.8, 0.0], grid, [1.1] * 3, grid, [0.3] * 3, grid, [0.7] * 3])
     np.savetxt(tmp_path / "held.txt", table, fmt="%.12e")
     with pytest.raises(measure.MeasureError):
         held.held_figures(tmp_path / "held.txt")
+
+
+def test_trend_of_known_ramp():
+    frequencies = 33000.0 * (1.0 + 1e-4 * np.arange(150))
+    expected = 20 * 1e-4 / np.mean(1.0 + 1e-4 * np.arange(130, 150)) * 100.0
+    assert held.trend_pct(frequencies) == pytest.approx(expected, rel=1e-9)
+    falling = 20 * 1e-4 / np.mean(1.0 + 1e-4 * np.arange(20)) * 100.0
+    assert held.trend_pct(frequencies[::-1]) == pytest.approx(falling, rel=1e-9)
+
+
+def test_trend_ignores_cycle_scatter():
+    frequencies = 33000.0 * (1.0 + 0.003 * (-1.0) ** np.arange(150))
+    assert held.trend_pct(frequencies) < 0.02
+
+
+def test_trend_of_slow_tail_exceeds_its_last_step():
+    cycles = np.arange(150)
+    frequencies = 33000.0 * (1.0 + 0.01 * np.exp(-cycles / 20.0))
+    last_step = (frequencies[-40:-20].mean() - frequencies[-20:].mean()) / frequencies[-20:].mean() * 100.0
+    assert held.trend_pct(frequencies) > last_step > 0.0
+
+
+def test_trend_needs_sixty_cycles():
+    with pytest.raises(measure.MeasureError):
+        held.trend_pct(np.full(59, 33000.0))
 
 
 def test_deck_overrides_follow_the_template(tmp_path):

@@ -1,0 +1,62 @@
+from pathlib import Path
+
+import pytest
+
+from silo import datasheet
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_bench_figures_of_known_log():
+    figures = datasheet.bench_figures(CASES / "bench_figures.log")
+    assert figures == {"code": 9.0, "cal_cycles": 209.0, "freq_0c_khz": 33.26193, "dv_0c_mv": 798.144}
+
+
+def test_garbled_figure_fails(tmp_path):
+    (tmp_path / "command.log").write_text("freq_0c_khz = 33.2.1\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.bench_figures(tmp_path / "command.log")
+
+
+def test_missing_log_and_figure_fail(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.bench_figures(tmp_path / "command.log")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.need({"freq_27c_khz": 33.0}, "freq_70c_khz", "drift")
+
+
+def test_values_table(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nidd,tt,130.533,nA,schematic\n")
+    rows = datasheet.read_values(path)
+    specs = {"idd": {"name": "idd", "about": "supply current", "max": 220}}
+    table = datasheet.figure_table(rows, specs, ["idd"])
+    assert table[-1] == "| supply current | idd | tt | 130.53 nA | ≤ 220 | schematic |"
+
+
+def test_unmeasured_row_is_listed(tmp_path):
+    specs = {"drift": {"name": "drift", "about": "drift", "max": 0.75}}
+    table = datasheet.figure_table([], specs, ["drift"])
+    assert table[-1] == "| drift | drift | | not measured | ≤ 0.75 | |"
+
+
+def test_broken_values_table_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(path)
+    path.write_text("row,value\nidd,130\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(path)
+    path.write_text("row,where,value,unit,netlist\nidd,tt,lots,nA,schematic\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(path)
+
+
+def test_unknown_source_fails():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.source("guessed")
+
+
+def test_limit_text_both_bounds_and_stretch():
+    assert datasheet.limit_text({"min": 200, "max": 420}) == "≥ 200, ≤ 420"
+    assert datasheet.limit_text({"max": 130, "stretch": True}) == "≤ 130 (stretch)"

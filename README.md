@@ -200,7 +200,7 @@ runs beside them. The first landing cost 4.3 s a cycle. The 1 s target is not me
 |---|---|---|
 | tran | 11 to 13 minutes | `signoff sim signoff/silo.toml tran --corner C` of this revision |
 | drift, line | 1.57 s an output cycle for drift at tt (565 s for the 209-cycle calibration and one held run), 1.55 s at ff (789 s, two held runs), 1.38 s at ss on the netlist before the shifter capacitors (705 s, two held runs), 1.52 s for line at tt (775 s, two held runs); about 13 to 15 minutes a corner when all three held runs settle | `signoff sim signoff/silo.toml drift` and `line` of this revision, on a shared machine |
-| calibrate | 1.7 to 2.5 s an output cycle over 209 cycles, three samples side by side at tt and ff | `signoff sim ... calibrate --samples 3` |
+| calibrate | not measured: two of the three samples at each of tt and ff stopped early (time-reversal errors, one time-out), so their CPU is not a per-cycle figure | `signoff sim ... calibrate --samples 3` |
 | step | 1.5 s an output cycle at ff (549 s for 359 cycles); about 12 minutes at tt on an earlier netlist of this revision | `signoff sim ... step --corner C` |
 | loop | about 70 s | `signoff sim ... loop --corner C` |
 | null | about 17 s for 20 samples | `signoff sim ... null --corner ss --samples 20 --at vdd=1.5` |

@@ -226,7 +226,9 @@ simulations.
 - **Calibration runs at ss and ff, 1.8 V, 27 C stopped on "timestep too small".** The drift bench
   calibrates every corner at 1.8 V and 27 C, a crossing that the power-up bench does not run. At ss the
   step failed on the body node of a silo_phase nfet at 8.1 ms, and at ff on the shifter node SB3 at
-  7.2 ms, the case that the shifter-node capacitors of the divide-by-two VCO attempt mended. Open.
+  7.2 ms, the case that the shifter-node capacitors of the divide-by-two VCO attempt mended. Mended: with
+  8 fF of MIM on each shifter node the ff calibration at 1.8 V and 27 C finished (code 1101, drift bench at
+  ff), and the ss calibration finished on the netlist before them (code 1001, drift bench at ss).
 
 - **Drift and line have no figure yet: three attempts.** Each is a held-code bench run of
   `signoff sim signoff/silo.toml drift|line --corner C`.
