@@ -10,7 +10,7 @@ CORNER ?= tt
 VDD ?= 1.8
 TEMP ?= 27
 
-.PHONY: all netlist cosim tran mc drift line step pytest signoff test clean
+.PHONY: all netlist cosim tran mc drift line step flow noise pytest signoff test clean
 
 all: netlist cosim
 
@@ -47,6 +47,11 @@ line: all
 
 step: all
 	signoff sim signoff/silo.toml step --corner $(CORNER)
+
+# START-UP LOGIC THROUGH THE STOCK FLOW
+flow:
+	flow/run_flow.sh build/flow
+	python3 -m silo.flow build/flow
 
 # TESTS
 pytest:
