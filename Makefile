@@ -53,6 +53,10 @@ flow:
 	flow/run_flow.sh build/flow
 	python3 -m silo.flow build/flow
 
+# NOISE ESTIMATE FROM .NOISE
+noise: all
+	signoff sim signoff/silo.toml noise --corner $(CORNER)
+
 # TESTS
 pytest:
 	python3 -m pytest -q tests
