@@ -22,6 +22,7 @@ set_input_delay -clock clk -min 0 $inputs
 set_output_delay -clock clk -max [expr {0.2 * $period}] [all_outputs]
 set_output_delay -clock clk -min 0 [all_outputs]
 
-# Every output drives one sky130_fd_sc_hd__buf_1 ahead of the analog blocks.
+# Every input, the clock too, is taken as driven by a sky130_fd_sc_hd__buf_1, and every output drives
+# one such buffer ahead of the analog blocks.
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 -pin X [all_inputs]
 set_load 0.005 [all_outputs]
