@@ -10,7 +10,7 @@ CORNER ?= tt
 VDD ?= 1.8
 TEMP ?= 27
 
-.PHONY: all netlist cosim tran mc drift line step pytest signoff test clean
+.PHONY: all netlist cosim layout core layout-png tran mc drift line step pytest signoff test clean
 
 all: netlist cosim
 
@@ -29,6 +29,36 @@ cosim: $(COSIM)
 $(COSIM): benches/cosim/silo_cal_cosim.sv rtl/silo_cal.sv
 	@mkdir -p build/cosim
 	iverilog -g2012 -Wall -o $@ $^
+
+# DRAWN CORE
+# The drawing script writes .mag files; each GDS comes from a fresh Magic (see the script's end).
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := silo_bridge silo_ota silo_core
+LAYOUT_GDS := $(patsubst %,build/layout/%.gds,$(LAYOUT_CELLS))
+
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS) &: layout/silo_core.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/silo_core.tcl > draw.log 2>&1
+	@for cell in $(LAYOUT_CELLS); do \
+		test -s build/layout/$$cell.mag || { cat build/layout/draw.log; echo "no $$cell.mag"; exit 1; }; \
+		printf 'load %s\ngds write %s\nquit -noprompt\n' $$cell $$cell > build/layout/gds_$$cell.tcl; \
+		(cd build/layout && $(MAGIC) gds_$$cell.tcl > gds_$$cell.log 2>&1); \
+		test -s build/layout/$$cell.gds || { cat build/layout/gds_$$cell.log; exit 1; }; \
+	done
+
+# Checks the drawn core (Magic and KLayout DRC, LVS, capacitance extraction), then reruns the
+# locked power-up bench on the extracted bridge and OTA.
+core: all layout
+	signoff run signoff/silo_core.toml --only drc,lvs,pex
+	signoff extract signoff/silo.toml silo_bridge silo_ota
+	signoff sim signoff/silo.toml tran --corner tt --out build/signoff/core_tran \
+		| grep -E "freq_khz|code|lock_cycles|locked|idd_na|row "
+
+layout-png: layout
+	$(PYTHON_EXE) layout/png.py build/layout/silo_core.gds silo_core doc/silo_core.png --size 1400 1000
 
 # BENCHES
 tran: all

@@ -44,13 +44,13 @@ C {devices/lab_pin.sym} 620 170 0 1 {name=l21 lab=VCP}
 C {devices/lab_pin.sym} 620 230 0 1 {name=l22 lab=VSS}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l23 lab=IBIAS}
 C {devices/lab_pin.sym} 620 200 0 1 {name=l24 lab=VSS}
-T {folding sources 40/20 at 2.5 nA: 800 um2 each holds their offset to about 0.2 mV each at the input, and MSU carries the load that this puts on VBP} 0 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=MSP L=20 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+T {folding sources of two 20/20 units each, laid out in common centroid, at 2.5 nA: 800 um2 each holds their offset to about 0.2 mV each at the input, and MSU carries the load that this puts on VBP} 0 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=MSP L=20 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=2 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 470 0 1 {name=l25 lab=VDD}
 C {devices/lab_pin.sym} 20 530 0 1 {name=l26 lab=FP}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l27 lab=VBP}
 C {devices/lab_pin.sym} 20 500 0 1 {name=l28 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 200 500 0 0 {name=MSN L=20 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 500 0 0 {name=MSN L=20 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=2 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 470 0 1 {name=l29 lab=VDD}
 C {devices/lab_pin.sym} 220 530 0 1 {name=l30 lab=FN}
 C {devices/lab_pin.sym} 180 500 0 0 {name=l31 lab=VBP}
@@ -115,7 +115,7 @@ C {devices/lab_pin.sym} 220 1330 0 1 {name=l74 lab=VSS}
 C {devices/lab_pin.sym} 180 1300 0 0 {name=l75 lab=XL}
 C {devices/lab_pin.sym} 220 1300 0 1 {name=l76 lab=VSS}
 T {C_FILT 18 pF, the loop's dominant pole: crossover near 250 Hz with K = 3 /V} 600 1600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1700 0 0 {name=CFILT model=cap_mim_m3_1 W=94.72 L=94.72 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1700 0 0 {name=CFILT model=cap_mim_m3_1 W=23.68 L=23.68 MF=16 spiceprefix=X}
 C {devices/lab_pin.sym} 600 1670 0 1 {name=l77 lab=OUT}
 C {devices/lab_pin.sym} 600 1730 0 1 {name=l78 lab=VSS}
 T {precharge switch to VMID} 800 1640 0 0 0.2 0.2 {}
@@ -124,22 +124,3 @@ C {devices/lab_pin.sym} 820 1670 0 1 {name=l79 lab=OUT}
 C {devices/lab_pin.sym} 820 1730 0 1 {name=l80 lab=VMID}
 C {devices/lab_pin.sym} 780 1700 0 0 {name=l81 lab=PRECHARGE}
 C {devices/lab_pin.sym} 820 1700 0 1 {name=l82 lab=VSS}
-T {estimated wire loads} 600 1800 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 1900 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 600 1870 0 1 {name=l83 lab=OUT}
-C {devices/lab_pin.sym} 600 1930 0 1 {name=l84 lab=VSS}
-C {devices/capa.sym} 700 1900 0 0 {name=Cw2 m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 700 1870 0 1 {name=l85 lab=FP}
-C {devices/lab_pin.sym} 700 1930 0 1 {name=l86 lab=VSS}
-C {devices/capa.sym} 800 1900 0 0 {name=Cw3 m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 800 1870 0 1 {name=l87 lab=FN}
-C {devices/lab_pin.sym} 800 1930 0 1 {name=l88 lab=VSS}
-C {devices/capa.sym} 900 1900 0 0 {name=Cw4 m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 900 1870 0 1 {name=l89 lab=TAIL}
-C {devices/lab_pin.sym} 900 1930 0 1 {name=l90 lab=VSS}
-C {devices/capa.sym} 1000 1900 0 0 {name=Cw5 m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1000 1870 0 1 {name=l91 lab=XL}
-C {devices/lab_pin.sym} 1000 1930 0 1 {name=l92 lab=VSS}
-C {devices/capa.sym} 1100 1900 0 0 {name=Cw6 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1100 1870 0 1 {name=l93 lab=VBP}
-C {devices/lab_pin.sym} 1100 1930 0 1 {name=l94 lab=VSS}
