@@ -347,7 +347,7 @@ foreach unit {R R U R R L R R L R R U R R U R R L R R L R R U R R} {
             continue
         }
     }
-    lappend boxes [snake XRD$k res_high_po_0p35 100.2290 50 0.35 \
+    lappend boxes [snake XRD$k res_high_po_0p35 100.31 50 0.35 \
         [lindex $divider [expr {$k - 1}]] [lindex $divider $k]]
 }
 set cursor [expr {$cursor + 3.0}]
