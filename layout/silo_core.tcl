@@ -104,15 +104,26 @@ proc ring {boxes net {margin 1.2}} {
 }
 
 # MIM ARRAYS
-# nx by nx units with the bottom plates merged on metal3 and tied to VSS through a channel;
-# the top plates are joined on a metal4 bar above the arrays that runs to the net's spine.
-# Bars stack upwards from the array nearest the spines, above the tallest array.
+# nx by nx units. The generator joins each column's plates. A metal4 bar below the array joins
+# the bottom plates' straps and drops to VSS through a channel; a metal4 bar above the arrays
+# joins the top plates and runs to the net's spine. Bars above stack upwards from the array
+# nearest the spines, above the tallest array. The top contact covers a tenth of each plate,
+# because Magic counts metal4 over the plate as metal4 over metal3 (36 fF on 20 x 20 um at full
+# cover, 6 fF at a tenth), which would add 4.5 % to every capacitor.
 proc mim {name w nx x y chan} {
     global pins
-    set b [place $name cap_mim_m3_1 $x $y [list w $w l $w nx $nx ny $nx]]
+    set b [place $name cap_mim_m3_1 $x [expr {$y + 1.5}] [list w $w l $w nx $nx ny $nx ccov 10]]
     lassign $b x1 y1 x2 y2
-    rect m3 $x1 $y1 $x2 $y2
-    lappend pins($chan) [list VSS [expr {$x1 + 1.0}] [expr {$y1 + 1.0}] m3]
+    set bar [expr {$y1 - 1.0}]
+    for {set i 0} {$i < $nx} {incr i} {
+        set strap [expr {$x1 + $i * ($w + 3.06) + $w + 1.865 - 0.26}]
+        vwire m4 $strap [expr {$y1 + 0.3}] $bar 0.52
+    }
+    # metal3 keeps 1.34 um from a plate that it does not surround
+    set tie [expr {$x1 - 1.8}]
+    hwire m4 $bar $tie [expr {$x2 - 0.26}] 0.6
+    contact via3 $tie $bar
+    lappend pins($chan) [list VSS $tie $bar m3]
     return $b
 }
 
@@ -129,7 +140,9 @@ proc mim_bars {caps} {
         }
         hwire m4 $bar $spinex($net) [expr {$x2 - 2.0}] 0.6
         contact via3 $spinex($net) $bar
-        set bar [expr {$bar + 1.2}]
+        lappend ::used($net) $bar
+        # well apart, since neighbouring bars run side by side to the spines
+        set bar [expr {$bar + 4.0}]
     }
     return $bar
 }
@@ -180,10 +193,13 @@ proc channel {key ytop dir} {
     return [expr {$y + $dir * $track}]
 }
 
-proc spines {y1 y2} {
+# Each spine spans its own tracks; a port's spine reaches the cell edge at y_port.
+proc spines {ports y_port} {
     global used spinex
     foreach net [array names used] {
-        vwire m3 $spinex($net) $y1 $y2 0.4
+        set ys $used($net)
+        if {$net in $ports} {lappend ys $y_port}
+        vwire m3 $spinex($net) [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.4
     }
 }
 
@@ -287,9 +303,13 @@ channel b,g [expr {max([lindex $ring_b 3], [lindex $ring_c 3]) + 0.5}] 1
 channel c,sd [expr {[lindex $ring_d 1] - 0.5}] -1
 set y_top [channel c,g [expr {[lindex $ring_d 3] + 0.5}] 1]
 set y_top [expr {max($y_top, $cap_top + 1.0)}]
-spines $y_bottom $y_top
+set ports {VDD VSS INP INN OUT IBIAS PRECHARGE VMID}
+spines $ports [expr {$y_bottom + 0.5}]
+# INP, INN and VSS also leave at the top, to the bridge
+foreach net {INP INN VSS} {lappend used($net) $y_top}
+spines {} 0
 
-foreach net {VDD VSS INP INN OUT IBIAS PRECHARGE VMID} {
+foreach net $ports {
     pin $net $spinex($net) [expr {$y_bottom + 0.5}]
 }
 save silo_ota
@@ -325,12 +345,13 @@ set ring_s [ring $boxes VSS]
 # RESISTOR ARRAY
 # The divider (U = D1 to D4 above TAP, L = D5 to D8 below) and R_REF's segments (R) share one
 # mirror-symmetric row, so that all three have their centroid at its middle. The filters and
-# the res_generic_po segment sit at the ends.
+# the res_generic_po segment sit at the left end, near the spines.
 set row r
 set ybase [expr {[lindex $ring_s 3] + 30.0}]
 set cursor $x_start
 set boxes {}
 lappend boxes [snake XRFP1 res_xhigh_po_0p35 96.689 28 0.35 REF INP]
+lappend boxes [snake XRFN1 res_xhigh_po_0p35 96.689 28 0.35 TAP INN]
 set cursor [expr {$cursor + 3.0}]
 lappend boxes [snake XRG1 res_generic_po 101.2975 16 0.33 h18 REF]
 set cursor [expr {$cursor + 3.0}]
@@ -350,17 +371,19 @@ foreach unit {R R U R R L R R L R R U R R U R R L R R L R R U R R} {
     lappend boxes [snake XRD$k res_high_po_0p35 100.31 50 0.35 \
         [lindex $divider [expr {$k - 1}]] [lindex $divider $k]]
 }
-set cursor [expr {$cursor + 3.0}]
-lappend boxes [snake XRFN1 res_xhigh_po_0p35 96.689 28 0.35 TAP INN]
 
 set y_bottom [channel s,sd [expr {[lindex $ring_s 1] - 0.5}] -1]
 set y_bottom 0.0
 channel s,g [expr {[lindex $ring_s 3] + 0.5}] 1
 channel r,sd [expr {$ybase - 0.5}] -1
 set y_top [expr {[span $boxes] + 1.0}]
-spines $y_bottom $y_top
+set ports {VTOP VBOT INP INN PH1 PH1B PH2 PH2B VSS}
+spines $ports [expr {$y_top - 0.5}]
+# INP, INN and VSS also leave at the bottom, to the OTA
+foreach net {INP INN VSS} {lappend used($net) $y_bottom}
+spines {} 0
 
-foreach net {VTOP VBOT INP INN PH1 PH1B PH2 PH2B VSS} {
+foreach net $ports {
     pin $net $spinex($net) [expr {$y_top - 0.5}]
 }
 save silo_bridge
