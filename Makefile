@@ -12,7 +12,7 @@ TEMP ?= 27
 
 .PHONY: all netlist cosim layout core layout-png tran mc drift line step pytest signoff test clean
 
-all: netlist cosim
+all: netlist cosim layout
 
 # NETLISTS
 netlist: $(NETLISTS)
