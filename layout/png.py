@@ -1,5 +1,3 @@
-"""Render a GDS cell to a PNG with the kit's layer colours."""
-
 import argparse
 import os
 import sys

@@ -1,7 +1,3 @@
-# Run from the output folder:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc silo_core.tcl
-# Writes silo_bridge, silo_ota and silo_core, with the kit's device cells, as .mag files.
-
 drc off
 
 # VERTICAL SPINES
