@@ -106,9 +106,14 @@ proc ring {boxes net {margin 1.2}} {
 # nearest the spines, above the tallest array. The top contact covers a tenth of each plate,
 # because Magic counts metal4 over the plate as metal4 over metal3 (36 fF on 20 x 20 um at full
 # cover, 6 fF at a tenth), which would add 4.5 % to every capacitor.
-proc mim {name w nx x y chan} {
+proc mim {name w nx x top chan} {
     global pins
-    set b [place $name cap_mim_m3_1 $x [expr {$y + 1.5}] [list w $w l $w nx $nx ny $nx ccov 10]]
+    set b [place $name cap_mim_m3_1 $x 0 [list w $w l $w nx $nx ny $nx ccov 10]]
+    # tops in line, so that the stubs up to the bars stay short
+    select cell $name
+    move n [um [expr {$top - [lindex $b 3]}]]
+    set b [lmap v [box values] {magic::i2u $v}]
+    select clear
     lassign $b x1 y1 x2 y2
     set bar [expr {$y1 - 1.0}]
     for {set i 0} {$i < $nx} {incr i} {
@@ -189,14 +194,23 @@ proc channel {key ytop dir} {
     return [expr {$y + $dir * $track}]
 }
 
-# Each spine spans its own tracks; a port's spine reaches the cell edge at y_port.
-proc spines {ports y_port} {
+# Each spine spans its own tracks and no further.
+proc spines {} {
     global used spinex
     foreach net [array names used] {
-        set ys $used($net)
-        if {$net in $ports} {lappend ys $y_port}
-        vwire m3 $spinex($net) [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.4
+        set lo [tcl::mathfunc::min {*}$used($net)]
+        set hi [tcl::mathfunc::max {*}$used($net)]
+        # a net with one track still needs metal3's minimum area
+        vwire m3 $spinex($net) $lo [expr {max($hi, $lo + 0.6)}] 0.4
     }
+}
+
+# A port's label sits at the spine's end nearest the cell edge at y.
+proc port_end {net y} {
+    set ys $::used($net)
+    set lo [tcl::mathfunc::min {*}$ys]
+    set hi [tcl::mathfunc::max {*}$ys]
+    return [expr {abs($y - $lo) < abs($y - $hi) ? $lo : $hi}]
 }
 
 proc pin {net x y} {
@@ -288,7 +302,7 @@ set ring_d [ring $boxes VDD 1.5]
 set x_right [expr {max($x_right, [lindex $ring_d 2])}]
 
 # C_FILT, 18 pF
-set b [mim XCFILT 23.68 4 [expr {$x_right + 6.0}] 14.0 a,sd]
+set b [mim XCFILT 23.68 4 [expr {$x_right + 6.0}] [expr {14.0 + 4 * 26.74 + 2.0}] a,sd]
 set cap_top [mim_bars [list $b 23.68 4 OUT]]
 
 # CHANNELS AND SPINES
@@ -299,14 +313,12 @@ channel b,g [expr {max([lindex $ring_b 3], [lindex $ring_c 3]) + 0.5}] 1
 channel c,sd [expr {[lindex $ring_d 1] - 0.5}] -1
 set y_top [channel c,g [expr {[lindex $ring_d 3] + 0.5}] 1]
 set y_top [expr {max($y_top, $cap_top + 1.0)}]
-set ports {VDD VSS INP INN OUT IBIAS PRECHARGE VMID}
-spines $ports [expr {$y_bottom + 0.5}]
-# INP, INN and VSS also leave at the top, to the bridge
+# INP, INN and VSS leave at the top, to the bridge
 foreach net {INP INN VSS} {lappend used($net) $y_top}
-spines {} 0
-
-foreach net $ports {
-    pin $net $spinex($net) [expr {$y_bottom + 0.5}]
+spines
+foreach net {VDD VSS INP INN OUT IBIAS PRECHARGE VMID} {
+    set ota_port($net) [port_end $net $y_bottom]
+    pin $net $spinex($net) $ota_port($net)
 }
 save silo_ota
 set ota_top $y_top
@@ -315,12 +327,12 @@ set ota_bottom $y_bottom
 # ==== SILO_BRIDGE ====
 start_cell silo_bridge
 
-# MIM CAPACITORS: C_IN 10 pF, C_SW 2 pF, 2 pF on each OTA input
+# MIM CAPACITORS: C_SW 2 pF nearest its spine, 2 pF on each OTA input, C_IN 10 pF
 set row caps
 set x $x_start
-set y_caps 2.0
+set y_caps [expr {3 * (23.47 + 3.06) + 4.0}]
 set caps {}
-foreach {name w n net} {XCIN 23.47 3 REF XCSW 15.735 2 SW XCFP 15.81 2 INP XCFN 15.81 2 INN} {
+foreach {name w n net} {XCSW 15.735 2 SW XCFP 15.81 2 INP XCFN 15.81 2 INN XCIN 23.47 3 REF} {
     set b [mim $name $w $n $x $y_caps s,sd]
     lappend caps $b $w $n $net
     set x [expr {[lindex $b 2] + 6.0}]
@@ -373,14 +385,12 @@ set y_bottom 0.0
 channel s,g [expr {[lindex $ring_s 3] + 0.5}] 1
 channel r,sd [expr {$ybase - 0.5}] -1
 set y_top [expr {[span $boxes] + 1.0}]
-set ports {VTOP VBOT INP INN PH1 PH1B PH2 PH2B VSS}
-spines $ports [expr {$y_top - 0.5}]
-# INP, INN and VSS also leave at the bottom, to the OTA
+# INP, INN and VSS leave at the bottom, to the OTA
 foreach net {INP INN VSS} {lappend used($net) $y_bottom}
-spines {} 0
-
-foreach net $ports {
-    pin $net $spinex($net) [expr {$y_top - 0.5}]
+spines
+foreach net {VTOP VBOT INP INN PH1 PH1B PH2 PH2B VSS} {
+    set bridge_port($net) [port_end $net $y_top]
+    pin $net $spinex($net) $bridge_port($net)
 }
 save silo_bridge
 set bridge_top $y_top
@@ -397,11 +407,11 @@ foreach net {INP INN VSS} {
 }
 foreach net {VDD VSS VTOP VBOT PH1 PH1B PH2 PH2B IBIAS PRECHARGE VMID VCTRL} {
     if {$net eq "VCTRL"} {
-        pin VCTRL $spinex(OUT) [expr {$ota_bottom + 0.5}]
+        pin VCTRL $spinex(OUT) $ota_port(OUT)
     } elseif {$net in {VTOP VBOT PH1 PH1B PH2 PH2B}} {
-        pin $net $spinex($net) [expr {$y_bridge + $bridge_top - 0.5}]
+        pin $net $spinex($net) [expr {$y_bridge + $bridge_port($net)}]
     } else {
-        pin $net $spinex($net) [expr {$ota_bottom + 0.5}]
+        pin $net $spinex($net) $ota_port($net)
     }
 }
 save silo_core
