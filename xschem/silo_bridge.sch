@@ -122,8 +122,8 @@ C {devices/lab_pin.sym} 1680 100 0 0 {name=l78 lab=VSS}
 C {sky130_fd_pr/res_generic_po.sym} 0 300 0 0 {name=RG1 W=0.33 L=1620 model=res_generic_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 270 0 1 {name=l79 lab=h18}
 C {devices/lab_pin.sym} 0 330 0 1 {name=l80 lab=REF}
-T {C_SW 2 pF, 2 x 2 MIM units since a plate is at most 30 um: PH1 empties it into VBOT and PH2 connects it to REF, with half-size dummies on PH1B and PH2B} 0 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=CSW model=cap_mim_m3_1 W=15.735 L=15.735 MF=4 spiceprefix=X}
+T {C_SW 2 pF: PH1 empties it into VBOT and PH2 connects it to REF, with half-size dummies on PH1B and PH2B} 0 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=CSW model=cap_mim_m3_1 W=31.47 L=31.47 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 570 0 1 {name=l81 lab=SW}
 C {devices/lab_pin.sym} 0 630 0 1 {name=l82 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 600 0 0 {name=MS1 L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
@@ -146,8 +146,8 @@ C {devices/lab_pin.sym} 520 570 0 1 {name=l95 lab=REF}
 C {devices/lab_pin.sym} 520 630 0 1 {name=l96 lab=REF}
 C {devices/lab_pin.sym} 480 600 0 0 {name=l97 lab=PH2B}
 C {devices/lab_pin.sym} 520 600 0 1 {name=l98 lab=VSS}
-T {C_IN 10 pF (3 x 3 MIM units) on REF sets the ripple that C_SW samples. Matched filters of one 20 MOhm res_xhigh_po (0.35 x 2712 um, no DC current, so no segments) and 2 pF (2 x 2 MIM units) keep their pole above 4 kHz, since 30 MOhm and 3 pF left 57.5 deg of loop margin at ss} 0 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=CIN model=cap_mim_m3_1 W=23.47 L=23.47 MF=9 spiceprefix=X}
+T {C_IN 10 pF on REF sets the ripple that C_SW samples. Matched filters of one 20 MOhm res_xhigh_po (0.35 x 2712 um, no DC current, so no segments) and 2 pF keep their pole above 4 kHz, since 30 MOhm and 3 pF left 57.5 deg of loop margin at ss} 0 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=CIN model=cap_mim_m3_1 W=70.41 L=70.41 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 870 0 1 {name=l99 lab=REF}
 C {devices/lab_pin.sym} 0 930 0 1 {name=l100 lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 900 0 0 {name=RFP1 L=2712 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
@@ -158,9 +158,9 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 1100 0 0 {name=RFN1 L=2712 model=res_
 C {devices/lab_pin.sym} 200 1070 0 1 {name=l104 lab=TAP}
 C {devices/lab_pin.sym} 200 1130 0 1 {name=l105 lab=INN}
 C {devices/lab_pin.sym} 180 1100 0 0 {name=l106 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 900 0 0 {name=CFP model=cap_mim_m3_1 W=15.81 L=15.81 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 900 0 0 {name=CFP model=cap_mim_m3_1 W=31.62 L=31.62 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 870 0 1 {name=l137 lab=INP}
 C {devices/lab_pin.sym} 900 930 0 1 {name=l138 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1100 0 0 {name=CFN model=cap_mim_m3_1 W=15.81 L=15.81 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1100 0 0 {name=CFN model=cap_mim_m3_1 W=31.62 L=31.62 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 1070 0 1 {name=l139 lab=INN}
 C {devices/lab_pin.sym} 900 1130 0 1 {name=l140 lab=VSS}
