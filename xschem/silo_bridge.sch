@@ -164,19 +164,3 @@ C {devices/lab_pin.sym} 900 930 0 1 {name=l138 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1100 0 0 {name=CFN model=cap_mim_m3_1 W=31.62 L=31.62 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 1070 0 1 {name=l139 lab=INN}
 C {devices/lab_pin.sym} 900 1130 0 1 {name=l140 lab=VSS}
-T {estimated wire loads} 0 1300 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 1400 0 0 {name=Cw1 m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 0 1370 0 1 {name=l141 lab=REF}
-C {devices/lab_pin.sym} 0 1430 0 1 {name=l142 lab=VSS}
-C {devices/capa.sym} 100 1400 0 0 {name=Cw2 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 100 1370 0 1 {name=l143 lab=SW}
-C {devices/lab_pin.sym} 100 1430 0 1 {name=l144 lab=VSS}
-C {devices/capa.sym} 200 1400 0 0 {name=Cw3 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 200 1370 0 1 {name=l145 lab=TAP}
-C {devices/lab_pin.sym} 200 1430 0 1 {name=l146 lab=VSS}
-C {devices/capa.sym} 300 1400 0 0 {name=Cw4 m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 300 1370 0 1 {name=l147 lab=INP}
-C {devices/lab_pin.sym} 300 1430 0 1 {name=l148 lab=VSS}
-C {devices/capa.sym} 400 1400 0 0 {name=Cw5 m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 400 1370 0 1 {name=l149 lab=INN}
-C {devices/lab_pin.sym} 400 1430 0 1 {name=l150 lab=VSS}
