@@ -23,7 +23,7 @@ RCK cks clk 10k
 * INN sits on the VMID reference.
 VP vps 0 {vin}
 RP vps inp 1g
-XCF inp 0 sky130_fd_pr__cap_mim_m3_1 W=94.72 L=94.72 MF=1 m=1
+XCF inp 0 sky130_fd_pr__cap_mim_m3_1 W=133.95 L=133.95 MF=1 m=1
 VN vns 0 0.75
 RN vns inn 100k
 

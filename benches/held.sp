@@ -26,7 +26,8 @@ rcomp_clk comp_clk 0 10k
 
 * RELEASE
 * PRECHARGE holds VCTRL at VMID for the first 16 output edges, while REF settles to its ripple.
-* A continued run (precharged=0) starts VCTRL where the run before it ended, by .ic, and never precharges.
+* A continued run (precharged=0) starts VCTRL, REF and the OTA inputs where the run before it ended, by
+* .ic, and never precharges.
 .param precharged=1
 apre [q4 q5 q6 q7] d_pre count_nor
 .model count_nor d_nor
@@ -45,9 +46,9 @@ aend_level [d_end] [run_end] count_level
 
 .control
 set num_threads=1
-save v(clk_out) v(xsilo.vtop) v(xsilo.vbot) v(xsilo.vctrl) v(run_end)
+save v(clk_out) v(xsilo.vtop) v(xsilo.vbot) v(xsilo.vctrl) v(xsilo.xcore.xbridge.ref) v(xsilo.xcore.inp) v(xsilo.xcore.inn) v(run_end)
 stop when v(run_end) > 0.5
 tran 10n 20m 0 1u
-wrdata held.txt v(clk_out) v(xsilo.vtop) v(xsilo.vbot) v(xsilo.vctrl)
+wrdata held.txt v(clk_out) v(xsilo.vtop) v(xsilo.vbot) v(xsilo.vctrl) v(xsilo.xcore.xbridge.ref) v(xsilo.xcore.inp) v(xsilo.xcore.inn)
 .endc
 .end

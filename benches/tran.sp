@@ -10,10 +10,10 @@ SILO power-up: supply ramp, calibration and lock on transistors
 aend [q8 q7 q6 q5] d_end count_and
 aend_level [d_end] [run_end] count_level
 
-* Gear integration keeps trapezoidal ringing off the supply current. The charge and current
-* tolerances stay at their defaults, which cost about 1 % of the ring's free-running frequency
-* against 1e-16 and 1e-15 but run the whole circuit 1.5 times faster.
-.option method=gear
+* Gear integration keeps trapezoidal ringing off the supply current. At the default charge and current
+* tolerances single locked cycles scattered by 0.17 % rms, numerical error that the 0.5 % lock test read
+* as lost lock; at 1e-16 C and 1e-15 A they scatter by 0.05 %, for twice the CPU time.
+.option method=gear chgtol=1e-16 abstol=1e-15
 
 .control
 set num_threads=1

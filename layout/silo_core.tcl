@@ -301,9 +301,9 @@ lappend boxes [mos XMCP2 pfet_01v8_lvt 4 1 OUT VCP FN]
 set ring_d [ring $boxes VDD 1.5]
 set x_right [expr {max($x_right, [lindex $ring_d 2])}]
 
-# C_FILT, 18 pF
-set b [mim XCFILT 23.68 4 [expr {$x_right + 6.0}] [expr {14.0 + 4 * 26.74 + 2.0}] a,sd]
-set cap_top [mim_bars [list $b 23.68 4 OUT]]
+# C_FILT, 36 pF
+set b [mim XCFILT 26.79 5 [expr {$x_right + 6.0}] [expr {14.0 + 5 * 29.85 + 2.0}] a,sd]
+set cap_top [mim_bars [list $b 26.79 5 OUT]]
 
 # CHANNELS AND SPINES
 set y_bottom [channel a,sd [expr {[lindex $ring_a 1] - 0.5}] -1]

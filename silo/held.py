@@ -10,7 +10,9 @@ import numpy as np
 
 from silo import measure, post
 
-HELD_COLUMNS = ["out", "vtop", "vbot", "vctrl"]
+HELD_COLUMNS = ["out", "vtop", "vbot", "vctrl", "ref", "inp", "inn"]
+STATE_NODES = {"vctrl": "xsilo.vctrl", "ref": "xsilo.xcore.xbridge.ref", "inp": "xsilo.xcore.inp",
+               "inn": "xsilo.xcore.inn"}
 CALIBRATION = {"temp": 27.0, "vdd": 1.8}
 CONDITIONS = {
     "drift": [{"temp": 0.0, "vdd": 1.8}, {"temp": 27.0, "vdd": 1.8}, {"temp": 70.0, "vdd": 1.8}],
@@ -83,9 +85,15 @@ def held_figures(path):
     trend = trend_pct(frequencies)
     top = measure.window_mean(*columns["vtop"], *window)
     bottom = measure.window_mean(*columns["vbot"], *window)
-    control = measure.window_mean(*columns["vctrl"], *window)
-    return {"freq_hz": reference, "trend_pct": trend, "dv_v": top - bottom, "vctrl_v": control,
+    state = {name: measure.window_mean(*columns[name], *window) for name in STATE_NODES}
+    return {"freq_hz": reference, "trend_pct": trend, "dv_v": top - bottom, "state": state,
             "frequencies": frequencies}
+
+
+def continued_start(state):
+    """The .ic line that starts a continued run where the run before it ended, on the nodes that
+    settle slowly: C_FILT, C_IN and the input filters."""
+    return ".ic " + " ".join(f"v({STATE_NODES[name]})={value:.6f}" for name, value in state.items())
 
 
 def step_response(frequencies):
@@ -137,10 +145,10 @@ def main(argv):
         first_trend = [figures["trend_pct"] for _, figures in results]
 
         # A condition far from the 27 C lock (the VCO at VMID runs about 20 % fast at 70 C) has not
-        # settled after 150 cycles, so drift and line continue it for 150 more from its last VCTRL.
+        # settled after 150 cycles, so drift and line continue it for 150 more from where it ended.
         if kind != "step":
             later = {index: pool.submit(held_run, f"{name}_continued", CONDITIONS[kind][index],
-                                        [f".ic v(xsilo.vctrl)={figures['vctrl_v']:.6f}"], 0)
+                                        [continued_start(figures["state"])], 0)
                      for index, (name, figures) in enumerate(results) if figures["trend_pct"] > SETTLED_PCT}
             for index, run in later.items():
                 results[index] = run.result()

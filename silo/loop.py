@@ -13,18 +13,23 @@ VMID = 0.75
 VCO_STEP = 0.005
 VCO_CYCLES = 10
 VCO_SETTLED = 5e-4
-CSW_PATTERN = re.compile(r"^XCSW\s+\S+\s+\S+\s+sky130_fd_pr__cap_mim_m3_1\s+W=(\S+)\s+L=(\S+)", re.I | re.M)
+BRIDGE_PATTERN = re.compile(r"^\.subckt\s+silo_bridge\s.*?^\.ends", re.I | re.M | re.S)
+CSW_PATTERN = re.compile(r"^X\S*\s+sw\s+vss\s+sky130_fd_pr__cap_mim_m3_1\s+(.+)$", re.I | re.M)
 
 
 # DECKS
 
 def switched_capacitor(netlist):
-    """Instance line of a copy of the bridge's C_SW, read from the netlist, to measure it at the corner."""
-    found = CSW_PATTERN.findall(Path(netlist).read_text())
-    if len(found) != 1:
-        raise measure.MeasureError(f"{netlist}: found {len(found)} C_SW instances, expected one")
-    width, length = found[0]
-    return f"XCSWCOPY csw 0 sky130_fd_pr__cap_mim_m3_1 W={width} L={length} MF=1 m=1"
+    """Copies of the MIM capacitors on the bridge's SW node (one in the schematic, the drawn units in an
+    extracted netlist), read from the netlist, to measure C_SW at the corner."""
+    bridge = BRIDGE_PATTERN.findall(Path(netlist).read_text())
+    if len(bridge) != 1:
+        raise measure.MeasureError(f"{netlist}: found {len(bridge)} silo_bridge subcircuits, expected one")
+    found = CSW_PATTERN.findall(bridge[0])
+    if not found:
+        raise measure.MeasureError(f"{netlist}: no MIM capacitor between SW and VSS in silo_bridge")
+    return "\n".join(f"XCSWCOPY{index} csw 0 sky130_fd_pr__cap_mim_m3_1 {size.strip()}"
+                     for index, size in enumerate(found))
 
 
 def figure(output, name):

@@ -66,7 +66,18 @@ def test_figure_reads_the_last_value(tmp_path):
 def test_switched_capacitor_is_read_from_the_netlist(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt silo_bridge A B\nXCSW SW VSS sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=1 m=1\n.ends\n")
-    assert loop.switched_capacitor(netlist).endswith("W=31.47 L=31.47 MF=1 m=1")
+    assert loop.switched_capacitor(netlist) == "XCSWCOPY0 csw 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=1 m=1"
     netlist.write_text(".subckt silo_bridge A B\n.ends\n")
     with pytest.raises(measure.MeasureError):
         loop.switched_capacitor(netlist)
+
+
+def test_switched_capacitor_of_drawn_units(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt silo_ota OUT VSS\nX1 sw VSS sky130_fd_pr__cap_mim_m3_1 l=9 w=9\n.ends\n"
+                       ".subckt silo_bridge A B\nX3 sw VSS sky130_fd_pr__cap_mim_m3_1 l=15.74 w=15.74\n"
+                       "X4 ref VSS sky130_fd_pr__cap_mim_m3_1 l=23.47 w=23.47\n"
+                       "X12 sw VSS sky130_fd_pr__cap_mim_m3_1 l=15.74 w=15.74\n.ends\n")
+    lines = loop.switched_capacitor(netlist).splitlines()
+    assert lines == ["XCSWCOPY0 csw 0 sky130_fd_pr__cap_mim_m3_1 l=15.74 w=15.74",
+                     "XCSWCOPY1 csw 0 sky130_fd_pr__cap_mim_m3_1 l=15.74 w=15.74"]

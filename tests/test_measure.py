@@ -272,19 +272,25 @@ def test_held_run_frequency_and_bridge_voltage(tmp_path):
     bottom = np.full_like(grid, 0.3)
     bottom[grid > edges[-30]] = 0.302
     control = np.full_like(grid, 0.71)
-    table = np.column_stack([grid, out, grid, top, grid, bottom, grid, control])
+    ref = np.full_like(grid, 0.702)
+    table = np.column_stack([grid, out, grid, top, grid, bottom, grid, control, grid, ref, grid, ref - 0.001,
+                             grid, ref + 0.001])
     np.savetxt(tmp_path / "held.txt", table, fmt="%.12e")
 
     figures = held.held_figures(tmp_path / "held.txt")
     assert figures["freq_hz"] == pytest.approx(40000.0, rel=1e-6)
     assert figures["dv_v"] == pytest.approx(0.798, abs=1e-9)
     assert figures["trend_pct"] == pytest.approx(0.0, abs=1e-6)
-    assert figures["vctrl_v"] == pytest.approx(0.71, abs=1e-9)
+    assert figures["state"]["vctrl"] == pytest.approx(0.71, abs=1e-9)
+    assert figures["state"]["inn"] == pytest.approx(0.703, abs=1e-9)
+    assert held.continued_start(figures["state"]) == (".ic v(xsilo.vctrl)=0.710000 v(xsilo.xcore.xbridge.ref)=0.702000 "
+                                                      "v(xsilo.xcore.inp)=0.701000 v(xsilo.xcore.inn)=0.703000")
 
 
 def test_held_run_too_short_fails(tmp_path):
     grid = [0.0, 1e-5, 2e-5]
-    table = np.column_stack([grid, [0.0, 1.8, 0.0], grid, [1.1] * 3, grid, [0.3] * 3, grid, [0.7] * 3])
+    table = np.column_stack([grid, [0.0, 1.8, 0.0], grid, [1.1] * 3, grid, [0.3] * 3, grid, [0.7] * 3,
+                             grid, [0.7] * 3, grid, [0.7] * 3, grid, [0.7] * 3])
     np.savetxt(tmp_path / "held.txt", table, fmt="%.12e")
     with pytest.raises(measure.MeasureError):
         held.held_figures(tmp_path / "held.txt")

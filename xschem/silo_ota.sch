@@ -114,8 +114,8 @@ C {devices/lab_pin.sym} 220 1270 0 1 {name=l73 lab=MR}
 C {devices/lab_pin.sym} 220 1330 0 1 {name=l74 lab=VSS}
 C {devices/lab_pin.sym} 180 1300 0 0 {name=l75 lab=XL}
 C {devices/lab_pin.sym} 220 1300 0 1 {name=l76 lab=VSS}
-T {C_FILT 18 pF, the loop's dominant pole: crossover near 250 Hz with K = 3 /V} 600 1600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1700 0 0 {name=CFILT model=cap_mim_m3_1 W=94.72 L=94.72 MF=1 spiceprefix=X}
+T {C_FILT 36 pF, the loop's dominant pole: crossover near 280 Hz with K = 6 /V} 600 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1700 0 0 {name=CFILT model=cap_mim_m3_1 W=133.95 L=133.95 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 1670 0 1 {name=l77 lab=OUT}
 C {devices/lab_pin.sym} 600 1730 0 1 {name=l78 lab=VSS}
 T {precharge switch to VMID} 800 1640 0 0 0.2 0.2 {}

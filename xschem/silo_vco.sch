@@ -14,34 +14,34 @@ C {devices/ipin.sym} -200 340 0 0 {name=p7 lab=C2}
 C {devices/ipin.sym} -200 380 0 0 {name=p8 lab=C3}
 C {devices/ipin.sym} -200 420 0 0 {name=p9 lab=IBIAS}
 C {devices/opin.sym} -200 460 0 0 {name=p10 lab=OUT}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MB1 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MB1 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=2 m=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 170 0 0 {name=l1 lab=IBIAS}
 C {devices/lab_pin.sym} 220 230 0 0 {name=l2 lab=VSS}
 C {devices/lab_pin.sym} 180 200 0 1 {name=l3 lab=IBIAS}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l4 lab=VSS}
-T {IBIAS diode, 3 units for 3 nA} 140 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 200 0 0 {name=MB2 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {IBIAS diode, 6 units of 0.5 nA for 3 nA} 140 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 200 0 0 {name=MB2 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=2 m=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 500 170 0 0 {name=l5 lab=IBIAS}
 C {devices/lab_pin.sym} 500 230 0 0 {name=l6 lab=VSS}
 C {devices/lab_pin.sym} 460 200 0 1 {name=l7 lab=IBIAS}
 C {devices/lab_pin.sym} 500 200 0 0 {name=l8 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 760 200 0 0 {name=MB3 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 760 200 0 0 {name=MB3 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=2 m=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 170 0 0 {name=l9 lab=IBIAS}
 C {devices/lab_pin.sym} 780 230 0 0 {name=l10 lab=VSS}
 C {devices/lab_pin.sym} 740 200 0 1 {name=l11 lab=IBIAS}
 C {devices/lab_pin.sym} 780 200 0 0 {name=l12 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 200 0 0 {name=MT1 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 200 0 0 {name=MT1 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=4 m=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 170 0 0 {name=l13 lab=TAIL}
 C {devices/lab_pin.sym} 1060 230 0 0 {name=l14 lab=VSS}
 C {devices/lab_pin.sym} 1020 200 0 1 {name=l15 lab=IBIAS}
 C {devices/lab_pin.sym} 1060 200 0 0 {name=l16 lab=VSS}
-T {pair tail, 1 unit} 980 250 0 0 0.2 0.2 {}
+T {pair tail, 4 units: the ring runs from a third to five thirds of its VMID current} 980 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1320 200 0 0 {name=MF1 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1340 170 0 0 {name=l17 lab=SHIN}
 C {devices/lab_pin.sym} 1340 230 0 0 {name=l18 lab=VSS}
 C {devices/lab_pin.sym} 1300 200 0 1 {name=l19 lab=IBIAS}
 C {devices/lab_pin.sym} 1340 200 0 0 {name=l20 lab=VSS}
-T {fixed share, 1 unit: K = 1/(2nUT) x 0.5/1.5, about 3 /V} 1260 250 0 0 0.2 0.2 {}
+T {fixed share, 1 unit: K = 1/(2nUT) x 1/1.5, about 6 /V} 1260 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 500 0 0 {name=MA L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 470 0 0 {name=l21 lab=SHIN}
 C {devices/lab_pin.sym} 220 530 0 0 {name=l22 lab=TAIL}
