@@ -10,7 +10,7 @@ CORNER ?= tt
 VDD ?= 1.8
 TEMP ?= 27
 
-.PHONY: all netlist cosim layout core layout-png tran mc drift line step flow noise pytest signoff test datasheet clean
+.PHONY: all netlist cosim layout core layout-png tran mc drift line step flow logic-power noise pytest signoff test datasheet clean
 
 all: netlist cosim layout
 
@@ -82,6 +82,11 @@ step: all
 flow:
 	flow/run_flow.sh build/flow
 	python3 -m silo.flow build/flow
+
+# The logic's power once calibrated, from the routed netlist of make flow.
+logic-power:
+	@test -f build/flow/results/sky130hd/silo_cal/base/6_final.v || $(MAKE) flow
+	FLOW_RESULTS=build/flow/results/sky130hd/silo_cal/base sta -no_init -exit flow/clock_power.tcl
 
 # NOISE ESTIMATE FROM .NOISE
 noise: all

@@ -5,13 +5,21 @@ SILO calibration: supply ramp and the search through the logic, ended once the c
 .include $ROOT/benches/silo_logic.inc
 .model calibration d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/silo_cal_cosim.vvp"]
 
+* RUN END
+* The run ends 2 us after CAL_DONE. The logic clears the last trial bit on the same edge that sets
+* CAL_DONE, so a run stopped at CAL_DONE itself read that bit still set.
+adone_late [d_done] [d_done_late] done_delay
+.model done_delay d_buffer(rise_delay=2u fall_delay=2u)
+adone_level [d_done_late] [done_late] done_level
+.model done_level dac_bridge(out_low=0 out_high=1)
+
 * Settings as in the power-up bench.
 .option method=gear
 
 .control
 set num_threads=1
-save v(clk_out) v(cal_done) v(c3) v(c2) v(c1) v(c0)
-stop when v(cal_done) > 0.9
+save v(clk_out) v(cal_done) v(c3) v(c2) v(c1) v(c0) v(done_late)
+stop when v(done_late) > 0.5
 tran 10n 40m 0 1u
 wrdata calibrate.txt v(clk_out) v(cal_done) v(c3) v(c2) v(c1) v(c0)
 .endc

@@ -19,11 +19,12 @@ VCK cks 0 pulse(0 {ck*vdd} 5u 2n 2n 15.26u 30.52u)
 RCK cks clk 10k
 
 * INPUTS
-* INP is the loop's VCTRL node: C_FILT as drawn in silo_ota, fed by the OTA's high output impedance.
+* INP is the loop's VCTRL node: the 36 pF of C_FILT, fed by the OTA's high output impedance.
 * INN sits on the VMID reference.
 VP vps 0 {vin}
 RP vps inp 1g
-XCF inp 0 sky130_fd_pr__cap_mim_m3_1 W=133.95 L=133.95 MF=1 m=1
+XCF1 inp 0 sky130_fd_pr__cap_mim_m3_1 W=94.72 L=94.72 MF=1 m=1
+XCF2 inp 0 sky130_fd_pr__cap_mim_m3_1 W=94.72 L=94.72 MF=1 m=1
 VN vns 0 0.75
 RN vns inn 100k
 

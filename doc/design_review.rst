@@ -188,3 +188,47 @@ with them are below. Figures are from the schematic.
      - degrades locked (wrong code)
      - Loads of twenty L = 20 um units a side.
      - ``comp --samples 20``: 0.896, 0.902 and 0.918 mV at tt, ss and ff.
+   * - 23
+     - The held runs' settling test compared two 20-cycle means, whose difference scatters by about
+       0.06 % with 0.2 % rms cycle scatter, so settled runs were voided at random against its 0.1 % bound.
+     - blocks drift, line
+     - A least-squares line through the last 60 cycles, read as the change over 20 cycles against the same
+       bound, and a held run that has not settled is continued for 150 more cycles from where it ended
+       (VCTRL, REF and the OTA inputs by ``.ic``).
+     - pytest cases ``test_trend_*`` and ``test_held_run_frequency_and_bridge_voltage``; ``drift`` and
+       ``line`` benches.
+   * - 24
+     - At ss, 1.8 V and 70 C with the code held from 27 C the steering pair ran fully off, the VCO stayed
+       5.07 % fast and the loop lost its lock (VCTRL at 0.48 V, OTA input 14 mV from balance).
+     - blocks drift at ss
+     - The ring runs from a third to five thirds of its VMID current (pair tail of four 0.5 nA units, fixed
+       share of one), with C_FILT doubled to 36 pF to keep the crossover.
+     - ``drift`` bench at ss (0.123 % on the schematic before the drawn core); ``loop_crossover`` and
+       ``loop_pm`` rows.
+   * - 25
+     - Single locked cycles scattered by 0.17 % rms at the default tolerances, numerical error that put
+       two late cycles of a drawn-core power-up just outside the 0.5 % lock window.
+     - blocks locked, lock_cycles
+     - The power-up bench runs at chgtol = 1e-16 and abstol = 1e-15 (0.05 % of scatter, twice the CPU).
+     - Convergence run of ``tran`` at tt against the default tolerances (README, CPU time).
+   * - 26
+     - Drawn, C_SW carries 31 fF of wiring and its units more perimeter than the estimate, and the lock
+       fell about 2.3 % at tt.
+     - degrades freq_locked
+     - None needed inside the 3 % window; the extracted core is what every locked row now simulates.
+     - ``tran`` and ``core_null`` on the extracted core.
+   * - 27
+     - The logic keeps its clock after calibration, and no power-up run counts its current, because the
+       logic runs in Icarus. OpenSTA on the routed netlist at tt, clocked at 32.768 kHz with every data
+       input static, gives 48.7 nW (27 nA), nearly all of it the flip-flops' own clock power.
+     - degrades idd
+     - Not mended: the README adds the estimate to ``idd`` (about 158 nA in all, inside 220 nA). Gating the
+       logic's clock after CAL_DONE would remove it.
+     - ``flow`` bench (routed netlist); the OpenSTA estimate is a one-off run recorded in the README.
+   * - 28
+     - The noise estimate gives about 0.35 % rms period jitter, mostly from the VCO's sub-nA bias chain,
+       so in silicon single cycles would leave the 0.5 % lock window, which the silent transient cannot show.
+     - degrades lock_cycles in silicon
+     - Not mended. The specification sets no jitter figure, and the lock row is judged on the silent
+       transient, so the estimate is recorded beside it.
+     - ``noise`` bench (``doc/noise.md``).

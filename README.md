@@ -44,10 +44,10 @@ reaches the analog blocks only through the kit's `sky130_fd_sc_hd__buf_1`.
 | cell | contents | ports |
 |---|---|---|
 | silo_bridge | divider of 8 res_high_po segments (5 MOhm each), R_REF of 18 res_high_po segments and one res_generic_po (18.2 MOhm), C_SW of 2 pF with its two switches, C_IN of 10 pF and matched 20 MOhm, 2 pF filters on both OTA inputs | VTOP VBOT INP INN PH1 PH1B PH2 PH2B VSS |
-| silo_ota | subthreshold folded cascode, nfet_01v8_lvt pair of 6 units against 2, single W = 40 um folding sources with a start-up pull-down on their bias, C_FILT of 18 pF, precharge switch | VDD VSS INP INN OUT IBIAS PRECHARGE VMID |
+| silo_ota | subthreshold folded cascode, nfet_01v8_lvt pair of 6 units against 2, folding sources of two W = 20 um units each with a start-up pull-down on their bias, C_FILT of 36 pF, precharge switch | VDD VSS INP INN OUT IBIAS PRECHARGE VMID |
 | silo_reg_top | NMOS-input OTA follower, 40 pF output capacitor, feed-forward source from a res_xhigh_po replica, VREF follower for start-up | VDD VSS VREF OUT IBIAS |
 | silo_reg_bot | PMOS-input OTA follower, 100 pF output capacitor, feed-forward sink mirrored from the pair | VDD VSS VREF OUT IBIAS |
-| silo_vco | pair referenced to VMID, 4-bit shifter of 8 to 23 units, three-stage ring starved on its pull-up, tapered edge restorer | VDD VSS VCTRL VMID C0 C1 C2 C3 IBIAS OUT |
+| silo_vco | pair referenced to VMID steering four 0.5 nA units against a fixed one, so the ring runs from a third to five thirds of its VMID current; 4-bit shifter of 8 to 23 units, three-stage ring starved on its pull-up, tapered edge restorer | VDD VSS VCTRL VMID C0 C1 C2 C3 IBIAS OUT |
 | silo_phase | non-overlapping two-phase generator with complements, current-limited by res_high_po | VDD VSS CLK PH1 PH1B PH2 PH2B |
 | silo_comp | preamplifier on VDD with its tail and drains switched off by EN and loads of twenty L = 20 um units, StrongARM latch and SR latch behind a PMOS header, output held low when off | VDD VSS EN CLK INP INN OUT IBIAS |
 | silo_cal | successive-approximation start-up logic | clk por_n comp_out code[3:0] comp_en comp_clk precharge cal_done |
@@ -57,6 +57,32 @@ source as the circuit, so the supply current includes them.
 
 The leaf schematics were first placed by short scripts during the first cut. Those scripts were not
 kept, and the `.sch` files are maintained as sources in xschem from now on.
+
+## Layout
+
+The core (silo_bridge and silo_ota, and silo_core above them) is drawn by one Magic script,
+`layout/silo_core.tcl`, from the kit's own device generators, and `make layout` writes its GDS into
+`build/layout/`. Every locked row of `signoff/silo.toml` simulates the extracted core (capacitance only)
+with the other blocks as schematics, and `signoff/silo_core.toml` (kind analog) requires zero DRC errors in
+Magic's full rules and the kit's KLayout deck, an LVS match by netgen, and its own null row.
+
+- The input pair is placed D A A B A A B A A D (XMP six units, XMN two), and the folding sources
+  D A B B A D, both inside guard rings.
+- The divider's eight snakes of 50 fingers are placed mirror-symmetric with R_REF's 18 snakes of 10
+  fingers, so that D1 to D4, D5 to D8 and R_REF share one centroid.
+- C_SW, C_IN, the input-filter capacitors and C_FILT are MIM arrays with their bottom plates on VSS. The
+  top contact covers a tenth of each plate, because Magic reads metal4 over a plate as metal4 over metal3.
+- Each net runs on one metal3 spine at the cell's left edge, and every port is labelled on metal.
+
+| cell | area (um2) | devices matched by LVS |
+|---|---|---|
+| silo_bridge | 153,470 | 37 |
+| silo_ota | 90,107 | 21 |
+| silo_core | 257,590 | 58 |
+
+![silo_core](doc/silo_core.png)
+
+`make layout-png` draws the picture from the GDS with KLayout (`layout/png.py`).
 
 ## Results
 
@@ -142,8 +168,9 @@ The power-ups at the crossings are not run yet.
 
 ## Set-up
 
-The tools come with the machine: ngspice 45 with d_cosim, xschem, Icarus Verilog, the SKY130 PDK under
-`$PDK_ROOT` and the sign-off command `signoff`, which this project needs. Only `SIGNOFF PASS` on the last
+The tools come with the machine: ngspice 45 with d_cosim, xschem, Icarus Verilog, Magic, netgen, KLayout,
+Yosys and OpenROAD with its flow scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT` and the
+sign-off command `signoff`, which this project needs. Only `SIGNOFF PASS` on the last
 line of `signoff run` is a sign-off; `SIGNOFF OPEN` means that every miss is listed in `signoff/pending`.
 
     make tran CORNER=ss VDD=1.5 TEMP=0   # the whole oscillator on transistors, ramp to lock
@@ -159,13 +186,18 @@ Other targets:
 | `make tran CORNER=ss VDD=1.5 TEMP=0` | the power-up bench; prints the frequency, the chosen code and the cycles to lock |
 | `make mc VDD=1.5` | the bridge-and-OTA null bench over 20 fixed-seed mismatch samples at ss and 0 C |
 | `make drift CORNER=tt`, `make line`, `make step CORNER=tt` | the held-code benches (drift and line also run in CI) |
+| `make layout`, `make core` | the core's layout; `core` also checks and extracts it and reruns the power-up bench on it |
+| `make layout-png` | `doc/silo_core.png` from the drawn core |
+| `make flow`, `make logic-power` | the start-up logic through the stock OpenROAD flow (sky130hd), and its power once calibrated |
+| `make noise CORNER=tt` | the noise estimate (`doc/noise.md`) |
+| `make datasheet` | `doc/datasheet.md` and its curves from the tables of the last sign-off run |
 
 ## Benches
 
 | bench | kind | what it shows |
 |---|---|---|
 | tran | deck `benches/tran.sp`, post `silo.post` | supply ramp, calibration through the logic and lock; freq_khz, code, locked, lock_cycles, idd_na, the cycle scatter, and the rails and OTA output current at the first strobe |
-| drift, line, step | command `silo.held` | calibrate once through the logic at 27 C and 1.8 V (`benches/calibrate.sp`, ended at CAL_DONE), then hold the code and run 0 and 70 C, or 1.5 and 1.95 V, or the next code up, for 150 cycles from an operating point with the rails at their targets, released from VMID after 16 cycles; Delta V at each condition, and overshoot and settling cycles for step. A held run whose last 20 cycles differ from the 20 before them by more than 0.1 % voids the figure |
+| drift, line, step | command `silo.held` | calibrate once through the logic at 27 C and 1.8 V (`benches/calibrate.sp`, ended at CAL_DONE), then hold the code and run 0, 27 and 70 C, or 1.5, 1.8 and 1.95 V, or the next code up, for 150 cycles from an operating point with the rails at their targets, released from VMID after 16 cycles; Delta V at each condition, and overshoot and settling cycles for step. A run that still moves by more than 0.1 % over 20 cycles (a least-squares line through its last 60 cycles) is continued for 150 more from where it ended; if it still moves, the figure is void |
 | calibrate | deck, post `silo.post calibrate` | the search alone, ended at CAL_DONE; the chosen code, used with `--samples` for the whole-circuit mismatch runs |
 | loop | command `silo.loop` | the loop's crossover and phase margin from the bridge and OTA in `.ac` (switched arm as its average resistor) and the VCO's gain from two short transients |
 | duty | deck | the bridge's balance at 35, 50 and 65 % clock duty, in percent of frequency per percent |
@@ -177,8 +209,11 @@ Other targets:
 | ota_offset, bridge_tc | decks | the 3:1 pair's designed offset and slope factor at 0, 27 and 70 C, and the frequency it predicts with R_REF |
 | reg_dv | deck | Delta V over temperature and supply |
 | vco | deck | frequency at VMID for codes 0, 7, 8 and 15, relative gain, OUT edge, current of silo_vco and silo_phase |
-| comp | deck | comparator offset, decision time, VCTRL step at power-down and power-up on an 18 pF MIM load fed through 1 GOhm, current on and off |
+| comp | deck | comparator offset, decision time, VCTRL step at power-down and power-up on a 36 pF MIM load fed through 1 GOhm, current on and off |
 | logic | command, Icarus | reset test of `rtl/silo_cal.sv` |
+| flow | command `flow/run_flow.sh`, `silo.flow` | the logic through the stock ORFS flow: routing and antenna violations, worst setup and hold slack at the slow and fast Liberty corners with a 5 % derate, leakage at tt |
+| noise | command `silo.noise` | period jitter and Allan deviation of the locked loop, estimated from `.noise` of the bridge, OTA and VCO bias chain |
+| core_null | deck, in `signoff/silo_core.toml` | clock frequency at which the extracted bridge and OTA balance between ideal rails |
 
 The supply current is read as charge. A sense source sits behind the bench's decoupling capacitor and a
 current-controlled source integrates its current on 1 nF, so a single-point spike of the branch current

@@ -186,6 +186,41 @@ simulations.
   limit. C_IN is back at 10 pF, and filters of 20 MOhm and 2 pF give 65.1, 72.0 and 77.6 deg at ss, tt
   and ff with crossovers of 322, 281 and 237 Hz.
 
+## Layout of the core
+
+- **The core's GDS lost the resistor implants.** A second `gds write` in one Magic session dropped RPM and
+  URPM from resistor cells that an earlier write had already emitted. Every poly resistor in silo_core
+  then extracted as res_generic_po, and KLayout reported 57 rpm.1a errors. Each GDS is now written by a
+  fresh Magic.
+- **Extracted MIM capacitors came out 4.5 % high.** Magic counts metal4 over the MIM plate as metal4 over
+  metal3: 36 fF on a 20 x 20 um unit, 89 fF on C_SW, which would have cut the lock by about 6 %. Drawing the
+  top contact over a tenth of each plate (`ccov 10`) leaves 6 fF.
+- **Neighbouring metal4 bars coupled SW to INP (10.6 fF) and REF (9.8 fF).** The bars ran 1.2 um apart to
+  the spines. At 4 um pitch, with C_SW next to its spine and the array tops in line, SW carries 31 fF
+  instead of 53 fF.
+- **Full-height spines cost supply current.** Phase-line spines carried 16 to 19 fF each, about 4 nA at
+  32 kHz, so idd went from 130.5 to 134.9 nA. Each spine now ends at its last track.
+- **Tcl integer division put pins in the wrong place.** `$l / 2` with L = 1 placed source and drain drops
+  0.5 um off and gave 12 met1.2 errors. Dividing by 2.0 fixed it.
+- **Finger length does not map linearly onto extracted length.** The generator snaps the finger length:
+  100.3158 um read 5022.3 um, but 100.31 um reads 5017.7 um.
+- **C_FILT of 36 pF as 4 x 4 units of 33.49 um did not join.** LVS found its four columns as separate
+  capacitors. Units above 30 um are beyond what the arrays here were drawn with, and 5 x 5 units of
+  26.79 um join and pass.
+
+## Start-up logic flow and noise estimate
+
+- **The noise deck lost its figures between analyses.** Values made with `let` belong to the current
+  plot, so after the next `op` or `ac` the lock resistance and arm current were gone ("RHS invalid",
+  "Cannot alter parameters"). They are now kept as `set` variables, and the deck uses `setplot previous`
+  because `setplot noise1` failed once other analyses had run.
+- **The filter resistors made no noise.** Only the heads of res_xhigh_po appear among the noise sources,
+  because its body is behavioural. Each now gets an ideal resistor of its measured value (19.997 MOhm at
+  tt), cancelled by a controlled source. The bench fails if ngspice ever gives the body noise of its own,
+  to avoid counting it twice.
+- **Per-corner slack was not in the stock reports.** `report_worst_slack -corner` stops with STA-0562 in
+  this OpenROAD, which uses `-scenes`. The hook uses `report_checks -scenes C -format slack_only`.
+
 ## Whole circuit and benches
 
 - **Two clock edges counted for one.** An adc_bridge with separate low and high thresholds passes
@@ -230,9 +265,9 @@ simulations.
   8 fF of MIM on each shifter node the ff calibration at 1.8 V and 27 C finished (code 1101, drift bench at
   ff), and the ss calibration finished on the netlist before them (code 1001, drift bench at ss).
 
-- **Drift and line have no figure yet: three attempts.** Each is a held-code bench run of
+- **Drift and line had no figure: six attempts.** Each is a held-code bench run of
   `signoff sim signoff/silo.toml drift|line --corner C`.
-  1. Held runs of 256 edges from the supply ramp, released at 4 ms (previous revision): the rails left
+  1. Held runs of 256 edges from the supply ramp, released at 4 ms (an earlier revision): the rails left
      the supply range in the 0 C run at tt (the res_xhigh_po fault above), and the ss and ff calibrations
      stopped on "timestep too small".
   2. Held runs of 150 cycles from an operating point with the rails held at their targets, released at
@@ -244,14 +279,49 @@ simulations.
   3. Released at the 16th edge, with the res_high_po divider and limiters and the shifter capacitors: the
      line bench settled at every supply on the netlist before the shifter capacitors (0.434 %/V), but with
      them its 1.8 V run differed by 0.117 %, the tt drift bench's 0 C run by 0.119 % and the ff drift
-     bench's 27 C run by 0.135 %. Single cycles now scatter by 0.14 to 0.17 % rms, against 0.106 % in the
-     previous revision, which leaves the 0.1 % settling test little room.
-  Open: listed in signoff/pending. A VCO whose frequency at VMID follows temperature less, or a lower
-  cycle scatter, would let the held runs settle inside 150 cycles.
-- **Icarus time-reversal errors void some power-ups.** The ff power-up of the netlist without the shifter
-  capacitors stopped at 4.68 ms, and two of three mismatch calibrations at tt and at ff stopped the same
-  way, when ngspice rejected a step after the logic had been advanced past it. The runs of the final
-  netlist at tt, ss and ff finished. Open: listed in signoff/pending.
+     bench's 27 C run by 0.135 %.
+  4. The settling test compared the means of the last two 20-cycle windows. With single cycles
+     scattered by 0.2 % rms that difference itself scatters by about 0.06 %, so the 0.1 % bound voided
+     settled runs at random: one held run at tt, 0 C read 0.006 % and a run of the same condition with
+     a different deck text read 0.119 %. The test is now a least-squares line through the last 60
+     cycles, read as the change over 20 cycles against the same 0.1 % bound, with about a third of the
+     noise. Line then gave 0.376 %/V at tt, but the 70 C drift runs still moved by 0.47 % (tt) and 0.79 %
+     (ff) over 20 cycles: released from VMID 21 to 23 % fast, the loop closes with a time constant of
+     about 28 cycles.
+  5. A 70 C run that had not settled was continued for 150 more cycles from its last VCTRL by `.ic`,
+     without precharge. REF then restarted at V_TOP from the operating point and kicked VCTRL by 57 mV
+     (+14 % of frequency), so the continued run was no closer (0.39 and 0.53 %). Starting REF and both
+     OTA inputs by `.ic` as well removed the kick. The continued runs then settled at ss, and showed why
+     ss had not: at 70 C VCTRL ran down to 0.48 V with the OTA input 14 mV from its balance and the
+     frequency stuck at 28.2 kHz, 5.07 % above the 27 C lock. The steering pair was fully off and the
+     ring ran on its fixed share alone, two thirds of its VMID current, which at ss and 70 C is still too
+     fast.
+  6. The VCO's tuning range was widened: the pair's tail is now four units of 0.5 nA and the fixed share
+     one, so the ring runs from a third to five thirds of its VMID current at the same VMID current. That
+     doubles the VCO's relative gain, and C_FILT was doubled to 36 pF to keep the loop's crossover (293,
+     331 and 242 Hz, 71.2, 64.4 and 77.3 deg at tt, ss and ff, loop bench on the schematic). The ss
+     drift bench then settled at every temperature within 150 cycles and gave 0.123 % (26.869, 26.836 and
+     26.831 kHz at 0, 27 and 70 C).
+- **Icarus time-reversal errors void some runs.** The ff power-up of the netlist without the shifter
+  capacitors stopped at 4.68 ms, two of three mismatch calibrations at tt and at ff stopped the same way,
+  the ss calibration of the drift bench at 7.85 ms and the power-up at the ff, 1.5 V crossing at 5.75 ms.
+  d_cosim runs Icarus forward once ngspice has accepted a step. When the logic answers an input more than
+  its `delay` (1 ns by default) before the end of that step, d_cosim cuts the step back to the answer,
+  and when ngspice then retries below the logic's own time, Icarus refuses to go back. Two settings were
+  tried on calibration runs at 1.8 V and 27 C:
+  1. `delay=20n`: the ss calibration finished on code 1001 without an error, but the tt one then stopped
+     at 6.59 ms.
+  2. `delay=1u`: tt, ss and ff finished without an error, but chose codes 0111, 0011 and 1101 against
+     1001, 1001 and 1101 with 1 ns. The cause of the changed decisions was not found, so the setting was
+     not taken.
+  The benches keep the default. Open: listed in signoff/pending.
+- **Power-up cycles scattered by 0.17 % rms.** On the drawn core a tt power-up at the default charge and
+  current tolerances settled at cycle 240, but two late cycles fell 0.511 and 0.505 % below the mean, so
+  the lock test read it as unlocked. A run of the schematic at chgtol = 1e-16 and abstol = 1e-15 gave
+  33.276 kHz against 33.254 kHz at the defaults (0.07 % apart), 0.050 % of scatter against 0.168 %,
+  lock_cycles 240 against 392 and 129.46 against 130.53 nA, for 1,512 s of CPU against 788 s. The
+  power-up bench now runs at those tolerances. The held benches keep the defaults, because their figure
+  is a 20-cycle mean whose error from the scatter is about 0.04 %.
 
 ## Power-up bench attempts
 
