@@ -10,7 +10,7 @@ CORNER ?= tt
 VDD ?= 1.8
 TEMP ?= 27
 
-.PHONY: all netlist cosim tran mc drift line step pytest signoff test clean
+.PHONY: all netlist cosim tran mc drift line step model model-sweep pytest signoff test clean
 
 all: netlist cosim
 
@@ -47,6 +47,25 @@ line: all
 
 step: all
 	signoff sim signoff/silo.toml step --corner $(CORNER)
+
+# REAL-NUMBER MODEL
+# The model bench at each corner, whose block parameters then feed the logic bench. They are written
+# before the held run, so they are copied even when that run fails.
+MODEL_CELLS := "silo_bridge", "silo_ota", "silo_reg_top", "silo_reg_bot", "silo_vco", "silo_phase", "silo_comp", "sky130_fd_sc_hd__buf_1"
+
+model: all
+	@status=0; for corner in tt ss ff; do \
+		signoff sim signoff/silo.toml model --corner $$corner --out build/signoff/model_$$corner || status=1; \
+		cp build/signoff/model_$$corner/spec/model/$$corner/model_parameters.txt benches/logic/model_$$corner.txt \
+			|| status=1; \
+	done; exit $$status
+
+# The sweep is a development bench, so its configuration is written here and not committed.
+model-sweep: all
+	@mkdir -p build/dev
+	printf 'include = "signoff/silo.toml"\n\n[[bench]]\nname = "model_sweep"\ncommand = "python3 -m silo.model_sweep"\ncell = [%s]\nminutes = 60\n' \
+		'$(MODEL_CELLS)' > build/dev/model_sweep.toml
+	signoff sim build/dev/model_sweep.toml model_sweep --corner tt --out build/signoff/model_sweep
 
 # TESTS
 pytest:

@@ -52,7 +52,7 @@ module silo_model (
   real vctrl, ref_v, inp_v, inn_v;
   real freq_hz, duty_pct;
   int  held_edges;
-  logic [3:0] cal_code, vco_code;
+  logic [3:0] cal_code;
   logic       cal_precharge;
   logic       loaded = 1'b0;
 
@@ -118,9 +118,9 @@ module silo_model (
   endtask
 
   task automatic load(input string path);
-    int    file, count, line_number, index;
+    int    file, words, count, line_number, index;
     logic  seen [SCALARS];
-    string line, name;
+    string line, name, word;
     real   first, second, third;
 
     file = $fopen(path, "r");
@@ -132,8 +132,10 @@ module silo_model (
     for (int k = 0; k < SCALARS; k++) seen[k] = 1'b0;
     while ($fgets(line, file) > 0) begin
       line_number++;
+      words = $sscanf(line, "%s %s %s %s %s", name, word, word, word, word);
       count = $sscanf(line, "%s %f %f %f", name, first, second, third);
-      if (count <= 0 || name.substr(0, 0) == "#") continue;
+      if (words <= 0 || name.substr(0, 0) == "#") continue;
+      if (count != words) $fatal(1, "%s:%0d: cannot read '%s'", path, line_number, line);
       if (name == "code_point" || name == "vctrl_point") begin
         if (count != 4) $fatal(1, "%s:%0d: %s needs three numbers", path, line_number, name);
         if (name == "code_point") begin
@@ -244,8 +246,9 @@ module silo_model (
   endfunction
 
   // BRIDGE
-  // C_SW's charge per cycle is that of C_eff, found at 50 % duty at two clock frequencies. The OUT
-  // duty moves the lock by duty_shift percent per percent, so C_eff scales inversely.
+  // C_SW's charge per cycle between the regulated rails is that of C_eff, found at 50 % duty at two
+  // clock frequencies. The OUT duty moves the lock by duty_shift percent per percent, so C_eff
+  // scales inversely.
   function automatic real effective_capacitance(input real f, input real duty);
     real at_half;
     at_half = c_eff_low + (f - f_low) / (f_high - f_low) * (c_eff_high - c_eff_low);

@@ -166,6 +166,7 @@ def plot(xs, ys, limit, x_label, y_label, title):
 
 def sweep(program, folder, points, axis, code, name):
     """Locked frequency of the model at each value of the axis, with the code held."""
+    folder.mkdir(parents=True, exist_ok=True)
     results = []
     for value in axis:
         parameters = interpolate_parameters(points, value)

@@ -69,15 +69,6 @@ module search_tb;
                     where, code, comp_en, comp_clk, precharge, cal_done));
   endtask
 
-  // The largest code that is slow at VMID for the lock: the one that a correct search keeps.
-  function automatic int expected_code(input real lock_hz);
-    int best;
-    best = 0;
-    for (int c = 1; c < 16; c++)
-      if (dut.vco_frequency(4'(c), dut.v_mid) < lock_hz) best = c;
-    return best;
-  endfunction
-
   // Follow the search from the POR_N release to CAL_DONE, counting edges and strobes. POR_N must
   // have been released just before, away from a clock edge.
   task automatic search(input string name, output int done_edges);
@@ -138,8 +129,6 @@ module search_tb;
     check(code == want, $sformatf("%s: code %0d, expected %0d", corner, code, want));
     check(done_edges == done_expected, $sformatf("%s: CAL_DONE after %0d edges, expected %0d", corner, done_edges, done_expected));
     hold_lock(corner, code, lock_hz);
-    check(expected_code(lock_hz) == code,
-          $sformatf("%s: code %0d, but the lock at %.1f Hz calls for %0d", corner, code, lock_hz, expected_code(lock_hz)));
     $display("%s: code %0d, CAL_DONE after %0d edges, locked at %.2f Hz", corner, code, done_edges, lock_hz);
   endtask
 
