@@ -44,8 +44,10 @@ acnt [cntd armd] [cnt armed] level
 
 .ic v(xvco.r1)=0
 
-* Settings of the vco bench, which resolve the few-fF nodes of the ring.
-.option chgtol=1e-16 abstol=1e-15 method=gear
+* The whole-circuit benches' settings, because the model is compared with held runs made with them.
+* The vco bench's tighter charge tolerance gives OUT 0.6 % more duty and 1.1 % less frequency at ff,
+* which moves the lock by 0.1 %.
+.option method=gear
 
 .control
 set num_threads=1

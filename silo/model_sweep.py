@@ -204,6 +204,9 @@ def record(temperature, supply, drift, line, code, conditions):
         f"| line sensitivity over 1.5 to 1.95 V at 27 C | at most {LINE_LIMIT_PCT_PER_V} %/V | {line:.3f} %/V | "
         f"{verdict[line <= LINE_LIMIT_PCT_PER_V]} |",
         "",
+        "The dashed lines of the plots mark the drift limit and the 0.45 % span that 1 %/V allows over",
+        "1.5 to 1.95 V.",
+        "",
         "![Locked frequency against temperature](model_temperature.png)",
         "",
         "![Locked frequency against supply](model_supply.png)",

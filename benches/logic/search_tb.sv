@@ -6,7 +6,7 @@ module search_tb;
   localparam int LOCK_EDGES = 1500;  // after CAL_DONE, before the lock is judged
   localparam int LAST       = 20;    // cycles of the lock figures
   localparam int LIMIT      = 4000;  // edges allowed for one search
-  localparam real SETTLED_PCT = 0.05;
+  localparam real SETTLED_PCT = 0.05;  // two last 20-cycle means
 
   logic       por_n = 1'b0;
   logic       clk, comp_en, comp_clk, comp_out, precharge, cal_done;
@@ -16,11 +16,11 @@ module search_tb;
   int         edges = 0;
   int         strobes = 0;
   int         unknowns = 0;
+  int         done_expected;
   string      folder;
 
   silo_model dut (.*);
 
-  int         done_expected;
   always @(posedge clk) edges++;
 
   // SCOREBOARD
@@ -153,7 +153,7 @@ module search_tb;
           $sformatf("early release: code %0d after %0d edges, expected 8 after %0d", code, done_edges, done_expected));
 
     // CORNERS
-    // The power-up benches choose code 1000 at tt, ss and ff.
+    // The power-up benches choose code 1000 at tt, ss and ff, and so must the model.
     corner_case("tt", 8, lock_tt);
     corner_case("ss", 8, lock_ss);
     corner_case("ff", 8, lock_ff);
