@@ -96,6 +96,23 @@ def continued_start(state):
     return ".ic " + " ".join(f"v({STATE_NODES[name]})={value:.6f}" for name, value in state.items())
 
 
+def settled_run(folder, name, text_for, temp, continue_unsettled=True):
+    """A held run, continued once for 150 more cycles from where it ended if it has not settled.
+    text_for(lines, precharged) gives the deck. Returns the run's name and figures."""
+    output = simulate(folder / name, text_for((), 1), "ngspice.log")
+    check_temperature(output, temp)
+    figures = held_figures(folder / name / "held.txt")
+    figures["first_trend_pct"] = figures["trend_pct"]
+    if figures["trend_pct"] <= SETTLED_PCT or not continue_unsettled:
+        return name, figures
+    later = f"{name}_continued"
+    output = simulate(folder / later, text_for([continued_start(figures["state"])], 0), "ngspice.log")
+    check_temperature(output, temp)
+    continued = held_figures(folder / later / "held.txt")
+    continued["first_trend_pct"] = figures["trend_pct"]
+    return later, continued
+
+
 def step_response(frequencies):
     """Overshoot in percent of the step, and cycles from the release until every later cycle lies
     within 0.5 % of the final frequency."""
@@ -131,37 +148,28 @@ def main(argv):
     # The step bench holds the next code up, so that the loop must slew a whole code step.
     held_code = code + 1 if kind == "step" and code < 15 else code - 1 if kind == "step" else code
 
-    # The held runs are independent, so they run side by side, one ngspice thread each.
-    def held_run(name, condition, lines=(), precharged=1):
-        settings = {"code": held_code, "precharged": precharged, **condition}
-        output = simulate(folder / name, deck(root, "held.sp", header, netlist, settings, lines), "ngspice.log")
-        check_temperature(output, condition["temp"])
-        return name, held_figures(folder / name / "held.txt")
+    # The held runs are independent, so they run side by side, one ngspice thread each. A condition far
+    # from the 27 C lock (the VCO at VMID runs about 20 % fast at 70 C) may not have settled after 150
+    # cycles, so drift and line continue it for 150 more from where it ended.
+    def held_run(condition):
+        def text_for(lines, precharged):
+            settings = {"code": held_code, "precharged": precharged, **condition}
+            return deck(root, "held.sp", header, netlist, settings, lines)
+        name = f"t{condition['temp']:g}_v{condition['vdd']:g}"
+        return settled_run(folder, name, text_for, condition["temp"], continue_unsettled=kind != "step")
 
     with ThreadPoolExecutor(max_workers=len(CONDITIONS[kind])) as pool:
-        runs = [pool.submit(held_run, f"t{condition['temp']:g}_v{condition['vdd']:g}", condition)
-                for condition in CONDITIONS[kind]]
-        results = [run.result() for run in runs]
-        first_trend = [figures["trend_pct"] for _, figures in results]
-
-        # A condition far from the 27 C lock (the VCO at VMID runs about 20 % fast at 70 C) has not
-        # settled after 150 cycles, so drift and line continue it for 150 more from where it ended.
-        if kind != "step":
-            later = {index: pool.submit(held_run, f"{name}_continued", CONDITIONS[kind][index],
-                                        [continued_start(figures["state"])], 0)
-                     for index, (name, figures) in enumerate(results) if figures["trend_pct"] > SETTLED_PCT}
-            for index, run in later.items():
-                results[index] = run.result()
+        results = list(pool.map(held_run, CONDITIONS[kind]))
 
     frequencies = {}
     unsettled = []
-    for condition, (name, figures), trend in zip(CONDITIONS[kind], results, first_trend):
+    for condition, (name, figures) in zip(CONDITIONS[kind], results):
         label = f"{condition['temp']:g}c" if kind == "drift" else f"{condition['vdd']:g}v".replace(".", "p")
         print(f"freq_{label}_khz = {figures['freq_hz'] / 1e3:.5f}")
         print(f"dv_{label}_mv = {figures['dv_v'] * 1e3:.3f}")
         print(f"trend_{label}_pct = {figures['trend_pct']:.4f}")
         if name.endswith("_continued"):
-            print(f"trend_{label}_first_pct = {trend:.4f}")
+            print(f"trend_{label}_first_pct = {figures['first_trend_pct']:.4f}")
         print(f"cycles_{label} = {300 if name.endswith('_continued') else 150}")
         if figures["trend_pct"] > SETTLED_PCT:
             unsettled.append(f"{name} moves by {figures['trend_pct']:.3f} % over 20 cycles")

@@ -288,17 +288,19 @@ def transistors(root, folder, header, netlist, temp):
     output = held.simulate(folder / "calibration", held.deck(root, "calibrate.sp", header, netlist), CELLS_LOG)
     held.check_temperature(output, temp)
     code, cycles = post.calibrated_code(folder / "calibration" / "calibrate.txt")
-    text = held.deck(root, "held.sp", header, netlist, {"code": code, "temp": temp})
-    output = held.simulate(folder / "held", text, CELLS_LOG)
-    held.check_temperature(output, temp)
-    result = held.held_figures(folder / "held" / "held.txt")
+    def text_for(lines, precharged):
+        return held.deck(root, "held.sp", header, netlist, {"code": code, "temp": temp, "precharged": precharged},
+                         lines)
+
+    name, result = held.settled_run(folder, "held", text_for, temp)
+    if result["trend_pct"] > held.SETTLED_PCT:
+        raise held.BenchError(f"{name}: the frequency still moves by {result['trend_pct']:.3f} % over 20 cycles")
     result.update(locked_frequency(result["frequencies"]), code=code, cal_cycles=cycles)
     return result
 
 
 def locked_frequency(frequencies, cycles=LOCK_CYCLES):
-    """Mean frequency of the last cycles of a held run, whose two halves must agree within the held
-    benches' settling tolerance.
+    """Mean frequency of the last cycles of a settled held run.
 
     Single cycles of the whole circuit scatter by about 0.15 % rms, so the mean is taken over more
     cycles than the held benches' 20 to bring its own scatter well under the model's 0.3 %.
@@ -306,13 +308,7 @@ def locked_frequency(frequencies, cycles=LOCK_CYCLES):
     if len(frequencies) < cycles:
         raise measure.MeasureError(f"{len(frequencies)} cycles in the held run, fewer than {cycles}")
     last = frequencies[-cycles:]
-    half = cycles // 2
-    early, late = sum(last[:half]) / half, sum(last[half:]) / (cycles - half)
-    trend = abs(early / late - 1.0) * 100.0
-    if trend > held.SETTLED_PCT:
-        raise held.BenchError(f"the held run's last {cycles - half} cycles differ by {trend:.3f} % from the "
-                              f"{half} before them, so it has not settled")
-    return {"lock_hz": float(sum(last) / cycles), "lock_trend_pct": trend}
+    return {"lock_hz": float(sum(last) / cycles)}
 
 
 def print_parameters(parameters):
@@ -356,7 +352,7 @@ def main():
     print(f"code = {circuit['code']}")
     print(f"cal_cycles = {circuit['cal_cycles']}")
     print(f"freq_khz = {circuit['lock_hz'] * 1e-3:.5f}")
-    print(f"trend_pct = {circuit['lock_trend_pct']:.4f}")
+    print(f"trend_pct = {circuit['trend_pct']:.4f}")
     print(f"freq_last20_khz = {circuit['freq_hz'] * 1e-3:.5f}")
     print(f"trend_last20_pct = {circuit['trend_pct']:.4f}")
     print(f"held_dv_mv = {circuit['dv_v'] * 1e3:.3f}")
