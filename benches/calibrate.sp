@@ -8,7 +8,7 @@ SILO calibration: supply ramp and the search through the logic, ended once the c
 * RUN END
 * The run ends 2 us after CAL_DONE. The logic clears the last trial bit on the same edge that sets
 * CAL_DONE, so a run stopped at CAL_DONE itself read that bit still set.
-adone_late [d_done] [d_done_late] done_delay
+adone_late d_done d_done_late done_delay
 .model done_delay d_buffer(rise_delay=2u fall_delay=2u)
 adone_level [d_done_late] [done_late] done_level
 .model done_level dac_bridge(out_low=0 out_high=1)

@@ -14,22 +14,28 @@ VCO_STEP = 0.005
 VCO_CYCLES = 10
 VCO_SETTLED = 5e-4
 BRIDGE_PATTERN = re.compile(r"^\.subckt\s+silo_bridge\s.*?^\.ends", re.I | re.M | re.S)
-CSW_PATTERN = re.compile(r"^X\S*\s+sw\s+vss\s+sky130_fd_pr__cap_mim_m3_1\s+(.+)$", re.I | re.M)
 
 
 # DECKS
 
-def switched_capacitor(netlist):
-    """Copies of the MIM capacitors on the bridge's SW node (one in the schematic, the drawn units in an
-    extracted netlist), read from the netlist, to measure C_SW at the corner."""
+def mim_copies(netlist, net, node):
+    """Copies between node and ground of the MIM capacitors from a net of silo_bridge to VSS (one in the
+    schematic, the drawn units in an extracted netlist), read from the netlist, to measure them at the
+    corner."""
     bridge = BRIDGE_PATTERN.findall(Path(netlist).read_text())
     if len(bridge) != 1:
         raise measure.MeasureError(f"{netlist}: found {len(bridge)} silo_bridge subcircuits, expected one")
-    found = CSW_PATTERN.findall(bridge[0])
+    pattern = re.compile(rf"^X\S*\s+{net}\s+vss\s+sky130_fd_pr__cap_mim_m3_1\s+(.+)$", re.I | re.M)
+    found = pattern.findall(bridge[0])
     if not found:
-        raise measure.MeasureError(f"{netlist}: no MIM capacitor between SW and VSS in silo_bridge")
-    return "\n".join(f"XCSWCOPY{index} csw 0 sky130_fd_pr__cap_mim_m3_1 {size.strip()}"
+        raise measure.MeasureError(f"{netlist}: no MIM capacitor between {net} and VSS in silo_bridge")
+    return "\n".join(f"X{node.upper()}COPY{index} {node} 0 sky130_fd_pr__cap_mim_m3_1 {size.strip()}"
                      for index, size in enumerate(found))
+
+
+def switched_capacitor(netlist):
+    """Copies of C_SW, to measure it at the corner."""
+    return mim_copies(netlist, "sw", "csw")
 
 
 def figure(output, name):

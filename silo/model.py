@@ -25,16 +25,6 @@ LOCK_CYCLES = 50  # held-run cycles in the transistors' locked frequency
 
 # DECKS
 
-def capacitor_copy(netlist, instance, node):
-    """A copy of one MIM instance of the netlist between node and ground, to measure it at the corner."""
-    pattern = re.compile(rf"^{instance}\s+\S+\s+\S+\s+sky130_fd_pr__cap_mim_m3_1\s+W=(\S+)\s+L=(\S+)", re.I | re.M)
-    found = pattern.findall(Path(netlist).read_text())
-    if len(found) != 1:
-        raise measure.MeasureError(f"{netlist}: found {len(found)} {instance} instances, expected one")
-    width, length = found[0]
-    return f"{instance}COPY {node} 0 sky130_fd_pr__cap_mim_m3_1 W={width} L={length} MF=1 m=1"
-
-
 def figures(output, names):
     return {name: loop.figure(output, name) for name in names}
 
@@ -59,7 +49,7 @@ class Blocks:
                                 "ota_cout_pf", "ota_vmax_v", "ota_vmin_v"])
 
     def bridge_dc(self):
-        lines = [capacitor_copy(self.netlist, "XCSW", "csw"), capacitor_copy(self.netlist, "XCIN", "cin")]
+        lines = [loop.mim_copies(self.netlist, "sw", "csw"), loop.mim_copies(self.netlist, "ref", "cin")]
         output = self.run("bridge_dc", "model_bridge_dc.sp", lines)
         return figures(output, ["div_ratio", "rref_mohm", "csw_drawn_pf", "cin_pf", "cref_pf", "filter_us"])
 

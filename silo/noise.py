@@ -12,7 +12,7 @@ from silo import held, loop, measure
 VMID = 0.75
 SPOT_HZ = 10.0
 TAUS = {"1ms": 1e-3, "10ms": 1e-2, "100ms": 0.1, "1s": 1.0}
-FILTER_PATTERN = re.compile(r"^(XRF[PN]\d*)\s+\S+\s+\S+\s+\S+\s+(sky130_fd_pr__res_xhigh_po\S*)\s+(.*)$", re.I | re.M)
+FILTER_PATTERN = re.compile(r"^(X\S+)\s+\S+\s+\S+\s+\S+\s+(sky130_fd_pr__res_xhigh_po\S*)\s+(.*)$", re.I | re.M)
 STARVING_DEVICE = "XMPS1"
 SENSE_DEVICE = "XMSENSE"
 

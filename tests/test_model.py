@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from silo import held, measure, model, model_sweep
+from silo import loop, held, measure, model, model_sweep
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
@@ -97,13 +97,15 @@ def test_garbled_parameter_fails():
         model.read_parameters(CASES / "model_garbled.txt")
 
 
-def test_capacitor_copy(tmp_path):
+def test_input_capacitor_copies(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text("XCSW SW VSS sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=1 m=1\n")
-    assert model.capacitor_copy(netlist, "XCSW", "csw") == \
-        "XCSWCOPY csw 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=1 m=1"
-    with pytest.raises(measure.MeasureError, match="XCIN"):
-        model.capacitor_copy(netlist, "XCIN", "cin")
+    netlist.write_text(".subckt silo_bridge A B\nX4 ref VSS sky130_fd_pr__cap_mim_m3_1 l=23.47 w=23.47\n"
+                       "X14 ref VSS sky130_fd_pr__cap_mim_m3_1 l=23.47 w=23.47\n.ends\n")
+    assert loop.mim_copies(netlist, "ref", "cin").splitlines() == [
+        "XCINCOPY0 cin 0 sky130_fd_pr__cap_mim_m3_1 l=23.47 w=23.47",
+        "XCINCOPY1 cin 0 sky130_fd_pr__cap_mim_m3_1 l=23.47 w=23.47"]
+    with pytest.raises(measure.MeasureError, match="sw"):
+        loop.mim_copies(netlist, "sw", "csw")
 
 
 # STEADY STATE AND THE MODEL

@@ -104,6 +104,7 @@ def test_filter_resistor_copy():
 
 def test_missing_filter_resistor_fails(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text((CASES / "noise_vco.spice").read_text().replace("XRFN1", "XRDN1"))
+    netlist.write_text((CASES / "noise_vco.spice").read_text().replace("XRFN1 INN TAP VSS sky130_fd_pr__res_xhigh_po_0p35",
+                                                                       "XRFN1 INN TAP VSS sky130_fd_pr__res_high_po_0p35"))
     with pytest.raises(MeasureError, match="found 1"):
         noise.filter_resistor(netlist)

@@ -221,6 +221,27 @@ simulations.
 - **Per-corner slack was not in the stock reports.** `report_worst_slack -corner` stops with STA-0562 in
   this OpenROAD, which uses `-scenes`. The hook uses `report_checks -scenes C -format slack_only`.
 
+## Real-number model and logic bench
+
+- **The model locked 0.32 % above the transistors with ideal bridge rails.** The first bridge runs clocked
+  silo_phase and silo_bridge between ideal 1.1 and 0.3 V sources. The model gave 33.382 and 26.983 kHz at
+  tt and ss, against 33.275 and 26.918 kHz from held runs (0.32 and 0.24 %). C_SW dumps its charge on the
+  regulators' output capacitors and samples the resulting sawtooth, so the lock follows where the sampling
+  falls: the duty slope read -0.185 % per percent with ideal rails against -0.165 with the regulators. The
+  bridge runs now use both regulators (0.009 % at tt and 0.055 % at ss on that netlist).
+- **The whole-circuit tolerances move the VCO.** At ff, code 1000, VCTRL 0.737 V, the VCO at the default
+  tolerances runs 1.1 % faster, with 0.6 % less OUT duty, than at chgtol = 1e-16, which moves the lock by
+  about 0.1 %. The model's VCO runs use the held runs' settings, so that like is compared with like.
+- **The calibration bench read the code before its last bit fell.** It stopped about 1 ns after CAL_DONE
+  rose, before C0 and COMP_CLK, which the logic changes on the same edge, had started to fall, so it
+  reported code 1001 where the logic chose 1000. Every held bench then held 1001, which at ff starts
+  9.6 % from the lock instead of 4.6 %, and the mismatch calibrations reported 1001. The bench now runs
+  2 us past CAL_DONE.
+- **REF biases the first trial of the search.** REF still carries code 0000's frequency when the first
+  window opens, which in the model keeps bit 3 for any lock up to about 4.2 % below code 1000 at VMID. At
+  ff the lock lies 3.5 % below code 1000, so the search keeps 1000 although 0111 would be nearer VMID.
+  The logic bench's every-code sweep places code 0111's lock 0.5 % above that code for this reason.
+
 ## Whole circuit and benches
 
 - **Two clock edges counted for one.** An adc_bridge with separate low and high thresholds passes
