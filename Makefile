@@ -90,7 +90,7 @@ logic-power:
 
 # NOISE ESTIMATE FROM .NOISE
 noise: all
-	signoff sim signoff/silo.toml noise --corner $(CORNER)
+	signoff sim signoff/silo.toml noise --corner $(CORNER) --schematic
 
 # REAL-NUMBER MODEL
 # The model bench at each corner, whose block parameters then feed the logic bench. They are written

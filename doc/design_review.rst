@@ -232,3 +232,11 @@ with them are below. Figures are from the schematic.
      - Not mended. The specification sets no jitter figure, and the lock row is judged on the silent
        transient, so the estimate is recorded beside it.
      - ``noise`` bench (``doc/noise.md``).
+   * - 29
+     - The calibration bench stopped about 1 ns after CAL_DONE, before the last trial bit that the logic
+       clears on the same edge had fallen, so it read code 1001 where the logic chose 1000, and every held
+       bench held the wrong code.
+     - degrades drift, line, model_match
+     - The calibration bench runs 2 us past CAL_DONE.
+     - ``calibrate`` bench; the code printed by ``drift``, ``line`` and ``model`` against the one ``tran``
+       prints.

@@ -9,11 +9,11 @@ from pathlib import Path
 
 import numpy as np
 
-from silo import measure
+from silo import measure, post
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
-SOURCES = {"schematic": "schematic", "extracted": "extracted layout", "layout": "extracted layout",
-           "model": "model", "configured": "logic simulation"}
+SOURCES = {"schematic": "transistors, with schematics", "extracted": "transistors, extracted layout",
+           "layout": "transistors, extracted layout", "configured": "as configured", "model": "model"}
 CORNERS = ["tt", "ss", "ff"]
 
 
@@ -134,7 +134,7 @@ def line_curve(folder):
 
 def lock_curve(folder):
     path = Path(folder) / "tran" / "tt" / "tran.txt"
-    columns = measure.read_wrdata(path, ["out"])
+    columns = measure.read_wrdata(path, post.TRAN_COLUMNS)
     time, out = columns["out"]
     edges = measure.rising_edges(time, out, float(np.max(out)) / 2)
     return edges[1:], measure.cycle_frequencies(edges)
@@ -207,6 +207,12 @@ def main(argv):
         "a Wheatstone bridge, with a 4-bit VCO code set by a successive-approximation search at every "
         "power-up. Each figure below gives the corner or condition it was taken at and its source. Figures "
         "are taken before any trim.",
+        "",
+        "Every transistor bench that holds the bridge, its switches or the OTA simulates them as extracted from "
+        "the drawn core (capacitance only), and the other blocks as schematics. signoff labels such a figure "
+        "\"schematic\" when any block of its bench is a schematic, and \"configured\" for the netlists as its "
+        "configuration names them, the logic's Icarus runs and the flow included. The model_match row compares "
+        "the real-number model with a held run of the transistors.",
         "",
         "| Corner | Process | Supply | Temperature | Resistors and capacitors |",
         "|---|---|---|---|---|",

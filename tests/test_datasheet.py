@@ -31,7 +31,7 @@ def test_values_table(tmp_path):
     rows = datasheet.read_values(path)
     specs = {"idd": {"name": "idd", "about": "supply current", "max": 220}}
     table = datasheet.figure_table(rows, specs, ["idd"])
-    assert table[-1] == "| supply current | idd | tt | 130.53 nA | ≤ 220 | schematic |"
+    assert table[-1] == "| supply current | idd | tt | 130.53 nA | ≤ 220 | transistors, with schematics |"
 
 
 def test_unmeasured_row_is_listed(tmp_path):

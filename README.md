@@ -86,72 +86,76 @@ Magic's full rules and the kit's KLayout deck, an LVS match by netgen, and its o
 
 ## Results
 
-Every figure below comes from the schematics (no layout is drawn yet), from `signoff sim
-signoff/silo.toml BENCH --corner C` runs of this revision unless a row names another run. CI reruns the
-locked rows and the project's rows in `signoff run`. What is not met or not built is listed in
-`signoff/pending`, which CI prints.
+Every transistor figure below simulates the drawn core (bridge, switches and OTA) as extracted by Magic
+(capacitance only) wherever its bench holds it, and the other blocks as schematics. The figures come from
+`signoff run signoff/silo.toml` and from `signoff sim signoff/silo.toml BENCH --corner C` runs of this
+revision; CI reruns every row. What is not met or not built is listed in `signoff/pending`, which CI
+prints.
 
-| row | limit | figure | corner | source | status |
-|---|---|---|---|---|---|
-| locked frequency | 32.768 kHz within 3 % | 33.254 kHz | tt | schematic | met on the schematic; the extracted core is not drawn yet |
-| locked | 1 | 1 / 1 / 1 | tt / ss / ff | schematic | met |
-| lock_cycles | at most 400 cycles | 392 / 256 / 262 | tt / ss / ff | schematic | met, with 8 cycles to spare at tt |
-| supply current while locked | at most 220 nA (stretch 130) | 130.53 nA | tt | schematic | met, stretch missed by 0.5 nA |
-| drift over 0 to 70 C | at most 0.75 % | no figure | all | schematic | the held runs do not settle to 0.1 % in 150 cycles (pending) |
-| line sensitivity | at most 1 %/V | no figure | tt | schematic | the 1.8 V held run does not settle (pending); 0.434 %/V on the previous netlist |
-| null imbalance, 3 sigma of 20 samples | at most 2 % | 0.845 % | ss | schematic | met (`--samples 20 --at vdd=1.5`) |
-| reg_top phase margin | at least 55 deg | 66.5 to 68.5 deg | all | schematic | met |
-| reg_bot phase margin | at least 55 deg | 104.1 to 110.4 deg | all | schematic | met |
-| loop crossover (project row) | 200 to 420 Hz | 282 / 320 / 237 Hz | tt / ss / ff | schematic | met |
-| loop phase margin (project row) | at least 60 deg | 71.9 / 65.3 / 77.6 deg | tt / ss / ff | schematic | met |
-| OTA start-up, half output current (project row) | at most 2 ms after the ramp | 0.64 / 0.76 / 0.59 ms | tt / ss / ff | schematic | met |
-| VCTRL step at comparator power-down (project row) | within 1 mV | 0.43 / 0.13 / 0.30 mV | tt / ss / ff | schematic | met |
-| unknown outputs after reset | 0 | 0 | one run | Icarus | met |
-| model against transistors, logic bench, flow | | not built | | | pending |
+| row | limit | figure | corner | status |
+|---|---|---|---|---|
+| locked frequency | 32.768 kHz within 3 % | 32.500 kHz | tt | met on the extracted core |
+| locked | 1 | 1 / 1 / 1 | tt / ss / ff | met |
+| lock_cycles | at most 400 cycles | 239 / 266 / 255 | tt / ss / ff | met |
+| supply current while locked | at most 220 nA (stretch 130) | 130.29 nA | tt | met, stretch missed by 0.3 nA |
+| drift over 0 to 70 C at 1.8 V | at most 0.75 % (stretch 0.3) | 0.081 / 0.178 / 0.194 % | tt / ss / ff | met, stretch met |
+| line sensitivity, 1.5 to 1.95 V | at most 1 %/V | 0.367 %/V | tt | met |
+| null imbalance, 3 sigma of 20 samples | at most 2 % | 1.121 % | ss, 1.5 V | met |
+| reg_top phase margin | at least 55 deg | 66.9 / 66.5 / 68.5 deg | tt / ss / ff | met |
+| reg_bot phase margin | at least 55 deg | 105.4 / 104.1 / 110.4 deg | tt / ss / ff | met |
+| model against transistors | at most 0.3 % | 0.026 / 0.015 / 0.001 % | tt / ss / ff | met (model against a held run of the transistors) |
+| logic bench failures, reset unknowns | 0, 0 | 0, 0 | Icarus | met |
+| flow violations, setup / hold slack | 0, at least 0 ns | 0, 7994.6 / 0.117 ns | slow and fast Liberty, 5 % derate | met |
+| loop crossover (project row) | 200 to 420 Hz | 287.7 / 323.3 / 238.6 Hz | tt / ss / ff | met |
+| loop phase margin (project row) | at least 60 deg | 70.4 / 63.5 / 76.6 deg | tt / ss / ff | met |
+| OTA start-up, half output current (project row) | at most 2 ms after the ramp | 0.56 / 0.90 / 0.66 ms | tt / ss / ff | met |
+| VCTRL step at comparator power-down (project row) | within 1 mV | 0.22 / 0.06 / 0.15 mV | tt / ss / ff | met (schematic comparator, 36 pF load) |
+| core null (silo_core row) | 32.768 kHz within 3 % | 32.697 kHz | tt | met on the extracted core |
 
-The search picks code 1000 at every corner in the power-up bench. The lock sits 1.5 % above 32.768 kHz
-at tt because the bridge's balance follows the clock's duty (0.177 % of frequency per percent, duty bench)
-and OUT has a duty near 36 %. Single cycles of a locked power-up scatter by 0.168, 0.150 and 0.170 % rms at
-tt, ss and ff (last 100 cycles), against 0.106 % at tt before this revision, and a late cycle outside
-0.5 % is what puts lock_cycles at 392 at tt. At the first comparator strobe V_TOP is 4.7, 4.3 and 7.2 mV
-below its final value and V_BOT 1.2, 1.4 and 2.0 mV above it, and the OTA drives 0.61 to 0.83 nA into
-C_FILT (tt, ss, ff; `strobe_*` figures of the power-up bench).
+The power-up bench picks code 1000 at every corner, and the locked power-ups run at 32.500, 26.135 and
+41.796 kHz at tt, ss and ff, with single cycles scattered by 0.014, 0.132 and 0.029 % rms over their last
+100 cycles. Drawing the core lowered the tt lock by about 2.3 %, because C_SW carries 31 fF of wiring
+and its four units more perimeter than the estimate (33.254 kHz on the schematic before).
 
-The held runs start from an operating point with the rails at their targets, precharge VCTRL for 16
-cycles and run 150 cycles in all. The VCO's frequency at VMID rises about 20 % from 27 to 70 C, so a held
-run at another temperature starts far from lock, and together with the cycle scatter the last 20 cycles
-do not always agree with the 20 before them to 0.1 %. The bench then voids its figure rather than report
-an unsettled one. On the previous netlist (before the shifter capacitors) the line bench settled at every
-supply and gave 33.318, 33.253 and 33.283 kHz at 1.5, 1.8 and 1.95 V, 0.434 %/V. The step bench (the
-next code up, released from VMID) gave 7.0 % overshoot and 66 cycles to settle within 0.5 % for a -6.7 %
-step at tt on an earlier netlist of this revision, whose divider was still res_xhigh_po.
+The held benches calibrate once at 27 C and 1.8 V through the logic, hold the code (1000 at tt and ss,
+1100 at ff, where the calibration at 1.8 V and 27 C is a crossing) and run each condition for 150 cycles
+from an operating point with the rails at their targets, released from VMID after 16 cycles. Every
+condition of this revision settled within its 150 cycles.
+
+| held run (kHz) | 0 C | 27 C | 70 C | drift |
+|---|---|---|---|---|
+| tt | 32.515 | 32.490 | 32.464 | 0.081 % |
+| ss | 26.130 | 26.135 | 26.088 | 0.178 % |
+| ff | 41.940 | 41.935 | 42.016 | 0.194 % |
+
+| held run at tt, 27 C (kHz) | 1.5 V | 1.8 V | 1.95 V | line |
+|---|---|---|---|---|
+| | 32.530 | 32.490 | 32.476 | 0.367 %/V |
+
+The supply current excludes the logic, which runs in Icarus. After calibration its clock keeps running,
+and OpenSTA on the routed netlist at tt, clocked at 32.768 kHz with every data input static, gives
+48.7 nW, about 27 nA (`make logic-power`), so the whole product draws about 158 nA. Its leakage is 0.6 nW
+(`flow.leakage_nw`). The noise estimate (`doc/noise.md`) is recorded apart, because ngspice's devices
+are silent in transient.
 
 | block figure | tt | ss | ff |
 |---|---|---|---|
-| pair offset at 0 / 27 / 70 C (mV) | 31.10 / 33.85 / 38.37 | 31.15 / 33.90 / 38.41 | 31.06 / 33.82 / 38.33 |
-| slope factor n | 1.191 | 1.193 | 1.190 |
-| bridge gain (V per unit of frequency) / pole (Hz) | 0.1986 / 1180 | 0.1988 / 956 | 0.1981 / 1499 |
-| OTA transconductance (nS) / phase lag at crossover (deg) | 47.5 / 1.9 | 50.8 / 2.2 | 42.7 / 1.6 |
-| VCO at VMID, codes 0 / 8 / 15 (kHz) | 18.50 / 32.12 / 43.08 | 14.19 / 25.93 / 35.64 | 26.61 / 44.25 / 58.06 |
-| VCO relative gain at code 8 (1/V) | 3.51 | 4.25 | 2.86 |
-| OUT duty (%) | 35.85 | 36.26 | 33.10 |
-| lock shift against duty (% per %) | -0.177 | -0.173 | -0.179 |
-| silo_vco and silo_phase current (nA) | 27.6 | | |
-| rails settled after the ramp, top / bottom (ms) | 1.34 / 1.18 | 1.61 / 1.38 | 1.39 / 1.12 |
-| comparator offset, 3 sigma of 20 samples (mV) | 0.896 | 0.902 | 0.918 |
-| comparator decision after the clock, 2 mV input (ns) | 0.33 | 48 | 0.14 |
-| comparator current on / off (nA) | 31.3 / 0.011 | 30.1 / 0.008 | 41.3 / 0.022 |
+| OTA designed offset, from the model bench (mV) | 33.85 | 31.15 | 38.33 |
+| bridge gain (V per unit of frequency) / pole (Hz) | 0.1986 / 1132 | 0.1988 / 915 | 0.1981 / 1440 |
+| OTA transconductance (nS) / phase lag at crossover (deg) | 47.6 / 2.4 | 50.9 / 2.8 | 42.7 / 2.1 |
+| VCO relative gain at code 8 (1/V) | 7.24 | 8.74 | 5.83 |
+| VCO at VMID, codes 0 / 8 / 15, from the model bench (kHz) | 17.89 / 31.51 / 41.98 | 13.78 / 25.39 / 34.90 | 25.94 / 43.76 / 57.11 |
+| effective C_SW, from the model bench (pF) | 2.048 | 2.308 | 1.804 |
 
-The bridge, OTA gain and VCO gain rows come from the loop bench, the VCO code and duty rows from the vco
-and duty benches (tt of this revision, ss and ff of the previous phase generator, whose resistors were
-res_xhigh_po), the rails from rail_start, and the pair offset from the ota_offset runs of the first
-landing (the OTA is unchanged since). The current of silo_vco and silo_phase rose from 24.3 to 27.6 nA at
-tt with the res_high_po limiters, whose own capacitance lengthens the phase generator's edges.
+The bridge, OTA and VCO-gain rows come from the loop bench of the full run (extracted core), the others
+from the model bench's block runs. The duty, comparator, rail and crossing figures of earlier revisions
+are in `doc/failures.md` and `doc/design_review.rst`; their benches were not rerun on this revision.
 
 ### Crossings
 
 Each block's short benches ran once at the crossings, outside CI, with the corners of a development
-configuration (ss with res and cap low, ff with res and cap high, ff at 1.5 V and 70 C).
+configuration (ss with res and cap low, ff with res and cap high, ff at 1.5 V and 70 C). These runs are
+of the netlist before the drawn core and the wider VCO range, and were not repeated on this revision.
 
 | figure | ss, res and cap low | ff, res and cap high | ff, 1.5 V |
 |---|---|---|---|
@@ -164,7 +168,8 @@ configuration (ss with res and cap low, ff with res and cap high, ff at 1.5 V an
 | comp_step_off (mV) | 0.16 | 0.24 | 0.00 |
 | lock shift against duty (% per %) | -0.177 | -0.170 | -0.178 |
 
-The power-ups at the crossings are not run yet.
+The power-up at ff, 1.5 V of that netlist stopped on an Icarus time-reversal error at 5.75 ms, and the
+other two crossing power-ups were not run.
 
 ## Set-up
 
@@ -225,25 +230,32 @@ described in `tests/cases/`.
 
 ## CPU time
 
-The whole circuit costs about 1.4 s of one core for each output cycle: the power-ups took 788, 676 and
-796 s of CPU for 480 cycles at tt, ss and ff (1.64, 1.41 and 1.66 s a cycle with up to twelve simulations
-sharing the 8 cores), and 669 and 654 s at tt and ss (1.40 and 1.37 s) on the previous netlist with fewer
-runs beside them. The first landing cost 4.3 s a cycle. The 1 s target is not met and stays in
-`signoff/pending`. Merging the VCO's parallel units was tried and not taken (`doc/failures.md`).
+The power-up bench runs at chgtol = 1e-16 and abstol = 1e-15. At the default tolerances single locked
+cycles scattered by 0.17 % rms, which put two late cycles of a drawn-core power-up just outside the 0.5 %
+lock window. The convergence run of the schematic at tt against the defaults:
+
+| tolerances | locked frequency | cycle scatter | lock_cycles | idd | CPU, 480 cycles |
+|---|---|---|---|---|---|
+| default, gear | 33.254 kHz | 0.168 % | 392 | 130.53 nA | 788 s (1.64 s a cycle) |
+| chgtol = 1e-16, abstol = 1e-15 | 33.276 kHz | 0.050 % | 240 | 129.46 nA | 1,512 s (3.15 s a cycle) |
+
+The held benches keep the default tolerances, because their figures are 20-cycle means whose error from
+the scatter is about 0.04 %. A held run at tt, 0 C at the tight tolerances read 33.265 kHz against
+33.276 kHz (0.03 % apart), with 0.12 % scatter against 0.19 %, for 468 s against 242 s of CPU. The 1 s a
+cycle target is not met and stays in `signoff/pending`.
 
 | bench | CPU time, one corner | where measured |
 |---|---|---|
-| tran | 11 to 13 minutes | `signoff sim signoff/silo.toml tran --corner C` of this revision |
-| drift, line | 1.57 s an output cycle for drift at tt (565 s for the 209-cycle calibration and one held run), 1.55 s at ff (789 s, two held runs), 1.38 s at ss on the netlist before the shifter capacitors (705 s, two held runs), 1.52 s for line at tt (775 s, two held runs); about 13 to 15 minutes a corner when all three held runs settle | `signoff sim signoff/silo.toml drift` and `line` of this revision, on a shared machine |
-| calibrate | not measured: two of the three samples at each of tt and ff stopped early (time-reversal errors, one time-out), so their CPU is not a per-cycle figure | `signoff sim ... calibrate --samples 3` |
-| step | 1.5 s an output cycle at ff (549 s for 359 cycles); about 12 minutes at tt on an earlier netlist of this revision | `signoff sim ... step --corner C` |
+| tran | about 25 minutes (3.2 s a cycle) | convergence run above; on a loaded machine the three corners ran past a 30-minute wall limit, so the bench allows 90 minutes |
+| drift | about 17 minutes: a 209-cycle calibration and three 150-cycle held runs at about 1.55 s a cycle, the held runs side by side | `signoff sim signoff/silo.toml drift --corner C` |
+| line | about 17 minutes, as drift | `signoff sim signoff/silo.toml line` |
+| model | 739 s at tt and ff, 101 to 105 s of it block runs | `cpu_s` printed by `signoff sim signoff/silo.toml model --corner C` |
 | loop | about 70 s | `signoff sim ... loop --corner C` |
 | null | about 17 s for 20 samples | `signoff sim ... null --corner ss --samples 20 --at vdd=1.5` |
-| reg, ota_start, comp, duty, rail_start | a few seconds to about a minute each | design runs |
-| vco | about 2.5 minutes | `signoff sim ... vco --corner tt` |
+| flow | about 1.7 minutes | `signoff sim signoff/silo.toml flow` |
+| reg, ota_start, comp, core_null, faults | a few seconds to about two minutes each | `signoff run` |
 
-`.ci/run` of this revision in a clean clone with an empty HOME took 12 minutes 19 seconds and 77
-CPU-minutes on 8 cores and ended SIGNOFF OPEN, with 12 of 19 spec items passed. The drift and line benches
-stopped early there, at their first unsettled held run. When every held run settles they cost about
-15 minutes a corner, so a pass needs about 130 CPU-minutes, near 70 minutes on 2 cores, inside the
-120-minute limit.
+`signoff run signoff/silo.toml` of this revision without the drift, line and model benches (whose
+calibration deck failed to parse in that run) took 5,250 s of CPU. With about 51, 17 and 37 CPU-minutes
+for drift, line and model, a whole pass needs about 193 CPU-minutes, near 97 minutes on 2 cores and
+inside the 120-minute limit, and about 30 minutes of wall time on 8 cores, set by the power-up bench.

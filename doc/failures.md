@@ -322,7 +322,9 @@ simulations.
      doubles the VCO's relative gain, and C_FILT was doubled to 36 pF to keep the loop's crossover (293,
      331 and 242 Hz, 71.2, 64.4 and 77.3 deg at tt, ss and ff, loop bench on the schematic). The ss
      drift bench then settled at every temperature within 150 cycles and gave 0.123 % (26.869, 26.836 and
-     26.831 kHz at 0, 27 and 70 C).
+     26.831 kHz at 0, 27 and 70 C). Attempts 4 to 6 held code 1001, which the calibration bench read one
+     step off (below, under the real-number model); the figures of the README come from runs that hold
+     the code the logic chose.
 - **Icarus time-reversal errors void some runs.** The ff power-up of the netlist without the shifter
   capacitors stopped at 4.68 ms, two of three mismatch calibrations at tt and at ff stopped the same way,
   the ss calibration of the drift bench at 7.85 ms and the power-up at the ff, 1.5 V crossing at 5.75 ms.
