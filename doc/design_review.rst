@@ -146,9 +146,9 @@ with them are below. Figures are from the schematic.
      - A code more than about three steps off cannot lock, and the void run ended on 0011.
      - blocks locked with 12
      - The search now decides on a live OTA (12).
-     - ``tran`` picks code 1000 at tt, ss and ff and locks. ``calibrate --samples 3`` at tt and ff: the
-       samples that finished chose code 1001, one step from nominal; the others were voided by the
-       Icarus shim or did not finish (``mc-whole`` in ``signoff/pending``).
+     - ``tran`` picks code 1000 at tt, ss and ff and locks. ``calibrate --samples 3`` at tt and ff, run
+       once outside CI on this revision: all six fixed-seed samples chose 1000, the nominal code (earlier
+       reports of 1001 were the calibration bench's read-out fault, row 29).
    * - 17
      - Two failure notes gave wrong causes (V_TOP near VDD at start, the bridge balancing near 30 kHz).
      - minor

@@ -112,7 +112,8 @@ prints.
 | VCTRL step at comparator power-down (project row) | within 1 mV | 0.22 / 0.06 / 0.15 mV | tt / ss / ff | met (schematic comparator, 36 pF load) |
 | core null (silo_core row) | 32.768 kHz within 3 % | 32.697 kHz | tt | met on the extracted core |
 
-The power-up bench picks code 1000 at every corner, and the locked power-ups run at 32.500, 26.135 and
+The power-up bench picks code 1000 at every corner, as did all six fixed-seed mismatch samples of the
+calibration at tt and ff (`signoff sim signoff/silo.toml calibrate --corner C --samples 3`, outside CI), and the locked power-ups run at 32.500, 26.135 and
 41.796 kHz at tt, ss and ff, with single cycles scattered by 0.014, 0.132 and 0.029 % rms over their last
 100 cycles. Drawing the core lowered the tt lock by about 2.3 %, because C_SW carries 31 fF of wiring
 and its four units more perimeter than the estimate (33.254 kHz on the schematic before).

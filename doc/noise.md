@@ -4,7 +4,7 @@ SILO's output is a clocked, switched circuit, and ngspice has no periodic steady
 
 ## Method
 
-The noise bench (`signoff sim signoff/silo.toml noise --corner C`, or `make noise CORNER=C`) runs three kinds of deck on the schematics at the corner's supply and temperature:
+The noise bench (`signoff sim signoff/silo.toml noise --corner C --schematic`, or `make noise CORNER=C`) runs three kinds of deck on the schematics at the corner's supply and temperature:
 
 - `benches/noise_bridge.sp` finds the lock as the loop bench does (the switched arm replaced by its average resistor and bisected until the OTA sources no current at VMID). It then takes the OTA's output current per unit of relative frequency, the admittance of VCTRL, and `.noise` of the bridge and OTA with the OTA output held at VMID. ngspice reports each device's share of the output noise current.
 - `benches/loop_vco.sp` gives the VCO's relative gain at code 1000 from two short transients at VMID ± 5 mV, as in the loop bench.
@@ -31,22 +31,22 @@ The Allan variance is 2∫ S_y(f) sin⁴(πfτ)/(πfτ)² df, integrated from 1 
 
 ## Results
 
-From `signoff sim signoff/silo.toml noise --corner C` on the schematics.
+From `signoff sim signoff/silo.toml noise --corner C --schematic` of the revision with the wider VCO range and 36 pF C_FILT, on the schematics (the bench groups noise sources by the schematic's instance names, which the extracted core renames).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| lock (kHz) | 32.535 | 26.266 | 41.689 |
-| loop crossover (Hz) / margin (deg) | 281.9 / 71.8 | 320.3 / 65.2 | 236.5 / 77.6 |
-| starving current (nA) | 0.624 | 0.569 | 0.658 |
-| bridge resistors at the OTA input, 10 Hz (nV/√Hz) | 478.7 | 477.1 | 484.7 |
-| bridge and OTA, referred to relative frequency, 10 Hz (ppm/√Hz) | 8.70 | 8.10 | 9.67 |
-| of which the OTA (ppm/√Hz) | 7.15 | 6.36 | 8.31 |
-| VCO's own noise, 10 kHz (ppm/√Hz) | 30.4 | 31.6 | 30.2 |
-| period jitter, rms (ns) | 105.5 | 132.4 | 85.2 |
-| period jitter, rms (ppm of the period) | 3434 | 3477 | 3554 |
-| Allan deviation at 1 ms / 10 ms (ppm) | 958 / 120 | 1084 / 124 | 899 / 123 |
-| Allan deviation at 100 ms / 1 s (ppm) | 24.3 / 13.6 | 23.2 / 12.5 | 26.4 / 14.8 |
+| lock (kHz) | 32.534 | 26.265 | 41.688 |
+| loop crossover (Hz) / margin (deg) | 293.7 / 71.2 | 331.7 / 64.5 | 242.4 / 77.4 |
+| starving current (nA) | 0.601 | 0.550 | 0.634 |
+| bridge resistors at the OTA input, 10 Hz (nV/√Hz) | 478.7 | 477.2 | 484.8 |
+| bridge and OTA, referred to relative frequency, 10 Hz (ppm/√Hz) | 8.81 | 8.19 | 9.80 |
+| of which the OTA (ppm/√Hz) | 7.28 | 6.47 | 8.46 |
+| VCO's own noise, 10 kHz (ppm/√Hz) | 31.3 | 32.2 | 30.2 |
+| period jitter, rms (ns) | 108.5 | 135.2 | 85.2 |
+| period jitter, rms (ppm of the period) | 3531 | 3550 | 3553 |
+| Allan deviation at 1 ms / 10 ms (ppm) | 977 / 120 | 1097 / 124 | 899 / 122 |
+| Allan deviation at 100 ms / 1 s (ppm) | 24.6 / 13.9 | 23.4 / 12.8 | 26.7 / 15.2 |
 
-The period jitter, about 0.35 % of the period at every corner, comes almost entirely from the VCO. Its bias chain runs at well under a nanoampere, so the shot noise of each mirror is a large fraction of its current. The starving transistor's own noise is about a sixth of the VCO's noise power at 10 kHz, and the mirror from SH to PB (XMNP) is the largest single share. Below the crossover the loop removes this noise, and from about 100 ms on the bridge and OTA set the Allan deviation. At 1 s the OTA's flicker noise dominates (13 of 13.6 ppm at tt), mostly from the smaller side of the input pair (XMN) and the NMOS mirror (XMML, XMMR). The bridge resistors, the filter resistors and the switched arm together give about 3.5 ppm at 1 s.
+The period jitter, about 0.35 % of the period at every corner, comes almost entirely from the VCO. Its bias chain runs at well under a nanoampere, so the shot noise of each mirror is a large fraction of its current. The starving transistor's own noise is about a sixth of the VCO's noise power at 10 kHz, and the mirror from SH to PB (XMNP) is the largest single share. Below the crossover the loop removes this noise, and from about 100 ms on the bridge and OTA set the Allan deviation. At 1 s the OTA's flicker noise dominates (most of the 13.9 ppm at tt), mostly from the smaller side of the input pair (XMN) and the NMOS mirror (XMML, XMMR). The bridge resistors, the filter resistors and the switched arm together give about 3.5 ppm at 1 s.
 
 Note that the lock_cycles row asks every single cycle to stay within 0.5 % of the mean, only 1.4 times this jitter. It is met on the silent transient of the power-up bench, but a silicon oscillator with this jitter would leave about 15 % of its cycles outside that window.
