@@ -256,7 +256,15 @@ cycle target is not met and stays in `signoff/pending`.
 | flow | about 1.7 minutes | `signoff sim signoff/silo.toml flow` |
 | reg, ota_start, comp, core_null, faults | a few seconds to about two minutes each | `signoff run` |
 
-`signoff run signoff/silo.toml` of this revision without the drift, line and model benches (whose
-calibration deck failed to parse in that run) took 5,250 s of CPU. With about 51, 17 and 37 CPU-minutes
-for drift, line and model, a whole pass needs about 193 CPU-minutes, near 97 minutes on 2 cores and
-inside the 120-minute limit, and about 30 minutes of wall time on 8 cores, set by the power-up bench.
+`.ci/run` in a clean clone with an empty HOME (revision 1dc1aef, whose design files and benches are
+those of this revision) took 41 minutes 10 seconds on 8 cores, shared with a few short design runs, and
+232 CPU-minutes, and ended SIGNOFF PASS for both configurations: 19 of 19 spec items and 3 faults for
+`signoff/silo.toml`, DRC, LVS, extraction, 2 spec items and the layout fault for `signoff/silo_core.toml`.
+By that CPU time a pass needs about 116 minutes on 2 cores, just inside the 120-minute limit, with little
+margin. The power-up bench at its tight tolerances is most of it.
+
+## Datasheet
+
+`doc/datasheet.md` lists every row of both configurations with its corner, its figure and its source, and
+shows the drift, line and power-up curves. `make datasheet` writes it from the tables of the last
+`signoff run` (a fresh clone runs sign-off first). The committed copy comes from the CI run above.
