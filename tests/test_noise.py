@@ -55,7 +55,7 @@ def test_loop_shaping():
 
 
 def test_raw_file_and_device_spectra():
-    vectors = noise.read_raw(CASES / "noise_spectra.raw")
+    vectors = noise.read_raw(CASES / "noise_spectra_typed.txt")
     assert vectors["frequency"] == pytest.approx([1.0, 10.0, 100.0])
     devices = noise.device_spectra(vectors)
     assert sorted(devices) == ["xbias.xm1", "xbias.xr1"]
@@ -66,18 +66,18 @@ def test_raw_file_and_device_spectra():
 
 def test_short_raw_file_fails():
     with pytest.raises(MeasureError, match="values"):
-        noise.read_raw(CASES / "noise_short.raw")
+        noise.read_raw(CASES / "noise_short_typed.txt")
 
 
 def test_spectra_that_do_not_add_up_fail():
-    vectors = noise.read_raw(CASES / "noise_spectra.raw")
+    vectors = noise.read_raw(CASES / "noise_spectra_typed.txt")
     vectors["onoise_spectrum"] = 2 * vectors["onoise_spectrum"]
     with pytest.raises(MeasureError, match="add up"):
         noise.device_spectra(vectors)
 
 
 def test_device_in_no_group_fails():
-    devices = noise.device_spectra(noise.read_raw(CASES / "noise_spectra.raw"))
+    devices = noise.device_spectra(noise.read_raw(CASES / "noise_spectra_typed.txt"))
     with pytest.raises(MeasureError, match="0 groups"):
         noise.group_spectra(devices, (("mos", noise.re.compile(r"\.xm")),))
 

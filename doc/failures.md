@@ -346,6 +346,16 @@ simulations.
   power-up bench now runs at those tolerances. The held benches keep the defaults, because their figure
   is a 20-cycle mean whose error from the scatter is about 0.04 %.
 
+- **The comparator bench stopped at ff with one 36 pF MIM on VCTRL.** With C_FILT doubled, its load as a
+  single W = L = 133.95 um device stopped the ff run on "timestep too small" at 5.5 us on the clock node.
+  The cause was not found. The load is now two W = L = 94.72 um devices in parallel, closer to the drawn
+  array, and tt, ss and ff pass (0.22, 0.06 and 0.15 mV).
+- **Benches that read instances by name broke on the extracted core.** The loop, model and noise benches
+  looked for the schematic's XCSW, XCIN and XRF* lines, which the extracted netlist renames and splits
+  into drawn units. They now take every MIM on the SW or REF net and every res_xhigh_po of silo_bridge.
+  The noise bench also groups noise sources by schematic instance names, so it runs on the schematics
+  (`--schematic`).
+
 ## Power-up bench attempts
 
 Each attempt below is a run of `benches/tran.sp` on the schematics. The fifth is the first that locks.
