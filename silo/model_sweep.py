@@ -1,10 +1,9 @@
 """Fine temperature and supply sweeps on the real-number model, its parameters interpolated between
 block runs at a few temperatures and supplies."""
 
+import io
 import os
-import struct
 import sys
-import zlib
 from pathlib import Path
 
 from silo import measure, model
@@ -55,111 +54,25 @@ def interpolate_parameters(points, x):
 
 
 # PLOTS
-# A plain RGB PNG drawn here, because matplotlib is not installed on the project's machines.
-
-GLYPHS = {
-    "0": "01110 10001 10011 10101 11001 10001 01110", "1": "00100 01100 00100 00100 00100 00100 01110",
-    "2": "01110 10001 00001 00010 00100 01000 11111", "3": "11110 00001 00001 01110 00001 00001 11110",
-    "4": "00010 00110 01010 10010 11111 00010 00010", "5": "11111 10000 11110 00001 00001 10001 01110",
-    "6": "00110 01000 10000 11110 10001 10001 01110", "7": "11111 00001 00010 00100 01000 01000 01000",
-    "8": "01110 10001 10001 01110 10001 10001 01110", "9": "01110 10001 10001 01111 00001 00010 01100",
-    ".": "00000 00000 00000 00000 00000 01100 01100", "-": "00000 00000 00000 11111 00000 00000 00000",
-    "+": "00000 00100 00100 11111 00100 00100 00000",
-    ",": "00000 00000 00000 00000 01100 00100 01000", "%": "11001 11010 00010 00100 01000 01011 10011",
-    "(": "00010 00100 01000 01000 01000 00100 00010", ")": "01000 00100 00010 00010 00010 00100 01000",
-    " ": "00000 00000 00000 00000 00000 00000 00000", "/": "00001 00010 00010 00100 01000 01000 10000",
-    "A": "01110 10001 10001 11111 10001 10001 10001", "C": "01110 10001 10000 10000 10000 10001 01110",
-    "D": "11110 10001 10001 10001 10001 10001 11110", "E": "11111 10000 10000 11110 10000 10000 11111",
-    "F": "11111 10000 10000 11110 10000 10000 10000", "G": "01110 10001 10000 10111 10001 10001 01111",
-    "H": "10001 10001 10001 11111 10001 10001 10001", "I": "01110 00100 00100 00100 00100 00100 01110",
-    "K": "10001 10010 10100 11000 10100 10010 10001", "L": "10000 10000 10000 10000 10000 10000 11111",
-    "M": "10001 11011 10101 10101 10001 10001 10001", "N": "10001 11001 10101 10011 10001 10001 10001",
-    "O": "01110 10001 10001 10001 10001 10001 01110", "P": "11110 10001 10001 11110 10000 10000 10000",
-    "Q": "01110 10001 10001 10001 10101 10010 01101", "R": "11110 10001 10001 11110 10100 10010 10001",
-    "S": "01111 10000 10000 01110 00001 00001 11110", "T": "11111 00100 00100 00100 00100 00100 00100",
-    "U": "10001 10001 10001 10001 10001 10001 01110", "V": "10001 10001 10001 10001 10001 01010 00100",
-    "W": "10001 10001 10001 10101 10101 10101 01010", "Y": "10001 10001 01010 00100 00100 00100 00100",
-    "Z": "11111 00001 00010 00100 01000 10000 11111", "B": "11110 10001 10001 11110 10001 10001 11110",
-}
-WHITE, BLACK, GREY, BLUE, RED = (255, 255, 255), (0, 0, 0), (215, 215, 215), (20, 70, 200), (200, 30, 30)
-
-
-class Canvas:
-    def __init__(self, width, height):
-        self.width, self.height = width, height
-        self.pixels = [[WHITE] * width for _ in range(height)]
-
-    def dot(self, x, y, colour, size=1):
-        for dy in range(size):
-            for dx in range(size):
-                px, py = int(x) + dx, int(y) + dy
-                if 0 <= px < self.width and 0 <= py < self.height:
-                    self.pixels[py][px] = colour
-
-    def line(self, x0, y0, x1, y1, colour, size=1):
-        steps = int(max(abs(x1 - x0), abs(y1 - y0))) + 1
-        for k in range(steps + 1):
-            share = k / steps
-            self.dot(x0 + share * (x1 - x0), y0 + share * (y1 - y0), colour, size)
-
-    def text(self, x, y, words, colour=BLACK, scale=2):
-        for character in words.upper():
-            rows = GLYPHS[character].split()
-            for row, bits in enumerate(rows):
-                for column, bit in enumerate(bits):
-                    if bit == "1":
-                        self.dot(x + column * scale, y + row * scale, colour, scale)
-            x += 6 * scale
-
-    def png(self):
-        raw = b"".join(b"\x00" + bytes(value for pixel in row for value in pixel) for row in self.pixels)
-
-        def chunk(kind, data):
-            return struct.pack(">I", len(data)) + kind + data + struct.pack(">I", zlib.crc32(kind + data) & 0xFFFFFFFF)
-
-        header = struct.pack(">IIBBBBB", self.width, self.height, 8, 2, 0, 0, 0)
-        return b"\x89PNG\r\n\x1a\n" + chunk(b"IHDR", header) + chunk(b"IDAT", zlib.compress(raw, 9)) + chunk(b"IEND", b"")
-
-
-def ticks(low, high, count=5):
-    step = (high - low) / count
-    return [low + k * step for k in range(count + 1)]
-
 
 def plot(xs, ys, limit, x_label, y_label, title):
     """Line plot of ys against xs with dashed lines at plus and minus limit, as PNG bytes."""
-    canvas = Canvas(640, 400)
-    left, right, top, bottom = 90, 610, 50, 330
-    span = max(limit * 1.2, max(abs(y) for y in ys) * 1.1)
-    x_low, x_high = min(xs), max(xs)
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
 
-    def to_x(x):
-        return left + (x - x_low) / (x_high - x_low) * (right - left)
-
-    def to_y(y):
-        return bottom - (y + span) / (2 * span) * (bottom - top)
-
-    for value in ticks(x_low, x_high, round((x_high - x_low) / (10 if x_high - x_low > 5 else 0.05))):
-        canvas.line(to_x(value), top, to_x(value), bottom, GREY)
-        label = f"{value:.2f}" if x_high - x_low < 5 else f"{value:.0f}"
-        canvas.text(to_x(value) - 6 * len(label), bottom + 10, label)
-    for value in ticks(-span, span, 4):
-        canvas.line(left, to_y(value), right, to_y(value), GREY)
-        label = f"{value:+.2f}"
-        canvas.text(left - 12 * len(label) - 6, to_y(value) - 7, label)
+    figure, axes = pyplot.subplots(figsize=(5, 3.2), dpi=100)
+    axes.plot(xs, ys, color="tab:blue")
     for sign in (1, -1):
-        for k in range(left, right, 12):
-            canvas.line(k, to_y(sign * limit), min(k + 6, right), to_y(sign * limit), RED, 2)
-    canvas.line(left, top, right, top, BLACK)
-    canvas.line(left, bottom, right, bottom, BLACK)
-    canvas.line(left, top, left, bottom, BLACK)
-    canvas.line(right, top, right, bottom, BLACK)
-    for k in range(1, len(xs)):
-        canvas.line(to_x(xs[k - 1]), to_y(ys[k - 1]), to_x(xs[k]), to_y(ys[k]), BLUE, 2)
-    canvas.text(left, 4, title)
-    canvas.text((left + right) / 2 - 6 * len(x_label), bottom + 38, x_label)
-    canvas.text(8, top - 26, y_label)
-    return canvas.png()
+        axes.axhline(sign * limit, color="tab:red", linestyle="--", linewidth=1)
+    span = max(limit * 1.2, max(abs(y) for y in ys) * 1.1)
+    axes.set(xlim=(min(xs), max(xs)), ylim=(-span, span), xlabel=x_label, ylabel=y_label, title=title)
+    axes.grid(color="0.85")
+    figure.tight_layout()
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png")
+    pyplot.close(figure)
+    return buffer.getvalue()
 
 
 # SWEEPS
@@ -259,9 +172,9 @@ def main():
 
     RECORD.write_text(record(temperature, supply, drift, line, code, conditions))
     PLOTS["temperature"].write_bytes(plot(*zip(*deviations(temperature, NOMINAL[0])), DRIFT_LIMIT_PCT,
-                                          "TEMPERATURE (C)", "FROM 27 C (%)", "MODEL, TT, 1.8 V, CODE HELD"))
+                                          "temperature (C)", "from 27 C (%)", "Model, tt, 1.8 V, code held"))
     PLOTS["supply"].write_bytes(plot(*zip(*deviations(supply, NOMINAL[1])), LINE_LIMIT_PCT_PER_V * (SUPPLIES[-1] - SUPPLIES[0]),
-                                     "SUPPLY (V)", "FROM 1.8 V (%)", "MODEL, TT, 27 C, CODE HELD"))
+                                     "supply (V)", "from 1.8 V (%)", "Model, tt, 27 C, code held"))
     print(f"code = {code}")
     print(f"drift_pct = {drift:.4f}")
     print(f"line_pct_per_v = {line:.4f}")
