@@ -15,8 +15,8 @@ xbpre pre_src 0 0 vdd vdd precharge sky130_fd_sc_hd__buf_1
 
 * NON-OVERLAPPING PHASES
 * PH2 connects C_SW to REF for 36 % of the period, the VCO output's high time at tt, and PH1
-* empties it into VBOT for the rest. With these phases the schematic balances within 0.1 % of
-* the whole circuit's lock.
+* empties it into VBOT for the other 64 %, each less the two 200 ns gaps. With these phases the
+* schematic balances within 0.1 % of the whole circuit's lock.
 VPH1 ph1_src 0 pulse(0 {vdd} {gap} 1n 1n {duty / fclk - 2 * gap} {1 / fclk})
 VPH1B ph1b_src 0 pulse({vdd} 0 {gap} 1n 1n {duty / fclk - 2 * gap} {1 / fclk})
 VPH2 ph2_src 0 pulse(0 {vdd} {duty / fclk + gap} 1n 1n {(1 - duty) / fclk - 2 * gap} {1 / fclk})
