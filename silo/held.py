@@ -3,7 +3,6 @@
 import os
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -148,9 +147,9 @@ def main(argv):
     # The step bench holds the next code up, so that the loop must slew a whole code step.
     held_code = code + 1 if kind == "step" and code < 15 else code - 1 if kind == "step" else code
 
-    # The held runs are independent, so they run side by side, one ngspice thread each. A condition far
-    # from the 27 C lock (the VCO at VMID runs about 20 % fast at 70 C) may not have settled after 150
-    # cycles, so drift and line continue it for 150 more from where it ended.
+    # The held runs go one after another, because signoff already runs benches side by side up to the
+    # machine's cores. A condition far from the 27 C lock (the VCO at VMID runs about 20 % fast at 70 C)
+    # may not have settled after 150 cycles, so drift and line continue it for 150 more from where it ended.
     def held_run(condition):
         def text_for(lines, precharged):
             settings = {"code": held_code, "precharged": precharged, **condition}
@@ -158,8 +157,7 @@ def main(argv):
         name = f"t{condition['temp']:g}_v{condition['vdd']:g}"
         return settled_run(folder, name, text_for, condition["temp"], continue_unsettled=kind != "step")
 
-    with ThreadPoolExecutor(max_workers=len(CONDITIONS[kind])) as pool:
-        results = list(pool.map(held_run, CONDITIONS[kind]))
+    results = [held_run(condition) for condition in CONDITIONS[kind]]
 
     frequencies = {}
     unsettled = []
