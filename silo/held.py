@@ -1,13 +1,13 @@
 """Held-code benches: calibrate once through the logic at 27 C and 1.8 V, then hold the code."""
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from silo import measure, post
+from silo.run import BenchError, check_temperature, deck, simulate
 
 HELD_COLUMNS = ["out", "vtop", "vbot", "vctrl", "ref", "inp", "inn"]
 STATE_NODES = {"vctrl": "xsilo.vctrl", "ref": "xsilo.xcore.xbridge.ref", "inp": "xsilo.xcore.inp",
@@ -23,41 +23,6 @@ LAST = 20
 SETTLED_PCT = 0.1  # change of the frequency over 20 cycles at the end of the run
 TREND_CYCLES = 60
 LOCK_PCT = 0.5
-
-
-class BenchError(Exception):
-    """A simulation of the bench failed, or its result is undecided."""
-
-
-def deck(root, template, header, netlist, settings=None, lines=()):
-    """A runnable deck: the template with the corner's header and cells, extra lines ahead of its body,
-    and settings that override its own (none keeps the corner's temperature)."""
-    text = (root / "benches" / template).read_text().replace("$ROOT", str(root)).splitlines()
-    body = [line for line in text[1:] if line.strip().lower() != ".end"]
-    overrides = []
-    if settings:
-        overrides = [f".param {name}={value:g}" for name, value in settings.items() if name != "temp"]
-        overrides.append(f".temp {settings['temp']:g}")
-    return "\n".join([text[0], f".include {header}", f".include {netlist}", *lines, *body, *overrides, ".end", ""])
-
-
-def simulate(folder, text, log_name):
-    """Run one deck in its own folder with ngspice, and fail on any error it reports."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(text)
-    with open(folder / log_name, "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    output = (folder / log_name).read_text(errors="replace")
-    if done.returncode != 0 or "Error" in output or "error:" in output.lower():
-        raise BenchError(f"ngspice failed in {folder}; see {log_name}")
-    return output
-
-
-def check_temperature(output, temp):
-    """The run must have simulated at the temperature it was given, and at no other."""
-    found = {float(line.split("=")[1].split()[0]) for line in output.splitlines() if "Doing analysis at TEMP" in line}
-    if found != {temp}:
-        raise BenchError(f"the run simulated at {sorted(found)} C, not {temp:g} C")
 
 
 def trend_pct(frequencies):

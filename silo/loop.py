@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from silo import held, measure
+from silo import measure, run
+from silo.run import figure
 
 VMID = 0.75
 VCO_STEP = 0.005
@@ -36,17 +37,6 @@ def mim_copies(netlist, net, node):
 def switched_capacitor(netlist):
     """Copies of C_SW, to measure it at the corner."""
     return mim_copies(netlist, "sw", "csw")
-
-
-def figure(output, name):
-    """The last value that ngspice printed under a name."""
-    found = re.findall(rf"^{name}\s*=\s*(\S+)", output, re.M)
-    if not found:
-        raise measure.MeasureError(f"no {name} in the ngspice output")
-    try:
-        return float(found[-1])
-    except ValueError as error:
-        raise measure.MeasureError(f"{name} = {found[-1]} is not a number") from error
 
 
 def read_complex(path, count):
@@ -140,8 +130,8 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
     # BRIDGE AND OTA
-    text = held.deck(root, "loop_ac.sp", header, netlist, lines=[switched_capacitor(netlist)])
-    output = held.simulate(folder / "ac", text, "ngspice.log")
+    text = run.deck(root, "loop_ac.sp", header, netlist, lines=[switched_capacitor(netlist)])
+    output = run.simulate(folder / "ac", text, "ngspice.log")
     arm = figure(output, "rsw_ohm")
     csw = figure(output, "csw_f")
     frequency, (step, bridge) = read_complex(folder / "ac" / "step.txt", 2)
@@ -152,8 +142,8 @@ def main():
     # VCO
     frequencies = []
     for name, control in (("vco_low", VMID - VCO_STEP), ("vco_high", VMID + VCO_STEP)):
-        text = held.deck(root, "loop_vco.sp", header, netlist, lines=[f".param vctl={control:.4f}"])
-        held.simulate(folder / name, text, "ngspice.log")
+        text = run.deck(root, "loop_vco.sp", header, netlist, lines=[f".param vctl={control:.4f}"])
+        run.simulate(folder / name, text, "ngspice.log")
         time, out = measure.read_wrdata(folder / name / "vco.txt", ["out"])["out"]
         frequencies.append(settled_frequency(time, out, float(os.environ["SIGNOFF_VDD"]) / 2))
     gain_vco = relative_gain(*frequencies, VCO_STEP)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from silo import held, loop, measure
+from silo import loop, measure, run
 
 VMID = 0.75
 SPOT_HZ = 10.0
@@ -207,10 +207,10 @@ def spot(frequency, values, target):
 def simulate(folder, text, operating_point=True):
     """One deck at the corner's temperature. A failed operating point would silently become a transient
     one, which .noise must not linearise about."""
-    output = held.simulate(folder, text, "ngspice.log")
-    held.check_temperature(output, float(os.environ["SIGNOFF_TEMP"]))
+    output = run.simulate(folder, text, "ngspice.log")
+    run.check_temperature(output, float(os.environ["SIGNOFF_TEMP"]))
     if operating_point and "Transient op started" in output:
-        raise held.BenchError(f"the operating point failed in {folder}")
+        raise run.BenchError(f"the operating point failed in {folder}")
     return output
 
 
@@ -221,8 +221,8 @@ def main():
 
     # BRIDGE AND OTA
     lines = [loop.switched_capacitor(netlist), filter_resistor(netlist)]
-    bridge_output = simulate(folder / "bridge", held.deck(root, "noise_bridge.sp", header, netlist, lines=lines))
-    arm, csw = (loop.figure(bridge_output, name) for name in ("rsw_ohm", "csw_f"))
+    bridge_output = simulate(folder / "bridge", run.deck(root, "noise_bridge.sp", header, netlist, lines=lines))
+    arm, csw = (run.figure(bridge_output, name) for name in ("rsw_ohm", "csw_f"))
     frequency, (step, bridge) = loop.read_complex(folder / "bridge" / "step.txt", 2)
     check, (admittance,) = loop.read_complex(folder / "bridge" / "admittance.txt", 1)
     vectors = read_raw(folder / "bridge" / "noise.raw")
@@ -238,16 +238,16 @@ def main():
     # VCO GAIN
     frequencies = []
     for name, control in (("vco_low", VMID - loop.VCO_STEP), ("vco_high", VMID + loop.VCO_STEP)):
-        text = held.deck(root, "loop_vco.sp", header, netlist, lines=[f".param vctl={control:.4f}"])
+        text = run.deck(root, "loop_vco.sp", header, netlist, lines=[f".param vctl={control:.4f}"])
         simulate(folder / name, text, operating_point=False)
         time, out = measure.read_wrdata(folder / name / "vco.txt", ["out"])["out"]
         frequencies.append(loop.settled_frequency(time, out, float(os.environ["SIGNOFF_VDD"]) / 2))
     gain_vco = loop.relative_gain(*frequencies, loop.VCO_STEP)
 
     # VCO BIAS CHAIN
-    text = held.deck(root, "noise_vco.sp", header, netlist, lines=[vco_bias_copy(netlist)])
+    text = run.deck(root, "noise_vco.sp", header, netlist, lines=[vco_bias_copy(netlist)])
     output = simulate(folder / "vco", text)
-    starving = loop.figure(output, "isense_a")
+    starving = run.figure(output, "isense_a")
     vco_vectors = read_raw(folder / "vco" / "noise.raw")
     if vco_vectors["frequency"].shape != frequency.shape or not np.allclose(vco_vectors["frequency"], frequency):
         raise measure.MeasureError("the VCO deck's noise sweep differs from the bridge deck's")
@@ -284,7 +284,7 @@ def main():
     print(f"pm_deg = {margin:.1f}")
     print(f"vco_gain_per_v = {gain_vco:.3f}")
     print(f"starving_na = {starving * 1e9:.4f}")
-    print(f"filter_mohm = {loop.figure(bridge_output, 'rfilt_ohm') * 1e-6:.3f}")
+    print(f"filter_mohm = {run.figure(bridge_output, 'rfilt_ohm') * 1e-6:.3f}")
     print(f"bridge_res_nv = {res_nv:.1f}")
     for name in PRINTED_GROUPS:
         print(f"in_{name}_10hz_ppm = {spot(frequency, np.sqrt(input_psd[name]), SPOT_HZ) * 1e6:.4g}")
@@ -302,6 +302,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (measure.MeasureError, held.BenchError) as error:
+    except (measure.MeasureError, run.BenchError) as error:
         print(f"noise: {error}", file=sys.stderr)
         sys.exit(1)

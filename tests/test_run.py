@@ -1,0 +1,80 @@
+import pytest
+
+from silo import measure, run
+
+SCHEMATIC = """* silo_ota
+.subckt silo_ota VDD VSS INP INN OUT IBIAS PRECHARGE VMID
+XM1 tail IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XCFILT OUT VSS sky130_fd_pr__cap_mim_m3_1 W=133.95 L=133.95 MF=1 m=1
+.ends
+"""
+
+EXTRACTED = """* silo_bridge, extracted by Magic
+.subckt silo_bridge VTOP VBOT INP INN PH1 PH1B PH2 PH2B VSS
+X3 sw VSS sky130_fd_pr__cap_mim_m3_1 l=15.74 w=15.74
+.ends
+* silo_ota, extracted by Magic
+.subckt silo_ota VDD VSS INP INN OUT IBIAS PRECHARGE VMID
+X1 OUT VSS sky130_fd_pr__cap_mim_m3_1 l=26.79 w=26.79
+X2 VSS OUT sky130_fd_pr__cap_mim_m3_1 l=26.79 w=26.79
+X3 VMID VSS sky130_fd_pr__cap_mim_m3_1 l=10 w=10
+.ends
+"""
+
+
+def test_filter_from_schematic(tmp_path):
+    path = tmp_path / "silo_ota.spice"
+    path.write_text(SCHEMATIC)
+    assert run.filter_farad(path) == pytest.approx(133.95 ** 2 * 2e-15, rel=1e-12)
+
+
+def test_filter_from_extracted_units(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(EXTRACTED)
+    assert run.filter_farad(path) == pytest.approx(2 * 26.79 ** 2 * 2e-15, rel=1e-12)
+    assert run.mim_farad(path, "silo_bridge", "sw") == pytest.approx(15.74 ** 2 * 2e-15, rel=1e-12)
+
+
+def test_filter_copies_and_suffixes(tmp_path):
+    path = tmp_path / "silo_ota.spice"
+    path.write_text(SCHEMATIC.replace("W=133.95 L=133.95 MF=1 m=1", "W=0.1k L=100u MF=3 m=3"))
+    assert run.filter_farad(path) == pytest.approx(3 * 100 * 100e-6 * 2e-15, rel=1e-12)
+
+
+def test_filter_missing_or_doubled(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(SCHEMATIC.replace("XCFILT OUT VSS", "XCFILT VMID VSS"))
+    with pytest.raises(measure.MeasureError, match="no MIM capacitor"):
+        run.filter_farad(path)
+    path.write_text(SCHEMATIC + SCHEMATIC)
+    with pytest.raises(measure.MeasureError, match="found 2 silo_ota"):
+        run.filter_farad(path)
+    path.write_text(EXTRACTED.replace("l=26.79 w=26.79", "w=26.79"))
+    with pytest.raises(measure.MeasureError, match="no W or L"):
+        run.filter_farad(path)
+
+
+def test_spice_number():
+    assert run.spice_number("1.00001k") == pytest.approx(1000.01)
+    assert run.spice_number("2meg") == pytest.approx(2e6)
+    assert run.spice_number("3.5e-3") == pytest.approx(3.5e-3)
+    with pytest.raises(measure.MeasureError):
+        run.spice_number("wide")
+
+
+def test_figure_reads_the_last_value():
+    output = "csw_f = 1.9e-12\nrsw_ohm = 1.5e7\nrsw_ohm = 1.6e7\n"
+    assert run.figure(output, "rsw_ohm") == pytest.approx(1.6e7)
+    with pytest.raises(measure.MeasureError):
+        run.figure(output, "iarm")
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        run.figure("iarm = failed\n", "iarm")
+
+
+def test_temperature_must_match():
+    output = "Doing analysis at TEMP = 70.000000 and TNOM = 27.000000\n"
+    run.check_temperature(output, 70.0)
+    with pytest.raises(run.BenchError):
+        run.check_temperature(output, 27.0)
+    with pytest.raises(run.BenchError):
+        run.check_temperature("", 27.0)
