@@ -240,3 +240,55 @@ with them are below. Figures are from the schematic.
      - The calibration bench runs 2 us past CAL_DONE.
      - ``calibrate`` bench; the code printed by ``drift``, ``line`` and ``model`` against the one ``tran``
        prints.
+   * - 30
+     - silo_reg_top's feed-forward replica (about 378 MOhm of res_xhigh_po, mirrored 16 times) and
+       silo_reg_bot's bleeder carry DC current on res_xhigh_po, whose temperature coefficient the simulated
+       models drop. With each xhigh body's length scaled by the card's tc1 and tc2 the held drift runs at
+       tt gave +0.30 % and -0.78 %, against +0.08 % and -0.08 % without.
+     - blocks drift in silicon
+     - Not mended yet. The replica cannot move to res_high_po as drawn (about 378 mm of resistor), so the
+       feed-forward is being redesigned (1:B output mirrors with no replica, doc/failures.md).
+     - ``drift`` at every corner, once it prints the rails and the reg_top OTA's share; one held run at tt
+       with the remaining res_xhigh_po bodies scaled. Listed as resistor-films in ``signoff/pending``.
+   * - 31
+     - reg, reg_dv and rail_start load the regulators with the retired bridge (xhigh divider, six-segment
+       R_REF, no C_IN or input filters).
+     - degrades pm_top, pm_bottom, drift
+     - Not mended yet: the benches are to instantiate silo_bridge with its switches open and a res_high_po
+       arm of 1/(f C_SW), as the loop bench does.
+     - ``reg`` at every corner, ``reg_dv`` and ``rail_start``. Listed as reg-benches in ``signoff/pending``.
+   * - 32
+     - The crossings were run on the netlist before the drawn core and the wider VCO range. At ff with
+       res and cap high the loop crosses over at 187.5 Hz, and at ss with res and cap low the bridge locks
+       at 44.3 kHz against 34.6 kHz for code 1111 at VMID.
+     - degrades locked at the crossings
+     - Not rerun on this revision.
+     - README, Crossings. Listed as crossings in ``signoff/pending``.
+   * - 33
+     - The divider is res_high_po, not the specification's res_xhigh_po, at about 34,000 um2 against about
+       5,000 um2, and no list named the departure.
+     - degrades area
+     - Named in the README's block table and in ``signoff/pending`` (divider-film) with its reason and
+       area, until a res_xhigh_po divider runs clean or three recorded attempts show it out of reach.
+     - ``signoff/pending``.
+   * - 36
+     - A clean-clone CI pass costs 215 CPU-minutes and fails on a loaded machine, and the drift and line
+       benches start their three held runs side by side.
+     - blocks every addition
+     - Held runs now go one after another. The power-up's settings by convergence run, a shorter
+       power-up and cheaper held benches are not done yet.
+     - The CI pass's CPU in the README. Listed as ci-cost in ``signoff/pending``.
+   * - 37
+     - strobe_ota_na reads C_FILT at 17.94 pF against 36 pF drawn, core_null's description says 50 %
+       phases while its deck runs PH1 for 64 %, the model sweep draws its plots with a canvas of its own,
+       and the benches borrow the deck-running helpers from each other.
+     - minor
+     - core_null's description corrected, the sweep plots drawn with matplotlib, and the deck-running and
+       log-reading helpers moved into ``silo/run.py``. ``silo.run.filter_farad`` reads C_FILT from a
+       netlist, but ``silo.post`` does not use it yet.
+     - ``tests/test_run.py``; ``loop`` at tt after the move. strobe-filter in ``signoff/pending``.
+   * - 38
+     - The leaf schematics hold no wire and their texts overlap, and no leaf has a symbol.
+     - degrades the design document
+     - Each sheet is to be redrawn by hand when its block is next changed. None is redrawn yet.
+     - Listed as schematics in ``signoff/pending``.

@@ -43,9 +43,9 @@ reaches the analog blocks only through the kit's `sky130_fd_sc_hd__buf_1`.
 
 | cell | contents | ports |
 |---|---|---|
-| silo_bridge | divider of 8 res_high_po segments (5 MOhm each), R_REF of 18 res_high_po segments and one res_generic_po (18.2 MOhm), C_SW of 2 pF with its two switches, C_IN of 10 pF and matched 20 MOhm, 2 pF filters on both OTA inputs | VTOP VBOT INP INN PH1 PH1B PH2 PH2B VSS |
+| silo_bridge | divider of 8 res_high_po segments (5 MOhm each, where the specification names res_xhigh_po: the kit's xhigh body reached a false solution of kilovolts in held runs, and the divider costs about 34,000 um2 on this film against about 5,000 um2, listed as divider-film in `signoff/pending`), R_REF of 18 res_high_po segments and one res_generic_po (18.2 MOhm), C_SW of 2 pF with its two switches, C_IN of 10 pF and matched 20 MOhm, 2 pF filters on both OTA inputs | VTOP VBOT INP INN PH1 PH1B PH2 PH2B VSS |
 | silo_ota | subthreshold folded cascode, nfet_01v8_lvt pair of 6 units against 2, folding sources of two W = 20 um units each with a start-up pull-down on their bias, C_FILT of 36 pF, precharge switch | VDD VSS INP INN OUT IBIAS PRECHARGE VMID |
-| silo_reg_top | NMOS-input OTA follower, 40 pF output capacitor, feed-forward source from a res_xhigh_po replica, VREF follower for start-up | VDD VSS VREF OUT IBIAS |
+| silo_reg_top | NMOS-input OTA follower, 40 pF output capacitor, feed-forward source from a res_xhigh_po replica (which carries DC current on a film whose temperature coefficient the models drop, listed as resistor-films in `signoff/pending`), VREF follower for start-up | VDD VSS VREF OUT IBIAS |
 | silo_reg_bot | PMOS-input OTA follower, 100 pF output capacitor, feed-forward sink mirrored from the pair | VDD VSS VREF OUT IBIAS |
 | silo_vco | pair referenced to VMID steering four 0.5 nA units against a fixed one, so the ring runs from a third to five thirds of its VMID current; 4-bit shifter of 8 to 23 units, three-stage ring starved on its pull-up, tapered edge restorer | VDD VSS VCTRL VMID C0 C1 C2 C3 IBIAS OUT |
 | silo_phase | non-overlapping two-phase generator with complements, current-limited by res_high_po | VDD VSS CLK PH1 PH1B PH2 PH2B |
@@ -248,7 +248,7 @@ cycle target is not met and stays in `signoff/pending`.
 | bench | CPU time, one corner | where measured |
 |---|---|---|
 | tran | about 25 minutes (3.2 s a cycle) | convergence run above; on a loaded machine the three corners ran past a 30-minute wall limit, so the bench allows 90 minutes |
-| drift | about 17 minutes: a 209-cycle calibration and three 150-cycle held runs at about 1.55 s a cycle, the held runs side by side | `signoff sim signoff/silo.toml drift --corner C` |
+| drift | about 17 minutes: a 209-cycle calibration and three 150-cycle held runs at about 1.55 s a cycle, one after another | `signoff sim signoff/silo.toml drift --corner C` |
 | line | about 17 minutes, as drift | `signoff sim signoff/silo.toml line` |
 | model | 739 s at tt and ff, 101 to 105 s of it block runs | `cpu_s` printed by `signoff sim signoff/silo.toml model --corner C` |
 | loop | about 70 s | `signoff sim ... loop --corner C` |
