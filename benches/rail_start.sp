@@ -15,38 +15,18 @@ Rref_bot ref_bot vref_bot 100k
 Xtop vdd 0 vref_top vtop ibias_top silo_reg_top
 Xbot vdd 0 vref_bot vbot ibias_bot silo_reg_bot
 
-* BRIDGE AT ITS AVERAGE
+* BRIDGE WITH ITS SWITCHED ARM AT ITS AVERAGE
+* The bridge itself, as benches/loop_ac.sp has it: both switches held open, and the C_SW arm replaced
+* by its average, a res_high_po resistor of 1/(f C_SW) from REF to V_BOT (15.26 MOhm at 32.768 kHz and
+* the drawn 2.00 pF), which follows the resistor corner as the lock does.
+VPH1 ph1 0 0
+VPH1B ph1b 0 pwl(0 0 {ramp} {vdd})
+VPH2 ph2 0 0
+VPH2B ph2b 0 pwl(0 0 {ramp} {vdd})
 Vsense_top vtop bridge_top 0
 Vsense_bot bridge_bot vbot 0
-Xbridge bridge_top bridge_bot 0 bridge_average
-
-.subckt bridge_average top bot vss
-* divider, 8 x 5 MOhm
-Xd1 top d1 vss sky130_fd_pr__res_xhigh_po_0p35 L=678 mult=1 m=1
-Xd2 d1 d2 vss sky130_fd_pr__res_xhigh_po_0p35 L=678 mult=1 m=1
-Xd3 d2 d3 vss sky130_fd_pr__res_xhigh_po_0p35 L=678 mult=1 m=1
-Xd4 d3 tap vss sky130_fd_pr__res_xhigh_po_0p35 L=678 mult=1 m=1
-Xd5 tap d5 vss sky130_fd_pr__res_xhigh_po_0p35 L=678 mult=1 m=1
-Xd6 d5 d6 vss sky130_fd_pr__res_xhigh_po_0p35 L=678 mult=1 m=1
-Xd7 d6 d7 vss sky130_fd_pr__res_xhigh_po_0p35 L=678 mult=1 m=1
-Xd8 d7 bot vss sky130_fd_pr__res_xhigh_po_0p35 L=678 mult=1 m=1
-* R_REF, 18 MOhm
-Xr1 top r1 vss sky130_fd_pr__res_high_po_0p35 L=3010 mult=1 m=1
-Xr2 r1 r2 vss sky130_fd_pr__res_high_po_0p35 L=3010 mult=1 m=1
-Xr3 r2 r3 vss sky130_fd_pr__res_high_po_0p35 L=3010 mult=1 m=1
-Xr4 r3 r4 vss sky130_fd_pr__res_high_po_0p35 L=3010 mult=1 m=1
-Xr5 r4 r5 vss sky130_fd_pr__res_high_po_0p35 L=3010 mult=1 m=1
-Xr6 r5 inp vss sky130_fd_pr__res_high_po_0p35 L=3010 mult=1 m=1
-* C_SW arm at 1/(f C_SW), 32.768 kHz and 2 pF, 15.3 MOhm
-Xs1 inp s1 vss sky130_fd_pr__res_high_po_0p35 L=3070 mult=1 m=1
-Xs2 s1 s2 vss sky130_fd_pr__res_high_po_0p35 L=3070 mult=1 m=1
-Xs3 s2 s3 vss sky130_fd_pr__res_high_po_0p35 L=3070 mult=1 m=1
-Xs4 s3 s4 vss sky130_fd_pr__res_high_po_0p35 L=3070 mult=1 m=1
-Xs5 s4 bot vss sky130_fd_pr__res_high_po_0p35 L=3070 mult=1 m=1
-* rail capacitance, C_SW and switch junctions
-Xct top vss sky130_fd_pr__cap_mim_m3_1 W=39 L=39 MF=1 m=1
-Xcb bot vss sky130_fd_pr__cap_mim_m3_1 W=39 L=39 MF=1 m=1
-.ends
+Xbridge bridge_top bridge_bot inp inn ph1 ph1b ph2 ph2b 0 silo_bridge
+Xarm xbridge.ref bridge_bot 0 sky130_fd_pr__res_high_po_0p35 L=15340 mult=1 m=1
 
 .option method=gear
 

@@ -9,7 +9,7 @@ import numpy as np
 from silo import measure, post
 from silo.run import BenchError, check_temperature, deck, simulate
 
-HELD_COLUMNS = ["out", "vtop", "vbot", "vctrl", "ref", "inp", "inn"]
+HELD_COLUMNS = ["out", "vtop", "vbot", "vctrl", "ref", "inp", "inn", "top_m1", "top_m2"]  # top_m1/2: reg_top pair
 STATE_NODES = {"vctrl": "xsilo.vctrl", "ref": "xsilo.xcore.xbridge.ref", "inp": "xsilo.xcore.inp",
                "inn": "xsilo.xcore.inn"}
 CALIBRATION = {"temp": 27.0, "vdd": 1.8}
@@ -50,8 +50,11 @@ def held_figures(path):
     top = measure.window_mean(*columns["vtop"], *window)
     bottom = measure.window_mean(*columns["vbot"], *window)
     state = {name: measure.window_mean(*columns[name], *window) for name in STATE_NODES}
+    # reg_top's OTA: the pair's imbalance |I1 - I2| over its tail I1 + I2 (its 1:B mirror carries the rest)
+    pair = [measure.window_mean(*columns[name], *window) for name in ("top_m1", "top_m2")]
+    top_share = abs(pair[0] - pair[1]) / (pair[0] + pair[1])
     return {"freq_hz": reference, "trend_pct": trend, "dv_v": top - bottom, "state": state,
-            "frequencies": frequencies}
+            "frequencies": frequencies, "vtop_v": top, "vbot_v": bottom, "top_share": top_share}
 
 
 def continued_start(state):
@@ -130,6 +133,9 @@ def main(argv):
         label = f"{condition['temp']:g}c" if kind == "drift" else f"{condition['vdd']:g}v".replace(".", "p")
         print(f"freq_{label}_khz = {figures['freq_hz'] / 1e3:.5f}")
         print(f"dv_{label}_mv = {figures['dv_v'] * 1e3:.3f}")
+        print(f"vtop_{label}_mv = {figures['vtop_v'] * 1e3:.3f}")
+        print(f"vbot_{label}_mv = {figures['vbot_v'] * 1e3:.3f}")
+        print(f"top_share_{label}_pct = {figures['top_share'] * 100:.2f}")
         print(f"trend_{label}_pct = {figures['trend_pct']:.4f}")
         if name.endswith("_continued"):
             print(f"trend_{label}_first_pct = {figures['first_trend_pct']:.4f}")

@@ -274,12 +274,15 @@ def test_held_run_frequency_and_bridge_voltage(tmp_path):
     control = np.full_like(grid, 0.71)
     ref = np.full_like(grid, 0.702)
     table = np.column_stack([grid, out, grid, top, grid, bottom, grid, control, grid, ref, grid, ref - 0.001,
-                             grid, ref + 0.001])
+                             grid, ref + 0.001, grid, np.full_like(grid, 3.3e-9), grid, np.full_like(grid, 2.7e-9)])
     np.savetxt(tmp_path / "held.txt", table, fmt="%.12e")
 
     figures = held.held_figures(tmp_path / "held.txt")
     assert figures["freq_hz"] == pytest.approx(40000.0, rel=1e-6)
     assert figures["dv_v"] == pytest.approx(0.798, abs=1e-9)
+    assert figures["vtop_v"] == pytest.approx(1.1, abs=1e-9)
+    assert figures["vbot_v"] == pytest.approx(0.302, abs=1e-9)
+    assert figures["top_share"] == pytest.approx(0.1, abs=1e-9)
     assert figures["trend_pct"] == pytest.approx(0.0, abs=1e-6)
     assert figures["state"]["vctrl"] == pytest.approx(0.71, abs=1e-9)
     assert figures["state"]["inn"] == pytest.approx(0.703, abs=1e-9)
@@ -290,7 +293,7 @@ def test_held_run_frequency_and_bridge_voltage(tmp_path):
 def test_held_run_too_short_fails(tmp_path):
     grid = [0.0, 1e-5, 2e-5]
     table = np.column_stack([grid, [0.0, 1.8, 0.0], grid, [1.1] * 3, grid, [0.3] * 3, grid, [0.7] * 3,
-                             grid, [0.7] * 3, grid, [0.7] * 3, grid, [0.7] * 3])
+                             grid, [0.7] * 3, grid, [0.7] * 3, grid, [0.7] * 3, grid, [3e-9] * 3, grid, [3e-9] * 3])
     np.savetxt(tmp_path / "held.txt", table, fmt="%.12e")
     with pytest.raises(measure.MeasureError):
         held.held_figures(tmp_path / "held.txt")

@@ -4,97 +4,92 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -400 -260 0 0 {name=p1 lab=VDD}
-C {devices/iopin.sym} -400 -220 0 0 {name=p2 lab=VSS}
-C {devices/ipin.sym} -400 -180 0 0 {name=p3 lab=VREF}
-C {devices/opin.sym} -400 -140 0 0 {name=p4 lab=OUT}
-C {devices/ipin.sym} -400 -100 0 0 {name=p5 lab=IBIAS}
-T {BIAS AND TAILS} -40 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 20 0 0 {name=MB L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -10 0 0 {name=l1 lab=IBIAS}
-C {devices/lab_pin.sym} -20 20 0 1 {name=l2 lab=IBIAS}
-C {devices/lab_pin.sym} 20 50 0 0 {name=l3 lab=VSS}
-C {devices/lab_pin.sym} 20 20 0 0 {name=l4 lab=VSS}
-T {bias diode, 3 nA from the bench} -20 -85 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 170 20 0 0 {name=MN L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 190 -10 0 0 {name=l5 lab=PB}
-C {devices/lab_pin.sym} 150 20 0 1 {name=l6 lab=IBIAS}
-C {devices/lab_pin.sym} 190 50 0 0 {name=l7 lab=VSS}
-C {devices/lab_pin.sym} 190 20 0 0 {name=l8 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 20 0 0 {name=MPB L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 360 50 0 0 {name=l9 lab=PB}
-C {devices/lab_pin.sym} 320 20 0 1 {name=l10 lab=PB}
-C {devices/lab_pin.sym} 360 -10 0 0 {name=l11 lab=VDD}
-C {devices/lab_pin.sym} 360 20 0 0 {name=l12 lab=VDD}
-T {tail mirror diode} 320 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 510 20 0 0 {name=MT1 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=6 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 530 50 0 0 {name=l13 lab=TAIL}
-C {devices/lab_pin.sym} 490 20 0 1 {name=l14 lab=PB}
-C {devices/lab_pin.sym} 530 -10 0 0 {name=l15 lab=VDD}
-C {devices/lab_pin.sym} 530 20 0 0 {name=l16 lab=VDD}
-T {tail, 6 units of 3.5 nA} 490 -85 0 0 0.2 0.2 {}
-T {REGULATOR OTA} -40 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 340 0 0 {name=M1 L=4 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 370 0 0 {name=l37 lab=MD}
-C {devices/lab_pin.sym} -20 340 0 1 {name=l38 lab=VREF}
-C {devices/lab_pin.sym} 20 310 0 0 {name=l39 lab=TAIL}
-C {devices/lab_pin.sym} 20 340 0 0 {name=l40 lab=TAIL}
-T {lvt pair, W/L=8 in weak inversion, body on source for headroom} -20 235 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 170 340 0 0 {name=M2 L=4 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 190 370 0 0 {name=l41 lab=OUT}
-C {devices/lab_pin.sym} 150 340 0 1 {name=l42 lab=OUT}
-C {devices/lab_pin.sym} 190 310 0 0 {name=l43 lab=TAIL}
-C {devices/lab_pin.sym} 190 340 0 0 {name=l44 lab=TAIL}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 340 340 0 0 {name=M3 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 360 310 0 0 {name=l45 lab=MD}
-C {devices/lab_pin.sym} 320 340 0 1 {name=l46 lab=MD}
-C {devices/lab_pin.sym} 360 370 0 0 {name=l47 lab=VSS}
-C {devices/lab_pin.sym} 360 340 0 0 {name=l48 lab=VSS}
-T {lvt mirror, its diode sits near 0.3 V like M4 at OUT} 320 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 510 340 0 0 {name=M4 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 530 310 0 0 {name=l49 lab=OUT}
-C {devices/lab_pin.sym} 490 340 0 1 {name=l50 lab=MD}
-C {devices/lab_pin.sym} 530 370 0 0 {name=l51 lab=VSS}
-C {devices/lab_pin.sym} 530 340 0 0 {name=l52 lab=VSS}
-T {FEED-FORWARD SINK} -40 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 660 0 0 {name=RX1 L=4068 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 630 0 0 {name=l53 lab=OUT}
-C {devices/lab_pin.sym} 0 690 0 0 {name=l54 lab=VSS}
-C {devices/lab_pin.sym} -20 660 0 1 {name=l55 lab=VSS}
-T {30 MOhm of the divider resistor at 0.3 V} -20 555 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 720 660 0 0 {name=RH1 L=25000 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 720 630 0 0 {name=l71 lab=OUT}
-C {devices/lab_pin.sym} 720 690 0 0 {name=l72 lab=VSS}
-C {devices/lab_pin.sym} 700 660 0 1 {name=l73 lab=VSS}
-T {25 MOhm of the reference arm resistor} 700 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1320 660 0 0 {name=MS1 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=2 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1340 630 0 0 {name=l86 lab=OUT}
-C {devices/lab_pin.sym} 1300 660 0 1 {name=l87 lab=MD}
-C {devices/lab_pin.sym} 1340 690 0 0 {name=l88 lab=VSS}
-C {devices/lab_pin.sym} 1340 660 0 0 {name=l89 lab=VSS}
-T {two copies of M3, about half the bridge current at balance; the sink follows the VREF side of the pair,
-which doubles the loop's transconductance and lets go of OUT while it is below VREF at power-up} 1300 555 0 0 0.2 0.2 {}
-T {OUTPUT CAPACITOR} -40 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 980 0 0 {name=CL1 model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 950 0 0 {name=l114 lab=OUT}
-C {devices/lab_pin.sym} 0 1010 0 0 {name=l115 lab=VSS}
-T {100 pF, the 0.74 pC C_SW kick is 7 mV} -20 875 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 170 980 0 0 {name=CL2 model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 170 950 0 0 {name=l116 lab=OUT}
-C {devices/lab_pin.sym} 170 1010 0 0 {name=l117 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 340 980 0 0 {name=CL3 model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 340 950 0 0 {name=l118 lab=OUT}
-C {devices/lab_pin.sym} 340 1010 0 0 {name=l119 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 510 980 0 0 {name=CL4 model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 510 950 0 0 {name=l120 lab=OUT}
-C {devices/lab_pin.sym} 510 1010 0 0 {name=l121 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 680 980 0 0 {name=CL5 model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 680 950 0 0 {name=l122 lab=OUT}
-C {devices/lab_pin.sym} 680 1010 0 0 {name=l123 lab=VSS}
-T {estimated wire loads} 830 900 0 0 0.2 0.2 {}
-C {devices/capa.sym} 850 980 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 850 950 0 0 {name=l124 lab=OUT}
-C {devices/lab_pin.sym} 850 1010 0 0 {name=l125 lab=VSS}
-C {devices/capa.sym} 1020 980 0 0 {name=Cw2 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1020 950 0 0 {name=l126 lab=TAIL}
-C {devices/lab_pin.sym} 1020 1010 0 0 {name=l127 lab=VSS}
+C {devices/iopin.sym} -120 -440 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -120 460 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} 280 -100 0 0 {name=p3 lab=VREF}
+C {devices/opin.sym} 1300 40 0 0 {name=p4 lab=OUT}
+C {devices/ipin.sym} -20 160 0 0 {name=p5 lab=IBIAS}
+N -120 -440 780 -440 {lab=VDD}
+N -120 460 1240 460 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 1 {name=MB L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+N -20 320 -20 350 {lab=VSS}
+N -20 160 -20 240 {lab=IBIAS}
+N -20 240 -20 290 {lab=IBIAS}
+N -20 240 40 240 {lab=IBIAS}
+N 40 240 40 320 {lab=IBIAS}
+N 20 320 40 320 {lab=IBIAS}
+N 40 320 180 320 {lab=IBIAS}
+N -20 350 -20 460 {lab=VSS}
+T {bias diode, 3 nA from the bench} -100 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 320 0 0 {name=MN L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+N 220 320 220 350 {lab=VSS}
+N 220 350 220 460 {lab=VSS}
+N 220 -240 220 290 {lab=PB}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -320 0 1 {name=MPB L=16 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+N 220 -440 220 -350 {lab=VDD}
+N 220 -350 220 -320 {lab=VDD}
+N 220 -290 220 -240 {lab=PB}
+N 260 -320 300 -320 {lab=PB}
+N 300 -320 480 -320 {lab=PB}
+N 300 -320 300 -240 {lab=PB}
+N 220 -240 300 -240 {lab=PB}
+T {MN turns the bias into MPB,
+which feeds the PMOS tail} 0 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -320 0 0 {name=MT L=16 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=2 model=pfet_01v8_lvt spiceprefix=X}
+N 520 -440 520 -350 {lab=VDD}
+N 520 -350 520 -320 {lab=VDD}
+T {tail, 2 units of MPB: about 7 nA, the
+regulator's only current beside the bridge's own} 640 -400 0 0 0.2 0.2 {}
+N 520 -290 520 -180 {lab=TAIL}
+N 420 -180 520 -180 {lab=TAIL}
+N 520 -180 700 -180 {lab=TAIL}
+N 420 -180 420 -130 {lab=TAIL}
+N 700 -180 700 -130 {lab=TAIL}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -100 0 0 {name=M1 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=4 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -100 0 1 {name=M2 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=5 model=pfet_01v8_lvt spiceprefix=X}
+N 420 -100 520 -100 {lab=VDD}
+N 520 -100 700 -100 {lab=VDD}
+C {devices/lab_pin.sym} 520 -100 3 1 {name=l1 lab=VDD}
+N 280 -100 380 -100 {lab=VREF}
+T {lvt pair in weak inversion, 4 : 5 units of 8/4, wells on
+VDD, which keeps the tail 0.1 V above the drains at ff 70 C:
+the larger OUT side puts V_BOT n UT ln(5/4), 7 mV, above
+VREF, a PTAT shift that halves Delta V's rise as the
+bridge current falls with temperature} 780 -230 0 0 0.2 0.2 {}
+N 740 -100 780 -100 {lab=OUT}
+N 780 -100 780 40 {lab=OUT}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 200 0 1 {name=M3 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 200 0 0 {name=M4 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=13 model=nfet_01v8_lvt spiceprefix=X}
+N 420 200 420 230 {lab=VSS}
+N 700 200 700 230 {lab=VSS}
+N 420 230 420 460 {lab=VSS}
+N 700 230 700 460 {lab=VSS}
+N 460 200 520 200 {lab=MD}
+N 520 200 660 200 {lab=MD}
+N 520 140 520 200 {lab=MD}
+N 420 140 520 140 {lab=MD}
+N 420 -70 420 140 {lab=MD}
+N 420 140 420 170 {lab=MD}
+N 700 -70 700 40 {lab=OUT}
+N 700 40 700 170 {lab=OUT}
+N 700 40 780 40 {lab=OUT}
+N 780 40 980 40 {lab=OUT}
+N 980 40 1300 40 {lab=OUT}
+T {lvt mirror 1 : 13, L = 8: the pair balances when
+the bridge returns (13 - 1) x 3.5 nA, near its 43 nA,
+and a change of the bridge current moves the pair by
+1/14 of it; 14 gates on the 3.5 nA diode leave its pole
+far above crossover} 760 250 0 0 0.2 0.2 {}
+C {devices/capa.sym} 520 330 0 0 {name=Cw2 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+N 520 200 520 300 {lab=MD}
+N 520 360 520 460 {lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 130 0 0 {name=CL model=cap_mim_m3_1 W=100 L=100 MF=5 spiceprefix=X}
+N 1080 40 1080 100 {lab=OUT}
+N 1080 160 1080 460 {lab=VSS}
+T {100 pF in five units: the 0.74 pC that
+C_SW takes at each phase 1 is 7 mV} 1100 -60 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1240 130 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+N 1240 40 1240 100 {lab=OUT}
+N 1240 160 1240 460 {lab=VSS}
+T {estimated
+wire load} 1260 170 0 0 0.2 0.2 {}

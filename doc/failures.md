@@ -384,3 +384,48 @@ Each attempt below is a run of `benches/tran.sp` on the schematics. The fifth is
    landing): tt locks at 33.270 kHz on code 1000 with lock_cycles 262 and 127.1 nA, ss at 26.871 kHz
    (260 cycles, 108.7 nA) and ff at 42.820 kHz (355 cycles, 164.0 nA), with 1.39 to 1.48 s of CPU an
    output cycle (`signoff sim signoff/silo.toml tran --corner C`).
+
+## Regulators without res_xhigh_po feed-forward (review findings 30, 31, 38)
+
+The replica of reg_top (8:1 PTAT amplifier, 4 x 12,800 um of res_xhigh_po, a 16x source) and reg_bot's
+res_xhigh_po bleeder were tuned to a resistor that has no temperature coefficient in the simulator.
+Moving the replica to res_high_po as drawn would take about 378 mm of resistor. Both regulators now
+use a 1:B output mirror and no resistor at all: the pair balances when the
+bridge draws (B - 1) T/2, the output branch is the bridge current itself, and a change dI of the
+bridge current moves each side of the pair by only dI/(B + 1). reg_top: 6 nA tail, 4:5 lvt pair, 1:14
+lvt PMOS mirror at L = 16, 40 pF. reg_bot: 7 nA PMOS tail, 4:5 lvt pair with wells on VDD, 1:13 lvt
+NMOS mirror at L = 8, 100 pF. The regulators draw 16.4 nA beside the bridge (reg bench, tt), against
+40.8 nA with the replica. Design notes and failures on the way:
+
+- **The regulator benches carried a retired bridge** (a res_xhigh_po divider and a 6-segment R_REF).
+  They now instantiate silo_bridge itself with its switches held open and a res_high_po arm of
+  1/(f C_SW) = 15.26 MOhm (L = 15,340 um) from REF to V_BOT, as benches/loop_ac.sp does, so signoff
+  simulates the extracted bridge. On the real bridge the old regulators' Delta V already moved 5.9 mV
+  over 0 to 70 C at tt (reg_dv), outside the +-5 mV row.
+- **First 1:16 cut: Delta V moved 6.8, 7.1 and 11.7 mV over temperature** (tt, ss, ff). Two causes. The
+  mirror's diode sits at |VDS| = 0.3 V and its output at 0.7 V, so at L = 4 the ratio read 16.9 rather than
+  16 and the pair did not balance (8 and 12 % shares at tt). And at ff 70 C reg_bot's pair (lvt,
+  W/L = 8, body on source) needed only 38 mV of VSG, so its tail sat at 0.34 V against drains at 0.28
+  and 0.30 V: both pair devices in triode, 9.7 dB of loop gain. Fixed with B retuned (14 and 13), mirrors
+  at L = 16 (top) and 8 (bottom), and reg_bot's pair wells on VDD, which lifts the tail about 0.1 V above
+  the drains at ff 70 C (18.7 dB there).
+- **The bridge current itself moves the rails.** The bridge is res_high_po and res_generic_po now, so its
+  current falls 2.6 % from 0 to 70 C; each rail then moves by about 2 n UT dI/(I_bridge + T), V_TOP up
+  and V_BOT down, and Delta V still moved 4.2, 4.8 and 3.7 mV (tt, ss, ff). A 4:5 pair (the OUT side
+  larger) puts each rail n UT ln(5/4), 7 mV, inside its reference, a PTAT shift against that movement:
+  2.9, 3.8 and 2.2 mV. The cost: Delta V at 27 C is 780 mV rather than 798 mV (the lock is calibrated,
+  and the held drift runs lock at 32.63 kHz at tt), and the supply deviation rose from 4.7 to 5.2 mV.
+- **The supply moves Delta V by 5.1 to 5.3 mV over 1.5 to 1.95 V (row +-6 mV, the replica had 3.3).**
+  reg_bot's tail grows 7 % from 1.5 to 1.95 V: MN (nfet_01v8, L = 8) gives 4.5 % more into the PMOS diode as
+  its drain follows VDD, and the MT/MPB ratio 2.2 %. Since the 1:B pair balances at (B - 1) T/2, a change of
+  T moves V_BOT like a change of the bridge current. L = 16 for MN, MPB and MT changed it by a tenth
+  of a millivolt; a cascode on MN would need a bias this cell has no port for. Left open.
+- **A tenth of reg_top's load capacitor is no longer caught.** With the 1:B mirror the mirror pole (15
+  gates on a 3 nA diode) is far above crossover, so 40 pF gives 90.5, 90.5 and 91.1 deg at tt, ss and
+  ff, and 4 pF still about 58 deg. The capacitor stays 40 pF, and the planted fault is now the capacitor
+  wired to the mirror's diode node MD instead of OUT, whose run finds no unity-gain crossing at tt and
+  ss, so pm_top fails there (`signoff sim signoff/silo.toml reg --corner C` on the patched copy).
+- **The start-up follower went.** The 1:B mirror sources up to B T, about 84 nA, while OUT is low, so
+  the rails settle in 1.90, 2.12 and 1.72 ms (top) and 1.99, 2.27 and 1.78 ms (bottom) at tt, ss and ff
+  without it (rail_start, 40 pF on reg_top), inside the logic's 96 settling cycles at code 0000, and the
+  isolated p-well it needed is gone too.
