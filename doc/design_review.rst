@@ -246,17 +246,20 @@ with them are below. Figures are from the schematic.
        models drop. With each xhigh body's length scaled by the card's tc1 and tc2 the held drift runs at
        tt gave +0.30 % and -0.78 %, against +0.08 % and -0.08 % without.
      - blocks drift in silicon
-     - Not mended yet. The replica cannot move to res_high_po as drawn (about 378 mm of resistor), so the
-       feed-forward is being redesigned (1:B output mirrors with no replica, doc/failures.md).
-     - ``drift`` at every corner, once it prints the rails and the reg_top OTA's share; one held run at tt
-       with the remaining res_xhigh_po bodies scaled. Listed as resistor-films in ``signoff/pending``.
+     - The replica could not move to res_high_po as drawn (about 378 mm of resistor). Both regulators now
+       have 1:B output mirrors, so each pair balances near the bridge's own current and no replica, bleeder
+       or feed-forward is needed. No resistor that carries DC current is res_xhigh_po.
+     - ``drift`` at every corner, which prints V_TOP, V_BOT and reg_top's pair share at 0, 27 and 70 C
+       (0.082, 0.101 and 0.319 %); ``reg_dv``. The held run at tt with the filters' res_xhigh_po scaled is
+       not run yet (resistor-films in ``signoff/pending``).
    * - 31
      - reg, reg_dv and rail_start load the regulators with the retired bridge (xhigh divider, six-segment
        R_REF, no C_IN or input filters).
      - degrades pm_top, pm_bottom, drift
-     - Not mended yet: the benches are to instantiate silo_bridge with its switches open and a res_high_po
-       arm of 1/(f C_SW), as the loop bench does.
-     - ``reg`` at every corner, ``reg_dv`` and ``rail_start``. Listed as reg-benches in ``signoff/pending``.
+     - The benches instantiate silo_bridge with its switches open and a res_high_po arm of 1/(f C_SW) from
+       REF to V_BOT, as the loop bench does.
+     - ``reg`` at every corner (pm_top 90.5 to 91.1 deg, pm_bottom 95.6 to 96.0 deg), ``reg_dv`` and
+       ``rail_start`` at tt, ss and ff.
    * - 32
      - The crossings were run on the netlist before the drawn core and the wider VCO range. At ff with
        res and cap high the loop crosses over at 187.5 Hz, and at ss with res and cap low the bridge locks
@@ -290,5 +293,6 @@ with them are below. Figures are from the schematic.
    * - 38
      - The leaf schematics hold no wire and their texts overlap, and no leaf has a symbol.
      - degrades the design document
-     - Each sheet is to be redrawn by hand when its block is next changed. None is redrawn yet.
-     - Listed as schematics in ``signoff/pending``.
+     - Each sheet is redrawn by hand when its block is next changed. silo_reg_top and silo_reg_bot are
+       redrawn with wires and have symbols.
+     - The other five sheets are listed as schematics in ``signoff/pending``.

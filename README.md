@@ -45,8 +45,8 @@ reaches the analog blocks only through the kit's `sky130_fd_sc_hd__buf_1`.
 |---|---|---|
 | silo_bridge | divider of 8 res_high_po segments (5 MOhm each, where the specification names res_xhigh_po: the kit's xhigh body reached a false solution of kilovolts in held runs, and the divider costs about 34,000 um2 on this film against about 5,000 um2, listed as divider-film in `signoff/pending`), R_REF of 18 res_high_po segments and one res_generic_po (18.2 MOhm), C_SW of 2 pF with its two switches, C_IN of 10 pF and matched 20 MOhm, 2 pF filters on both OTA inputs | VTOP VBOT INP INN PH1 PH1B PH2 PH2B VSS |
 | silo_ota | subthreshold folded cascode, nfet_01v8_lvt pair of 6 units against 2, folding sources of two W = 20 um units each with a start-up pull-down on their bias, C_FILT of 36 pF, precharge switch | VDD VSS INP INN OUT IBIAS PRECHARGE VMID |
-| silo_reg_top | NMOS-input OTA follower, 40 pF output capacitor, feed-forward source from a res_xhigh_po replica (which carries DC current on a film whose temperature coefficient the models drop, listed as resistor-films in `signoff/pending`), VREF follower for start-up | VDD VSS VREF OUT IBIAS |
-| silo_reg_bot | PMOS-input OTA follower, 100 pF output capacitor, feed-forward sink mirrored from the pair | VDD VSS VREF OUT IBIAS |
+| silo_reg_top | NMOS-input OTA follower (6 nA tail, 4:5 lvt pair) with a 1:14 PMOS output mirror, so the pair balances near the bridge's own current and no feed-forward or replica is needed, 40 pF output capacitor | VDD VSS VREF OUT IBIAS |
+| silo_reg_bot | PMOS-input OTA follower (7 nA tail, 4:5 lvt pair with its wells on VDD) with a 1:13 NMOS output mirror, 100 pF output capacitor | VDD VSS VREF OUT IBIAS |
 | silo_vco | pair referenced to VMID steering four 0.5 nA units against a fixed one, so the ring runs from a third to five thirds of its VMID current; 4-bit shifter of 8 to 23 units, three-stage ring starved on its pull-up, tapered edge restorer | VDD VSS VCTRL VMID C0 C1 C2 C3 IBIAS OUT |
 | silo_phase | non-overlapping two-phase generator with complements, current-limited by res_high_po | VDD VSS CLK PH1 PH1B PH2 PH2B |
 | silo_comp | preamplifier on VDD with its tail and drains switched off by EN and loads of twenty L = 20 um units, StrongARM latch and SR latch behind a PMOS header, output held low when off | VDD VSS EN CLK INP INN OUT IBIAS |
@@ -98,11 +98,11 @@ prints.
 | locked | 1 | 1 / 1 / 1 | tt / ss / ff | met |
 | lock_cycles | at most 400 cycles | 239 / 266 / 255 | tt / ss / ff | met |
 | supply current while locked | at most 220 nA (stretch 130) | 130.29 nA | tt | met, stretch missed by 0.3 nA |
-| drift over 0 to 70 C at 1.8 V | at most 0.75 % (stretch 0.3) | 0.081 / 0.178 / 0.194 % | tt / ss / ff | met, stretch met |
+| drift over 0 to 70 C at 1.8 V | at most 0.75 % (stretch 0.3) | 0.082 / 0.101 / 0.319 % | tt / ss / ff | met, stretch missed at ff (held runs with 10 pF on reg_top, see below) |
 | line sensitivity, 1.5 to 1.95 V | at most 1 %/V | 0.367 %/V | tt | met |
 | null imbalance, 3 sigma of 20 samples | at most 2 % | 1.121 % | ss, 1.5 V | met |
-| reg_top phase margin | at least 55 deg | 66.9 / 66.5 / 68.5 deg | tt / ss / ff | met |
-| reg_bot phase margin | at least 55 deg | 105.4 / 104.1 / 110.4 deg | tt / ss / ff | met |
+| reg_top phase margin | at least 55 deg | 90.5 / 90.5 / 91.1 deg | tt / ss / ff | met, loaded by silo_bridge |
+| reg_bot phase margin | at least 55 deg | 95.6 / 95.6 / 96.0 deg | tt / ss / ff | met, loaded by silo_bridge |
 | model against transistors | at most 0.3 % | 0.026 / 0.015 / 0.001 % | tt / ss / ff | met (model against a held run of the transistors) |
 | logic bench failures, reset unknowns | 0, 0 | 0, 0 | Icarus | met |
 | flow violations, setup / hold slack | 0, at least 0 ns | 0, 7994.6 / 0.117 ns | slow and fast Liberty, 5 % derate | met |
@@ -118,16 +118,25 @@ calibration at tt and ff (`signoff sim signoff/silo.toml calibrate --corner C --
 100 cycles. Drawing the core lowered the tt lock by about 2.3 %, because C_SW carries 31 fF of wiring
 and its four units more perimeter than the estimate (33.254 kHz on the schematic before).
 
-The held benches calibrate once at 27 C and 1.8 V through the logic, hold the code (1000 at tt and ss,
-1100 at ff, where the calibration at 1.8 V and 27 C is a crossing) and run each condition for 150 cycles
-from an operating point with the rails at their targets, released from VMID after 16 cycles. Every
-condition of this revision settled within its 150 cycles.
+The held benches calibrate once at 27 C and 1.8 V through the logic, hold the code and run each
+condition for 150 cycles, one after another, from an operating point with the rails at their targets,
+released from VMID after 16 cycles. The drift runs below are of the regulators as they are now, except
+that reg_top then had a 10 pF output capacitor (since raised to 40 pF for phase margin, which changes
+no DC figure). Every condition settled within its 150 cycles. No resistor that carries DC current is
+res_xhigh_po, so these figures do not rest on a temperature coefficient that the models drop.
 
-| held run (kHz) | 0 C | 27 C | 70 C | drift |
-|---|---|---|---|---|
-| tt | 32.515 | 32.490 | 32.464 | 0.081 % |
-| ss | 26.130 | 26.135 | 26.088 | 0.178 % |
-| ff | 41.940 | 41.935 | 42.016 | 0.194 % |
+| held run (kHz) | code | 0 C | 27 C | 70 C | drift | Delta V at 0 / 27 / 70 C (mV) |
+|---|---|---|---|---|---|---|
+| tt | 1000 | 32.630 | 32.630 | 32.657 | 0.082 % | 779.4 / 780.6 / 782.8 |
+| ss | 1000 | 26.171 | 26.145 | 26.120 | 0.101 % | 786.8 / 788.4 / 791.4 |
+| ff | 1100 | 42.270 | 42.305 | 42.440 | 0.319 % | 768.2 / 768.8 / 770.3 |
+
+With the replica regulators of the previous revision the same benches gave 0.081, 0.178 and 0.194 %, but
+the replica and a bleeder were res_xhigh_po, and with the kit card's coefficient applied the tt run
+drifted -0.78 % at 70 C. The 4:5 pairs put each rail about 7 mV inside its reference (V_TOP 1.092 V,
+V_BOT 0.312 V at tt), a PTAT shift that offsets the fall of the bridge current with temperature, so
+Delta V is 780 mV rather than 800 mV. reg_dv gives a Delta V span of 3.4, 4.3 and 2.7 mV over 0 to 70 C
+and 4.6, 4.7 and 4.5 mV over 1.5 to 1.95 V at tt, ss and ff, against 5 and 6 mV.
 
 | held run at tt, 27 C (kHz) | 1.5 V | 1.8 V | 1.95 V | line |
 |---|---|---|---|---|
@@ -249,14 +258,14 @@ cycle target is not met and stays in `signoff/pending`.
 |---|---|---|
 | tran | about 25 minutes (3.2 s a cycle) | convergence run above; on a loaded machine the three corners ran past a 30-minute wall limit, so the bench allows 90 minutes |
 | drift | about 17 minutes: a 209-cycle calibration and three 150-cycle held runs at about 1.55 s a cycle, one after another | `signoff sim signoff/silo.toml drift --corner C` |
-| line | about 17 minutes, as drift | `signoff sim signoff/silo.toml line` |
+| line | 19 minutes (1,135 s of CPU) with the held runs one after another, on the previous regulators | `signoff sim signoff/silo.toml line` |
 | model | 739 s at tt and ff, 101 to 105 s of it block runs | `cpu_s` printed by `signoff sim signoff/silo.toml model --corner C` |
 | loop | about 70 s | `signoff sim ... loop --corner C` |
 | null | about 17 s for 20 samples | `signoff sim ... null --corner ss --samples 20 --at vdd=1.5` |
 | flow | about 1.7 minutes | `signoff sim signoff/silo.toml flow` |
 | reg, ota_start, comp, core_null, faults | a few seconds to about two minutes each | `signoff run` |
 
-`.ci/run` in a clean clone with an empty HOME (revision 1dc1aef, whose design files and benches are
+The CI pass of this revision was not timed. `.ci/run` in a clean clone with an empty HOME (revision 1dc1aef, whose design files and benches are
 those of this revision) took 41 minutes 10 seconds on 8 cores, shared with a few short design runs, and
 232 CPU-minutes, and ended SIGNOFF PASS for both configurations: 19 of 19 spec items and 3 faults for
 `signoff/silo.toml`, DRC, LVS, extraction, 2 spec items and the layout fault for `signoff/silo_core.toml`.
