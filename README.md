@@ -101,8 +101,8 @@ prints.
 | drift over 0 to 70 C at 1.8 V | at most 0.75 % (stretch 0.3) | 0.082 / 0.101 / 0.319 % | tt / ss / ff | met, stretch missed at ff (held runs with 10 pF on reg_top, see below) |
 | line sensitivity, 1.5 to 1.95 V | at most 1 %/V | 0.367 %/V | tt | met |
 | null imbalance, 3 sigma of 20 samples | at most 2 % | 1.121 % | ss, 1.5 V | met |
-| reg_top phase margin | at least 55 deg | 90.5 / 90.5 / 91.1 deg | tt / ss / ff | met, loaded by silo_bridge |
-| reg_bot phase margin | at least 55 deg | 95.6 / 95.6 / 96.0 deg | tt / ss / ff | met, loaded by silo_bridge |
+| reg_top phase margin | at least 55 deg | 90.9 / 90.8 / 91.4 deg | tt / ss / ff | met, loaded by silo_bridge |
+| reg_bot phase margin | at least 55 deg | 95.7 / 95.7 / 96.1 deg | tt / ss / ff | met, loaded by silo_bridge |
 | model against transistors | at most 0.3 % | 0.026 / 0.015 / 0.001 % | tt / ss / ff | met (model against a held run of the transistors) |
 | logic bench failures, reset unknowns | 0, 0 | 0, 0 | Icarus | met |
 | flow violations, setup / hold slack | 0, at least 0 ns | 0, 7994.6 / 0.117 ns | slow and fast Liberty, 5 % derate | met |
@@ -135,8 +135,10 @@ With the replica regulators of the previous revision the same benches gave 0.081
 the replica and a bleeder were res_xhigh_po, and with the kit card's coefficient applied the tt run
 drifted -0.78 % at 70 C. The 4:5 pairs put each rail about 7 mV inside its reference (V_TOP 1.092 V,
 V_BOT 0.312 V at tt), a PTAT shift that offsets the fall of the bridge current with temperature, so
-Delta V is 780 mV rather than 800 mV. reg_dv gives a Delta V span of 3.4, 4.3 and 2.7 mV over 0 to 70 C
-and 4.6, 4.7 and 4.5 mV over 1.5 to 1.95 V at tt, ss and ff, against 5 and 6 mV.
+Delta V is 780 mV rather than 800 mV. reg_dv gives a Delta V span of 2.9, 3.8 and 2.2 mV over 0 to 70 C
+and 5.2, 5.3 and 5.1 mV over 1.5 to 1.95 V at tt, ss and ff, against 5 and 6 mV. The line, model and
+power-up figures below were not rerun on these regulators. A variant with a 1:1 pair in reg_top gave
+line 0.464 %/V and model_match 0.029 % at tt (`signoff sim`), and CI reruns every row.
 
 | held run at tt, 27 C (kHz) | 1.5 V | 1.8 V | 1.95 V | line |
 |---|---|---|---|---|

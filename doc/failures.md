@@ -421,11 +421,35 @@ NMOS mirror at L = 8, 100 pF. The regulators draw 16.4 nA beside the bridge (reg
   T moves V_BOT like a change of the bridge current. L = 16 for MN, MPB and MT changed it by a tenth
   of a millivolt; a cascode on MN would need a bias this cell has no port for. Left open.
 - **A tenth of reg_top's load capacitor is no longer caught.** With the 1:B mirror the mirror pole (15
-  gates on a 3 nA diode) is far above crossover, so 40 pF gives 90.5, 90.5 and 91.1 deg at tt, ss and
+  gates on a 3 nA diode) is far above crossover, so 40 pF gives 90.9, 90.8 and 91.4 deg at tt, ss and
   ff, and 4 pF still about 58 deg. The capacitor stays 40 pF, and the planted fault is now the capacitor
   wired to the mirror's diode node MD instead of OUT, whose run finds no unity-gain crossing at tt and
   ss, so pm_top fails there (`signoff sim signoff/silo.toml reg --corner C` on the patched copy).
 - **The start-up follower went.** The 1:B mirror sources up to B T, about 84 nA, while OUT is low, so
-  the rails settle in 1.90, 2.12 and 1.72 ms (top) and 1.99, 2.27 and 1.78 ms (bottom) at tt, ss and ff
+  the rails settle in 1.89, 2.12 and 1.71 ms (top) and 1.98, 2.27 and 1.77 ms (bottom) at tt, ss and ff
   without it (rail_start, 40 pF on reg_top), inside the logic's 96 settling cycles at code 0000, and the
   isolated p-well it needed is gone too.
+## Divider film and the coupling to the logic
+
+- **A res_xhigh_po divider, attempt 1 of 3.** The divider is res_high_po (8 segments of 5018 um) since
+  the xhigh body's false solution in held runs (under Regulators), which costs about 34,000 um2 of the
+  bridge against about 5,000 um2 for res_xhigh_po. In a copy of the extracted netlist (under build/, not
+  committed) the eight divider segments were replaced by res_xhigh_po_0p35 of 677 um (4.993 MOhm each at
+  tt), and benches/held.sp ran at tt, 1.8 V, 27 C on code 8 with the previous regulators. It ran its 150
+  cycles without a false solution: 32,472.2 Hz over the last 20 cycles, 0.037 % of trend and Delta V
+  799.97 mV (231 s of CPU), against 32,487.7 Hz, 0.017 % and 800.02 mV as drawn (199 s). One clean run
+  does not show that the fault is gone, because the earlier faults came 7.7 to 15.6 ms into a run and
+  this one ended at 4.6 ms. The divider also carries DC current, on a film whose temperature
+  coefficient the simulated models drop. Open, listed as divider-film in signoff/pending.
+- **The logic as a Verilator build in d_cosim, tried and not taken yet.** A Verilator build without
+  timing has no time of its own, so a step that ngspice retries cannot take it back in time. Built as
+  ngspice's vlnggen script does, it needed two mends: ngspice's own Verilator shim frees its
+  VerilatedContext when its setup returns while the model keeps using it (a patched copy of the shim
+  keeps it), and Verilator evaluates only on an input change, so the reset state first showed at the
+  first clock edge (`--x-initial-edge` and a start input that changes at 10 ns bring it to the start of
+  the run). Calibration at tt chose code 8 in 209 cycles with both builds (CAL_DONE at 9.9987 ms with
+  Icarus and 9.9993 ms with Verilator, 482 s and 342 s of CPU), and at ss (1.5 V, 0 C) code 8 in 209
+  cycles. The case that stopped an ss calibration (ss, 1.8 V, 27 C, the regulators' seven res_xhigh_po
+  lengths scaled by 0.99507) gave five time-reversal errors at 8.114 ms with Icarus and none with
+  Verilator, both on code 8. The power-up bench was not run with the Verilator build, so the build is not
+  in this revision and the Icarus coupling stays (solver-time-reversal in signoff/pending).
