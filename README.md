@@ -138,7 +138,9 @@ V_BOT 0.312 V at tt), a PTAT shift that offsets the fall of the bridge current w
 Delta V is 780 mV rather than 800 mV. reg_dv gives a Delta V span of 2.9, 3.8 and 2.2 mV over 0 to 70 C
 and 5.2, 5.3 and 5.1 mV over 1.5 to 1.95 V at tt, ss and ff, against 5 and 6 mV. The line, model and
 power-up figures below were not rerun on these regulators. A variant with a 1:1 pair in reg_top gave
-line 0.464 %/V and model_match 0.029 % at tt (`signoff sim`), and CI reruns every row.
+line 0.464 %/V and model_match 0.029 % at tt, and power-ups (extracted core) locked at 32.595 kHz in
+239 cycles drawing 105.19 nA at tt, and in 263 and 259 cycles at ss and ff (`signoff sim`). CI reruns
+every row.
 
 | held run at tt, 27 C (kHz) | 1.5 V | 1.8 V | 1.95 V | line |
 |---|---|---|---|---|
