@@ -89,8 +89,10 @@ Magic's full rules and the kit's KLayout deck, an LVS match by netgen, and its o
 Every transistor figure below simulates the drawn core (bridge, switches and OTA) as extracted by Magic
 (capacitance only) wherever its bench holds it, and the other blocks as schematics. The figures come from
 `signoff run signoff/silo.toml` and from `signoff sim signoff/silo.toml BENCH --corner C` runs of this
-revision; CI reruns every row. What is not met or not built is listed in `signoff/pending`, which CI
-prints.
+revision, except that the locked frequency, locked, lock_cycles, supply current, line, null, model and
+loop figures were made with the previous revision's regulators (replica feed-forward); the regulator and
+drift rows are of the regulators as they are now. CI reruns every row. What is not met or not built is
+listed in `signoff/pending`, which CI prints.
 
 | row | limit | figure | corner | status |
 |---|---|---|---|---|
