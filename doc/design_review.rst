@@ -250,8 +250,9 @@ with them are below. Figures are from the schematic.
        have 1:B output mirrors, so each pair balances near the bridge's own current and no replica, bleeder
        or feed-forward is needed. No resistor that carries DC current is res_xhigh_po.
      - ``drift`` at every corner, which prints V_TOP, V_BOT and reg_top's pair share at 0, 27 and 70 C
-       (0.082, 0.101 and 0.319 %); ``reg_dv``. The held run at tt with the filters' res_xhigh_po scaled is
-       not run yet (resistor-films in ``signoff/pending``).
+       (0.082, 0.101 and 0.319 %); ``reg_dv``. The held run at tt with the filters' res_xhigh_po scaled by
+       the card's coefficients gave 0.031 % (README, Results). ff misses the stretch (resistor-films in
+       ``signoff/pending``).
    * - 31
      - reg, reg_dv and rail_start load the regulators with the retired bridge (xhigh divider, six-segment
        R_REF, no C_IN or input filters).

@@ -125,7 +125,10 @@ condition for 150 cycles, one after another, from an operating point with the ra
 released from VMID after 16 cycles. The drift runs below are of the regulators as they are now, except
 that reg_top then had a 10 pF output capacitor (since raised to 40 pF for phase margin, which changes
 no DC figure). Every condition settled within its 150 cycles. No resistor that carries DC current is
-res_xhigh_po, so these figures do not rest on a temperature coefficient that the models drop.
+res_xhigh_po, so these figures do not rest on a temperature coefficient that the models drop. A held
+drift run at tt outside CI, with the length of the two remaining res_xhigh_po bodies (the input filters,
+which carry no DC current) scaled per temperature by the kit card's tc1 and tc2, gave 32.623, 32.613 and
+32.616 kHz at 0, 27 and 70 C, a drift of 0.031 % against 0.082 % unscaled.
 
 | held run (kHz) | code | 0 C | 27 C | 70 C | drift | Delta V at 0 / 27 / 70 C (mV) |
 |---|---|---|---|---|---|---|
