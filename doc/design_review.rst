@@ -259,7 +259,7 @@ with them are below. Figures are from the schematic.
      - degrades pm_top, pm_bottom, drift
      - The benches instantiate silo_bridge with its switches open and a res_high_po arm of 1/(f C_SW) from
        REF to V_BOT, as the loop bench does.
-     - ``reg`` at every corner (pm_top 90.8 to 91.4 deg, pm_bottom 95.7 to 96.1 deg), ``reg_dv`` and
+     - ``reg`` at every corner (pm_top 87.1 to 87.7 deg, pm_bottom 95.6 to 96.0 deg), ``reg_dv`` and
        ``rail_start`` at tt, ss and ff.
    * - 32
      - The crossings were run on the netlist before the drawn core and the wider VCO range. At ff with

@@ -83,7 +83,7 @@ far above crossover} 760 250 0 0 0.2 0.2 {}
 C {devices/capa.sym} 520 330 0 0 {name=Cw2 m=1 value=3f footprint=1206 device="ceramic capacitor"}
 N 520 200 520 300 {lab=MD}
 N 520 360 520 460 {lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 130 0 0 {name=CL model=cap_mim_m3_1 W=100 L=100 MF=5 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 130 0 0 {name=CL model=cap_mim_m3_1 W=223.61 L=223.61 MF=1 spiceprefix=X}
 N 1080 40 1080 100 {lab=OUT}
 N 1080 160 1080 460 {lab=VSS}
 T {100 pF in five units: the 0.74 pC that

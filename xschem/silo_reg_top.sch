@@ -69,7 +69,7 @@ C {devices/capa.sym} 300 -20 0 0 {name=Cw2 m=1 value=3f footprint=1206 device="c
 N 300 -60 420 -60 {lab=MD}
 N 300 -60 300 -50 {lab=MD}
 C {devices/lab_pin.sym} 300 10 0 0 {name=l7 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 940 250 0 0 {name=CL model=cap_mim_m3_1 W=100 L=100 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 940 250 0 0 {name=CL model=cap_mim_m3_1 W=141.42 L=141.42 MF=1 spiceprefix=X}
 N 940 40 940 220 {lab=OUT}
 N 940 280 940 460 {lab=VSS}
 T {40 pF sets the dominant pole, with its

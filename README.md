@@ -103,8 +103,8 @@ listed in `signoff/pending`, which CI prints.
 | drift over 0 to 70 C at 1.8 V | at most 0.75 % (stretch 0.3) | 0.082 / 0.101 / 0.319 % | tt / ss / ff | met, stretch missed at ff (held runs with 10 pF on reg_top, see below) |
 | line sensitivity, 1.5 to 1.95 V | at most 1 %/V | 0.367 %/V | tt | met |
 | null imbalance, 3 sigma of 20 samples | at most 2 % | 1.121 % | ss, 1.5 V | met |
-| reg_top phase margin | at least 55 deg | 90.9 / 90.8 / 91.4 deg | tt / ss / ff | met, loaded by silo_bridge |
-| reg_bot phase margin | at least 55 deg | 95.7 / 95.7 / 96.1 deg | tt / ss / ff | met, loaded by silo_bridge |
+| reg_top phase margin | at least 55 deg | 87.1 / 87.3 / 87.7 deg | tt / ss / ff | met, loaded by silo_bridge |
+| reg_bot phase margin | at least 55 deg | 95.6 / 95.6 / 96.0 deg | tt / ss / ff | met, loaded by silo_bridge |
 | model against transistors | at most 0.3 % | 0.026 / 0.015 / 0.001 % | tt / ss / ff | met (model against a held run of the transistors) |
 | logic bench failures, reset unknowns | 0, 0 | 0, 0 | Icarus | met |
 | flow violations, setup / hold slack | 0, at least 0 ns | 0, 7994.6 / 0.117 ns | slow and fast Liberty, 5 % derate | met |

@@ -421,12 +421,17 @@ NMOS mirror at L = 8, 100 pF. The regulators draw 16.4 nA beside the bridge (reg
   T moves V_BOT like a change of the bridge current. L = 16 for MN, MPB and MT changed it by a tenth
   of a millivolt; a cascode on MN would need a bias this cell has no port for. Left open.
 - **A tenth of reg_top's load capacitor is no longer caught.** With the 1:B mirror the mirror pole (15
-  gates on a 3 nA diode) is far above crossover, so 40 pF gives 90.9, 90.8 and 91.4 deg at tt, ss and
+  gates on a 3 nA diode) is far above crossover, so 40 pF gives 87.1, 87.3 and 87.7 deg at tt, ss and
   ff, and 4 pF still about 58 deg. The capacitor stays 40 pF, and the planted fault is now the capacitor
   wired to the mirror's diode node MD instead of OUT, whose run finds no unity-gain crossing at tt and
   ss, so pm_top fails there (`signoff sim signoff/silo.toml reg --corner C` on the patched copy).
+- **reg_top's capacitor was 80 pF for a while.** Written as a 100 x 100 um unit with MF=4, which the
+  symbol passes on as m=4, it was four 20 pF units, not 40 pF (pm_top 90.9 deg, rails settled in up to
+  2.3 ms). Both load capacitors are now single devices of the drawn area (141.42 um square for 40 pF,
+  223.61 um square for 100 pF), as the project's other schematic capacitors are, and no kit subcircuit
+  of the regulators carries m.
 - **The start-up follower went.** The 1:B mirror sources up to B T, about 84 nA, while OUT is low, so
-  the rails settle in 1.89, 2.12 and 1.71 ms (top) and 1.98, 2.27 and 1.77 ms (bottom) at tt, ss and ff
+  the rails settle in 1.28, 1.48 and 1.12 ms (top) and 1.52, 1.78 and 1.32 ms (bottom) at tt, ss and ff
   without it (rail_start, 40 pF on reg_top), inside the logic's 96 settling cycles at code 0000, and the
   isolated p-well it needed is gone too.
 ## Divider film and the coupling to the logic
