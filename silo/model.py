@@ -1,5 +1,5 @@
 """Model bench: the real-number model's locked frequency, from block runs at the corner, against a held
-run of the transistors at the same corner."""
+run of the transistors at the same corner and the model's code."""
 
 import math
 import os
@@ -9,7 +9,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from silo import held, loop, measure, post
+from silo import held, loop, measure
 
 VMID = 0.75
 RAIL_TOP, RAIL_BOTTOM = 1.1, 0.3  # ideal rails of benches/model_bridge_dc.sp
@@ -273,11 +273,13 @@ def run_model(program, parameter_path):
 
 # TRANSISTORS
 
-def transistors(root, folder, header, netlist, temp):
-    """Code and locked frequency of the whole circuit: calibration at the corner, then the code held."""
-    output = held.simulate(folder / "calibration", held.deck(root, "calibrate.sp", header, netlist), CELLS_LOG)
-    held.check_temperature(output, temp)
-    code, cycles = post.calibrated_code(folder / "calibration" / "calibrate.txt")
+def transistors(root, folder, header, netlist, temp, code):
+    """Locked frequency of the whole circuit with the model's code held.
+
+    The transistors hold the code that the model's search chose, so that both lock at the same code
+    and no calibration of the whole circuit is simulated here. The transistors' own search is shown by
+    the power-up bench at every corner.
+    """
     def text_for(lines, precharged):
         return held.deck(root, "held.sp", header, netlist, {"code": code, "temp": temp, "precharged": precharged},
                          lines)
@@ -285,7 +287,7 @@ def transistors(root, folder, header, netlist, temp):
     name, result = held.settled_run(folder, "held", text_for, temp)
     if result["trend_pct"] > held.SETTLED_PCT:
         raise held.BenchError(f"{name}: the frequency still moves by {result['trend_pct']:.3f} % over 20 cycles")
-    result.update(locked_frequency(result["frequencies"]), code=code, cal_cycles=cycles)
+    result.update(locked_frequency(result["frequencies"]), code=code)
     return result
 
 
@@ -338,9 +340,8 @@ def main():
     print(f"model_vctrl_v = {model['vctrl_v']:.4f}")
 
     # TRANSISTORS
-    circuit = transistors(root, folder / "circuit", header, netlist, temp)
-    print(f"code = {circuit['code']}")
-    print(f"cal_cycles = {circuit['cal_cycles']}")
+    circuit = transistors(root, folder / "circuit", header, netlist, temp, model["code"])
+    print(f"held_code = {circuit['code']}")
     print(f"freq_khz = {circuit['lock_hz'] * 1e-3:.5f}")
     print(f"trend_pct = {circuit['trend_pct']:.4f}")
     print(f"freq_last20_khz = {circuit['freq_hz'] * 1e-3:.5f}")

@@ -89,7 +89,7 @@ Magic's full rules and the kit's KLayout deck, an LVS match by netgen, and its o
 Every transistor figure below simulates the drawn core (bridge, switches and OTA) as extracted by Magic
 (capacitance only) wherever its bench holds it, and the other blocks as schematics. The figures come from
 `signoff run signoff/silo.toml` and from `signoff sim signoff/silo.toml BENCH --corner C` runs of this
-revision, except that the locked frequency, locked, lock_cycles, supply current, line, null, model and
+revision, except that the locked frequency, locked, lock_cycles, supply current, line, null and
 loop figures were made with the previous revision's regulators (replica feed-forward); the regulator and
 drift rows are of the regulators as they are now. CI reruns every row. What is not met or not built is
 listed in `signoff/pending`, which CI prints.
@@ -105,7 +105,7 @@ listed in `signoff/pending`, which CI prints.
 | null imbalance, 3 sigma of 20 samples | at most 2 % | 1.121 % | ss, 1.5 V | met |
 | reg_top phase margin | at least 55 deg | 87.1 / 87.3 / 87.7 deg | tt / ss / ff | met, loaded by silo_bridge |
 | reg_bot phase margin | at least 55 deg | 95.6 / 95.6 / 96.0 deg | tt / ss / ff | met, loaded by silo_bridge |
-| model against transistors | at most 0.3 % | 0.026 / 0.015 / 0.001 % | tt / ss / ff | met (model against a held run of the transistors) |
+| model against transistors | at most 0.3 % | 0.045 / 0.047 / 0.037 % | tt / ss / ff | met on the regulators as they are now (model against a held run of the transistors at the code the model's search chose) |
 | logic bench failures, reset unknowns | 0, 0 | 0, 0 | Icarus | met |
 | flow violations, setup / hold slack | 0, at least 0 ns | 0, 7994.6 / 0.117 ns | slow and fast Liberty, 5 % derate | met |
 | loop crossover (project row) | 200 to 420 Hz | 287.7 / 323.3 / 238.6 Hz | tt / ss / ff | met |
@@ -268,7 +268,7 @@ cycle target is not met and stays in `signoff/pending`.
 | tran | about 25 minutes (3.2 s a cycle) | convergence run above; on a loaded machine the three corners ran past a 30-minute wall limit, so the bench allows 90 minutes |
 | drift | about 17 minutes: a 209-cycle calibration and three 150-cycle held runs at about 1.55 s a cycle, one after another | `signoff sim signoff/silo.toml drift --corner C` |
 | line | 19 minutes (1,135 s of CPU) with the held runs one after another, on the previous regulators | `signoff sim signoff/silo.toml line` |
-| model | 739 s at tt and ff, 101 to 105 s of it block runs | `cpu_s` printed by `signoff sim signoff/silo.toml model --corner C` |
+| model | 349, 349 and 557 s at tt, ss and ff (user plus system), with no calibration of the transistors | `time signoff sim signoff/silo.toml model --corner C`, three corners at once |
 | loop | about 70 s | `signoff sim ... loop --corner C` |
 | null | about 17 s for 20 samples | `signoff sim ... null --corner ss --samples 20 --at vdd=1.5` |
 | flow | about 1.7 minutes | `signoff sim signoff/silo.toml flow` |

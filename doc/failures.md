@@ -458,3 +458,10 @@ NMOS mirror at L = 8, 100 pF. The regulators draw 16.4 nA beside the bridge (reg
   lengths scaled by 0.99507) gave five time-reversal errors at 8.114 ms with Icarus and none with
   Verilator, both on code 8. The power-up bench was not run with the Verilator build, so the build is not
   in this revision and the Icarus coupling stays (solver-time-reversal in signoff/pending).
+- **The model bench's calibration at ff stopped on the Icarus shim's time reversal** with the new
+  regulators, at 1.098 ms into the ramp (`.ci/run` of 4d010d3, which otherwise passed every row but
+  model_match at ff; drift_stretch missed at ff at 0.314 %). The model bench no longer calibrates the
+  transistors: its held run of the whole circuit holds the code that the model's own search chose, so
+  the bench has no d_cosim device at all, and the transistors' own search is shown by the power-up bench
+  at every corner. This also takes three calibrations out of a CI pass. The drift, line and power-up
+  benches still run the logic through the Icarus shim (solver-time-reversal in signoff/pending).
