@@ -88,24 +88,21 @@ Magic's full rules and the kit's KLayout deck, an LVS match by netgen, and its o
 
 Every transistor figure below simulates the drawn core (bridge, switches and OTA) as extracted by Magic
 (capacitance only) wherever its bench holds it, and the other blocks as schematics. The figures come from
-`signoff run signoff/silo.toml` and from `signoff sim signoff/silo.toml BENCH --corner C` runs of this
-revision, except that the locked frequency, locked, lock_cycles, supply current, line, null and
-loop figures were made with the previous revision's regulators (replica feed-forward); the regulator and
-drift rows are of the regulators as they are now. CI reruns every row. What is not met or not built is
-listed in `signoff/pending`, which CI prints.
+the clean-clone `.ci/run` of 242c1f8 (`signoff run signoff/silo.toml`), unless a row says otherwise.
+What is not met or not built is listed in `signoff/pending`, which CI prints.
 
 | row | limit | figure | corner | status |
 |---|---|---|---|---|
-| locked frequency | 32.768 kHz within 3 % | 32.500 kHz | tt | met on the extracted core |
+| locked frequency | 32.768 kHz within 3 % | 32.631 kHz | tt | met on the extracted core |
 | locked | 1 | 1 / 1 / 1 | tt / ss / ff | met |
-| lock_cycles | at most 400 cycles | 239 / 266 / 255 | tt / ss / ff | met |
-| supply current while locked | at most 220 nA (stretch 130) | 130.29 nA | tt | met, stretch missed by 0.3 nA |
-| drift over 0 to 70 C at 1.8 V | at most 0.75 % (stretch 0.3) | 0.082 / 0.101 / 0.319 % | tt / ss / ff | met, stretch missed at ff (held runs with 10 pF on reg_top, see below) |
-| line sensitivity, 1.5 to 1.95 V | at most 1 %/V | 0.367 %/V | tt | met |
+| lock_cycles | at most 400 cycles | 240 / 255 / 258 | tt / ss / ff | met |
+| supply current while locked | at most 220 nA (stretch 130) | 104.93 nA | tt | met, stretch met |
+| drift over 0 to 70 C at 1.8 V | at most 0.75 % (stretch 0.3) | 0.005 / 0.261 / 0.314 % | tt / ss / ff | met, stretch missed at ff |
+| line sensitivity, 1.5 to 1.95 V | at most 1 %/V | 0.428 %/V | tt | met |
 | null imbalance, 3 sigma of 20 samples | at most 2 % | 1.121 % | ss, 1.5 V | met |
 | reg_top phase margin | at least 55 deg | 87.1 / 87.3 / 87.7 deg | tt / ss / ff | met, loaded by silo_bridge |
 | reg_bot phase margin | at least 55 deg | 95.6 / 95.6 / 96.0 deg | tt / ss / ff | met, loaded by silo_bridge |
-| model against transistors | at most 0.3 % | 0.045 / 0.047 / 0.037 % | tt / ss / ff | met on the regulators as they are now (model against a held run of the transistors at the code the model's search chose) |
+| model against transistors | at most 0.3 % | 0.045 / 0.047 / 0.037 % | tt / ss / ff | met (model against a held run of the transistors at the code the model's search chose) |
 | logic bench failures, reset unknowns | 0, 0 | 0, 0 | Icarus | met |
 | flow violations, setup / hold slack | 0, at least 0 ns | 0, 7994.6 / 0.117 ns | slow and fast Liberty, 5 % derate | met |
 | loop crossover (project row) | 200 to 420 Hz | 287.7 / 323.3 / 238.6 Hz | tt / ss / ff | met |
@@ -115,41 +112,38 @@ listed in `signoff/pending`, which CI prints.
 | core null (silo_core row) | 32.768 kHz within 3 % | 32.697 kHz | tt | met on the extracted core |
 
 The power-up bench picks code 1000 at every corner, as did all six fixed-seed mismatch samples of the
-calibration at tt and ff (`signoff sim signoff/silo.toml calibrate --corner C --samples 3`, outside CI), and the locked power-ups run at 32.500, 26.135 and
-41.796 kHz at tt, ss and ff, with single cycles scattered by 0.014, 0.132 and 0.029 % rms over their last
-100 cycles. Drawing the core lowered the tt lock by about 2.3 %, because C_SW carries 31 fF of wiring
+calibration at tt and ff (`signoff sim signoff/silo.toml calibrate --corner C --samples 3`, outside CI), and the locked power-ups of the CI run of 242c1f8 run at 32.631, 26.184
+and 42.238 kHz at tt, ss and ff, with single cycles scattered by 0.044, 0.043 and 0.009 % rms over their
+last 100 cycles. Drawing the core lowered the tt lock by about 2.3 %, because C_SW carries 31 fF of wiring
 and its four units more perimeter than the estimate (33.254 kHz on the schematic before).
 
 The held benches calibrate once at 27 C and 1.8 V through the logic, hold the code and run each
 condition for 150 cycles, one after another, from an operating point with the rails at their targets,
-released from VMID after 16 cycles. The drift runs below are of the regulators as they are now, except
-that reg_top then had a 10 pF output capacitor (since raised to 40 pF for phase margin, which changes
-no DC figure). Every condition settled within its 150 cycles. No resistor that carries DC current is
-res_xhigh_po, so these figures do not rest on a temperature coefficient that the models drop. A held
-drift run at tt outside CI, with the length of the two remaining res_xhigh_po bodies (the input filters,
-which carry no DC current) scaled per temperature by the kit card's tc1 and tc2, gave 32.623, 32.613 and
-32.616 kHz at 0, 27 and 70 C, a drift of 0.031 % against 0.082 % unscaled.
+released from VMID after 16 cycles (the ff run at 70 C was continued for 150 more). No resistor that
+carries DC current is res_xhigh_po, so these figures do not rest on a temperature coefficient that the
+models drop.
 
-| held run (kHz) | code | 0 C | 27 C | 70 C | drift | Delta V at 0 / 27 / 70 C (mV) |
+| held run (kHz), CI of 242c1f8 | code | 0 C | 27 C | 70 C | drift | Delta V at 0 / 27 / 70 C (mV) |
 |---|---|---|---|---|---|---|
-| tt | 1000 | 32.630 | 32.630 | 32.657 | 0.082 % | 779.4 / 780.6 / 782.8 |
-| ss | 1000 | 26.171 | 26.145 | 26.120 | 0.101 % | 786.8 / 788.4 / 791.4 |
-| ff | 1100 | 42.270 | 42.305 | 42.440 | 0.319 % | 768.2 / 768.8 / 770.3 |
+| tt | 1000 | 32.621 | 32.619 | 32.618 | 0.005 % | 779.4 / 780.6 / 782.9 |
+| ss | 1000 | 26.147 | 26.189 | 26.120 | 0.261 % | 786.8 / 788.4 / 791.4 |
+| ff | 1100 | 42.259 | 42.308 | 42.440 | 0.314 % | 768.2 / 768.7 / 770.3 |
+
+Earlier runs of the same regulators with a 10 pF capacitor on reg_top gave 0.082, 0.101 and 0.319 %. A
+held drift run at tt of that version outside CI, with the length of the two remaining res_xhigh_po
+bodies (the input filters, which carry no DC current) scaled per temperature by the kit card's tc1 and
+tc2, gave 32.623, 32.613 and 32.616 kHz at 0, 27 and 70 C, a drift of 0.031 % against 0.082 % unscaled.
 
 With the replica regulators of the previous revision the same benches gave 0.081, 0.178 and 0.194 %, but
 the replica and a bleeder were res_xhigh_po, and with the kit card's coefficient applied the tt run
 drifted -0.78 % at 70 C. The 4:5 pairs put each rail about 7 mV inside its reference (V_TOP 1.092 V,
 V_BOT 0.312 V at tt), a PTAT shift that offsets the fall of the bridge current with temperature, so
 Delta V is 780 mV rather than 800 mV. reg_dv gives a Delta V span of 2.9, 3.8 and 2.2 mV over 0 to 70 C
-and 5.2, 5.3 and 5.1 mV over 1.5 to 1.95 V at tt, ss and ff, against 5 and 6 mV. The line, model and
-power-up figures below were not rerun on these regulators. A variant with a 1:1 pair in reg_top gave
-line 0.464 %/V and model_match 0.029 % at tt, and power-ups (extracted core) locked at 32.595 kHz in
-239 cycles drawing 105.19 nA at tt, and in 263 and 259 cycles at ss and ff (`signoff sim`). CI reruns
-every row.
+and 5.2, 5.3 and 5.1 mV over 1.5 to 1.95 V at tt, ss and ff, against 5 and 6 mV (`signoff sim`).
 
 | held run at tt, 27 C (kHz) | 1.5 V | 1.8 V | 1.95 V | line |
 |---|---|---|---|---|
-| | 32.530 | 32.490 | 32.476 | 0.367 %/V |
+| CI of 242c1f8 | 32.682 | 32.619 | 32.639 | 0.428 %/V |
 
 The supply current excludes the logic, which runs in Icarus. After calibration its clock keeps running,
 and OpenSTA on the routed netlist at tt, clocked at 32.768 kHz with every data input static, gives
@@ -274,12 +268,14 @@ cycle target is not met and stays in `signoff/pending`.
 | flow | about 1.7 minutes | `signoff sim signoff/silo.toml flow` |
 | reg, ota_start, comp, core_null, faults | a few seconds to about two minutes each | `signoff run` |
 
-The CI pass of this revision was not timed. `.ci/run` in a clean clone with an empty HOME (revision 1dc1aef, whose design files and benches are
-those of this revision) took 41 minutes 10 seconds on 8 cores, shared with a few short design runs, and
+`.ci/run` of 242c1f8 in a clean clone with an empty HOME, on an otherwise idle 8-core machine, took
+30 minutes 59 seconds and 183 CPU-minutes (181.7 user, 1.7 system) and ended SIGNOFF PASS for both
+configurations, over the 150 CPU-minutes that a 2-core machine needs (ci-cost in `signoff/pending`).
+An earlier `.ci/run` in a clean clone with an empty HOME (revision 1dc1aef, with the replica regulators) took 41 minutes 10 seconds on 8 cores, shared with a few short design runs, and
 232 CPU-minutes, and ended SIGNOFF PASS for both configurations: 19 of 19 spec items and 3 faults for
 `signoff/silo.toml`, DRC, LVS, extraction, 2 spec items and the layout fault for `signoff/silo_core.toml`.
-By that CPU time a pass needs about 116 minutes on 2 cores, just inside the 120-minute limit, with little
-margin. The power-up bench at its tight tolerances is most of it.
+By this revision's 183 CPU-minutes a pass needs about 92 minutes on 2 cores. The power-up bench at its
+tight tolerances is most of it.
 
 ## Datasheet
 
