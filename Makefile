@@ -3,7 +3,7 @@ export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(patsubst xschem/%.sch,%,$(wildcard xschem/silo_*.sch))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
-COSIM := build/cosim/silo_cal_cosim.vvp
+COSIM := build/cosim/silo_cal_cosim.so
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 CORNER ?= tt
@@ -24,11 +24,39 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -qi "^\.subckt $* " $@ || (cat build/xschem/$*.log; rm -f $@; false)
 
 # START-UP LOGIC FOR D_COSIM
+# A Verilator build, as ngspice's vlnggen script makes it, with one change to ngspice's shim: the stock
+# Cosim_setup frees the VerilatedContext on return while the model keeps using it, so the copy keeps it.
+NGSPICE_SRC := $(abspath $(dir $(shell command -v ngspice))../share/ngspice/scripts/src)
+COSIM_OBJ := build/cosim/obj
+COSIM_SOURCES := benches/cosim/silo_cal_cosim.sv rtl/silo_cal.sv
+VERILATOR_FLAGS := --Mdir $(COSIM_OBJ) --prefix Vlng --top-module silo_cal_cosim --x-initial-edge -Wno-fatal --CFLAGS -fpic
+
 cosim: $(COSIM)
 
-$(COSIM): benches/cosim/silo_cal_cosim.sv rtl/silo_cal.sv
-	@mkdir -p build/cosim
-	iverilog -g2012 -Wall -o $@ $^
+$(COSIM): $(COSIM_SOURCES)
+	rm -rf $(COSIM_OBJ)
+	mkdir -p $(COSIM_OBJ)
+	verilator $(VERILATOR_FLAGS) --cc $(COSIM_SOURCES) > build/cosim/verilator.log 2>&1 \
+		|| (cat build/cosim/verilator.log; false)
+
+# port tables for the shim
+	sed -n 's/.*VL_IN\([0-9]*\)(&\(.*\));.*/VL_DATA(\1,\2)/p' $(COSIM_OBJ)/Vlng.h > $(COSIM_OBJ)/inputs.h
+	sed -n 's/.*VL_OUT\([0-9]*\)(&\(.*\));.*/VL_DATA(\1,\2)/p' $(COSIM_OBJ)/Vlng.h > $(COSIM_OBJ)/outputs.h
+	sed -n 's/.*VL_INOUT\([0-9]*\)(&\(.*\));.*/VL_DATA(\1,\2)/p' $(COSIM_OBJ)/Vlng.h > $(COSIM_OBJ)/inouts.h
+	grep -qx 'VL_DATA(8,digital_in,3,0)' $(COSIM_OBJ)/inputs.h
+	grep -qx 'VL_DATA(8,digital_out,7,0)' $(COSIM_OBJ)/outputs.h
+
+# shim with the context kept
+	sed -e 's/const std::unique_ptr<VerilatedContext> contextp{new VerilatedContext};/VerilatedContext *contextp{new VerilatedContext};/' \
+		-e 's/new Vlng{contextp.get()}/new Vlng{contextp}/' $(NGSPICE_SRC)/verilator_shim.cpp > $(COSIM_OBJ)/verilator_shim.cpp
+	grep -q 'VerilatedContext \*contextp{new VerilatedContext};' $(COSIM_OBJ)/verilator_shim.cpp
+	grep -q 'new Vlng{contextp}' $(COSIM_OBJ)/verilator_shim.cpp
+
+	verilator $(VERILATOR_FLAGS) --CFLAGS -I$(NGSPICE_SRC) --cc --build --exe \
+		$(NGSPICE_SRC)/verilator_main.cpp $(abspath $(COSIM_OBJ))/verilator_shim.cpp $(COSIM_SOURCES) \
+		>> build/cosim/verilator.log 2>&1 || (cat build/cosim/verilator.log; false)
+	g++ -shared $(COSIM_OBJ)/verilator_shim.o $(COSIM_OBJ)/verilated.o $(COSIM_OBJ)/verilated_threads.o \
+		$(COSIM_OBJ)/Vlng__ALL.a -pthread -o $@
 
 # DRAWN CORE
 # The drawing script writes .mag files; each GDS comes from a fresh Magic (see the script's end).

@@ -3,7 +3,7 @@ SILO calibration: supply ramp and the search through the logic, ended once the c
 .include $ROOT/spice/silo_top.spice
 .include $ROOT/benches/silo_env.inc
 .include $ROOT/benches/silo_logic.inc
-.model calibration d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/silo_cal_cosim.vvp"]
+.model calibration d_cosim simulation="$ROOT/build/cosim/silo_cal_cosim.so"
 
 * RUN END
 * The run ends 2 us after CAL_DONE. The logic clears the last trial bit on the same edge that sets

@@ -3,7 +3,7 @@ SILO power-up: supply ramp, calibration and lock on transistors
 .include $ROOT/spice/silo_top.spice
 .include $ROOT/benches/silo_env.inc
 .include $ROOT/benches/silo_logic.inc
-.model calibration d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/silo_cal_cosim.vvp"]
+.model calibration d_cosim simulation="$ROOT/build/cosim/silo_cal_cosim.so"
 
 * RUN END
 * The 480th output edge from the start of the ramp: 256 + 128 + 64 + 32.

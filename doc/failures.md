@@ -338,6 +338,23 @@ simulations.
      1001, 1001 and 1101 with 1 ns. The cause of the changed decisions was not found, so the setting was
      not taken.
   The benches keep the default. Open: listed in signoff/pending.
+- **The logic now runs as a Verilator build in d_cosim.** A Verilator build without timing has no time
+  of its own: d_cosim evaluates it on each input change of an accepted step, so a step that ngspice
+  retries cannot take it back in time. `make cosim` builds it as ngspice's vlnggen script does, from
+  rtl/silo_cal.sv and the same d_cosim shell, into build/cosim/silo_cal_cosim.so. Two things had to be
+  mended on the way:
+  1. ngspice's own shim for Verilator frees its VerilatedContext when its setup returns, while the model
+     keeps using it. The build compiles a copy of the shim that keeps the context.
+  2. Verilator starts every register at zero and evaluates only on an input change, so the outputs
+     showed the reset state at the first clock edge (50 us into the power-up at tt) rather than at once
+     as in Icarus. `--x-initial-edge` makes the first evaluation take POR_N's low level as an edge, and
+     a START input of the shell, which changes at 10 ns, brings that evaluation to the start of the run.
+
+  On a deck of the logic alone (clock, POR_N and a comparator pattern), both builds gave the same 14
+  output changes at the same times. Calibration at tt (`signoff sim signoff/silo.toml calibrate
+  --corner tt`) chose code 8 in 209 cycles with both builds, with CAL_DONE at 9.9987 ms (Icarus) and
+  9.9993 ms (Verilator), for 482 s and 342 s of CPU. At ss (1.5 V, 0 C) the Verilator build chose code 8
+  in 209 cycles (347 s).
 - **Power-up cycles scattered by 0.17 % rms.** On the drawn core a tt power-up at the default charge and
   current tolerances settled at cycle 240, but two late cycles fell 0.511 and 0.505 % below the mean, so
   the lock test read it as unlocked. A run of the schematic at chgtol = 1e-16 and abstol = 1e-15 gave
