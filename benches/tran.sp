@@ -6,21 +6,26 @@ SILO power-up: supply ramp, calibration and lock on transistors
 .model calibration d_cosim simulation="$ROOT/build/cosim/silo_cal_cosim.so"
 
 * RUN END
-* The 480th output edge from the start of the ramp: 256 + 128 + 64 + 32.
-aend [q8 q7 q6 q5] d_end count_and
+* The 416th output edge from the start of the ramp: 256 + 128 + 32. The lock row's limit is 400 cycles,
+* and a lock by cycle 375 still leaves the 40 cycles that the lock test holds it for.
+aend [q8 q7 q5] d_end count_and
 aend_level [d_end] [run_end] count_level
 
 * Gear integration keeps trapezoidal ringing off the supply current. At the default charge and current
 * tolerances single locked cycles scattered by 0.17 % rms, numerical error that the 0.5 % lock test read
-* as lost lock; at 1e-16 C and 1e-15 A they scatter by 0.05 %, for twice the CPU time.
+* as lost lock. At 1e-16 C and 1e-15 A they scatter by 0.01 %.
 .option method=gear chgtol=1e-16 abstol=1e-15
 
 .control
 set num_threads=1
+* The logic's XSPICE devices make ngspice force trtol to 1. At 3 the locked frequency of a power-up at tt
+* moved by 0.01 % and its cycles scattered by 0.05 %, for a third less CPU time.
+set xtrtol=3
 save v(clk_out) v(cal_done) v(c3) v(c2) v(c1) v(c0) v(charge) v(comp_clk) v(xsilo.vtop) v(xsilo.vbot) v(xsilo.vctrl) v(run_end)
 stop when v(run_end) > 0.5
 * A print step of 0.1 us or more gave thousands of rejected steps while the supply sat near 0 V.
 tran 10n 40m 0 1u
+rusage time totiter traniter tranpoints accept rejected
 wrdata tran.txt v(clk_out) v(cal_done) v(c3) v(c2) v(c1) v(c0) v(charge) v(comp_clk) v(xsilo.vtop) v(xsilo.vbot) v(xsilo.vctrl)
 .endc
 .end

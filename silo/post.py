@@ -12,6 +12,7 @@ TRAN_COLUMNS = ["out", "done", "c3", "c2", "c1", "c0", "charge", "strobe", "vtop
 CHARGE_FARAD = 1e-9  # ccharge in benches/silo_env.inc
 FILTER_FARAD = 17.94e-12  # C_FILT as drawn in silo_ota, 94.72 um square of MIM at 2 fF/um2
 SCATTER_CYCLES = 100
+RUN_EDGES = 416  # the edge that ends benches/tran.sp
 CALIBRATION_COLUMNS = ["out", "done", "c3", "c2", "c1", "c0"]
 
 
@@ -34,6 +35,8 @@ def power_up(path):
     # logic levels follow the supply that the run ends on
     vdd = float(np.max(out[time >= time[-1] / 2]))
     edges = measure.rising_edges(time, out, vdd / 2)
+    if edges.size < RUN_EDGES:
+        raise measure.MeasureError(f"the run stopped after {edges.size} output edges, before the {RUN_EDGES}th that ends it")
     done_time = measure.first_rise(*columns["done"], vdd / 2)
     figures = measure.lock(edges, done_time)
 

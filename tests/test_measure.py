@@ -258,6 +258,15 @@ def test_code_between_levels_fails(tmp_path):
         post.power_up(path)
 
 
+def test_run_stopped_before_its_end_fails(tmp_path):
+    case = load("steady_32k.json")
+    path, edges, _ = synthesize(case, tmp_path)
+    table = np.loadtxt(path)
+    np.savetxt(path, table[table[:, 0] < edges[post.RUN_EDGES - 2]], fmt="%.12e")
+    with pytest.raises(measure.MeasureError):
+        post.power_up(path)
+
+
 # HELD RUNS
 
 def test_held_run_frequency_and_bridge_voltage(tmp_path):

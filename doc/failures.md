@@ -362,6 +362,12 @@ simulations.
   lock_cycles 240 against 392 and 129.46 against 130.53 nA, for 1,512 s of CPU against 788 s. The
   power-up bench now runs at those tolerances. The held benches keep the defaults, because their figure
   is a 20-cycle mean whose error from the scatter is about 0.04 %.
+- **Looser tolerances on the power-up moved its locked frequency.** On the extracted core at tt,
+  chgtol = 1e-15 and abstol = 1e-14 cut the CPU time of a 480-cycle power-up from 2,060 to 1,323 s, but
+  single cycles scattered by 0.10 % against 0.014 %, and the mean of the last 20 cycles read 32.522 kHz
+  at the 416th edge and 32.473 kHz at the 480th, 0.15 % apart, against 0.003 % at 1e-16 and 1e-15. A run
+  at chgtol = 1e-16 and abstol = 1e-14 had reached only 8.0 ms after 598 s of CPU, slower than the
+  tight run, and was stopped. The bench keeps 1e-16 and 1e-15 and raises trtol to 3 instead.
 
 - **The comparator bench stopped at ff with one 36 pF MIM on VCTRL.** With C_FILT doubled, its load as a
   single W = L = 133.95 um device stopped the ff run on "timestep too small" at 5.5 us on the clock node.
