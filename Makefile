@@ -10,7 +10,7 @@ CORNER ?= tt
 VDD ?= 1.8
 TEMP ?= 27
 
-.PHONY: all netlist cosim layout core layout-png tran mc drift line step model model-sweep flow logic-power noise pytest signoff test datasheet clean
+.PHONY: all netlist cosim layout core layout-png tran mc drift line step model model-sweep crossings crossings-tran flow logic-power noise pytest signoff test datasheet clean
 
 all: netlist cosim layout
 
@@ -138,6 +138,21 @@ model-sweep: all
 	printf 'include = "signoff/silo.toml"\n\n[[bench]]\nname = "model_sweep"\ncommand = "python3 -m silo.model_sweep"\ncell = [%s]\nminutes = 60\n' \
 		'$(MODEL_CELLS)' > build/dev/model_sweep.toml
 	signoff sim build/dev/model_sweep.toml model_sweep --corner tt --out build/signoff/model_sweep
+
+# CROSSINGS
+# Each block's short bench at the crossing corners, one run at a time (make crossings), and the power-up
+# at the same corners (make crossings-tran). The configuration is a development one, written here.
+CROSSING_CORNERS := '[[corner]]\nname = "ss_rclow"\nprocess = "ss"\nvdd = 1.5\ntemp = 0\nres = "low"\ncap = "low"\n\n[[corner]]\nname = "ff_rchigh"\nprocess = "ff"\nvdd = 1.95\ntemp = 70\nres = "high"\ncap = "high"\n\n[[corner]]\nname = "ff_1v5"\nprocess = "ff"\nvdd = 1.5\ntemp = 70\nres = "low"\ncap = "low"\n'
+
+build/dev/crossings.toml: Makefile
+	@mkdir -p build/dev
+	printf 'include = "signoff/silo.toml"\n\n'$(CROSSING_CORNERS) > $@
+
+crossings: all build/dev/crossings.toml
+	python3 -m silo.crossings
+
+crossings-tran: all build/dev/crossings.toml
+	python3 -m silo.crossings tran
 
 # TESTS
 pytest:

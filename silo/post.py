@@ -6,11 +6,10 @@ from pathlib import Path
 
 import numpy as np
 
-from silo import measure
+from silo import measure, run
 
 TRAN_COLUMNS = ["out", "done", "c3", "c2", "c1", "c0", "charge", "strobe", "vtop", "vbot", "vctrl"]
 CHARGE_FARAD = 1e-9  # ccharge in benches/silo_env.inc
-FILTER_FARAD = 17.94e-12  # C_FILT as drawn in silo_ota, 94.72 um square of MIM at 2 fF/um2
 SCATTER_CYCLES = 100
 RUN_EDGES = 416  # the edge that ends benches/tran.sp
 CALIBRATION_COLUMNS = ["out", "done", "c3", "c2", "c1", "c0"]
@@ -27,8 +26,8 @@ def code_at_end(columns, vdd):
     return code
 
 
-def power_up(path):
-    """Frequency, code, lock and supply current of one power-up run."""
+def power_up(path, filter_farad):
+    """Frequency, code, lock and supply current of one power-up run; filter_farad is C_FILT as drawn."""
     columns = measure.read_wrdata(path, TRAN_COLUMNS)
     time, out = columns["out"]
 
@@ -45,11 +44,11 @@ def power_up(path):
     figures["code"] = code_at_end(columns, vdd)
     figures["done_cycles"] = int(np.count_nonzero(edges <= done_time)) if done_time is not None else None
     figures["scatter_pct"] = measure.scatter(edges, SCATTER_CYCLES) * 100.0
-    figures["strobe"] = first_strobe(columns, edges, window, vdd)
+    figures["strobe"] = first_strobe(columns, edges, window, vdd, filter_farad)
     return figures
 
 
-def first_strobe(columns, edges, window, vdd):
+def first_strobe(columns, edges, window, vdd, filter_farad):
     """Rails and OTA output current at the first comparator strobe, or None without a strobe.
 
     Each rail is given as its distance from its mean over the final window. The OTA output current
@@ -69,7 +68,7 @@ def first_strobe(columns, edges, window, vdd):
         figures[f"{name}_v"] = float(np.interp(strobe, time, value)) - final
     time, value = columns["vctrl"]
     slope = (float(np.interp(strobe, time, value)) - float(np.interp(start, time, value))) / (strobe - start)
-    figures["ota_a"] = FILTER_FARAD * slope
+    figures["ota_a"] = filter_farad * slope
     return figures
 
 
@@ -110,7 +109,7 @@ def main(argv):
         return 2
     folder = Path(os.environ["SIGNOFF_DIR"])
     if argv[1] == "tran":
-        print_power_up(power_up(folder / "tran.txt"))
+        print_power_up(power_up(folder / "tran.txt", run.filter_farad(folder / "cells.spice")))
     else:
         code, cycles = calibrated_code(folder / "calibrate.txt")
         print(f"code = {code}")

@@ -13,11 +13,19 @@ STROBE_EDGE = 100
 RAIL_EDGE = 120
 RAIL_ERROR = 4e-3
 VCTRL_SLOPE = 1.0  # V/s
+FILTER_FARAD = 36e-12  # C_FILT given to the power-up reader
 
 
 def pwl(points, grid):
     times, values = zip(*points)
     return np.interp(grid, times, values)
+
+CELLS = """* silo_ota, extracted
+.subckt silo_ota VDD VSS INP INN OUT IBIAS PRECHARGE VMID
+X1 OUT VSS sky130_fd_pr__cap_mim_m3_1 l=26.79 w=26.79
+X2 VSS OUT sky130_fd_pr__cap_mim_m3_1 l=26.79 w=26.79
+.ends
+"""
 
 
 def synthesize(case, folder):
@@ -84,7 +92,7 @@ def load(name):
 def test_power_up_case(name, tmp_path):
     case = load(name)
     path, _, _ = synthesize(case, tmp_path)
-    figures = post.power_up(path)
+    figures = post.power_up(path, FILTER_FARAD)
     expect = case["expect"]
     assert figures["locked"] == expect["locked"]
     assert figures["lock_cycles"] == expect["lock_cycles"]
@@ -163,17 +171,29 @@ def test_current_window_outside_run_fails():
 def test_first_strobe_figures(tmp_path):
     case = load("steady_32k.json")
     path, edges, _ = synthesize(case, tmp_path)
-    strobe = post.power_up(path)["strobe"]
+    strobe = post.power_up(path, FILTER_FARAD)["strobe"]
     assert strobe["time_s"] == pytest.approx(edges[STROBE_EDGE] + 0.5 / 32768.0, rel=1e-6)
     assert strobe["vtop_v"] == pytest.approx(RAIL_ERROR, rel=1e-6)
     assert strobe["vbot_v"] == pytest.approx(-RAIL_ERROR, rel=1e-6)
-    assert strobe["ota_a"] == pytest.approx(post.FILTER_FARAD * VCTRL_SLOPE, rel=1e-6)
+    assert strobe["ota_a"] == pytest.approx(FILTER_FARAD * VCTRL_SLOPE, rel=1e-6)
+
+
+def test_strobe_current_uses_the_netlists_filter(tmp_path, monkeypatch, capsys):
+    # C_FILT as the simulated netlist draws it: two units of 26.79 um square
+    case = load("steady_32k.json")
+    path, _, _ = synthesize(case, tmp_path)
+    path.rename(tmp_path / "tran.txt")
+    (tmp_path / "cells.spice").write_text(CELLS)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "tran"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["strobe_ota_na"]) == pytest.approx(2 * 26.79 ** 2 * 2e-15 * VCTRL_SLOPE * 1e9, abs=5e-5)  # printed to 0.1 pA
 
 
 def test_steady_run_has_no_scatter(tmp_path):
     case = load("steady_32k.json")
     path, _, _ = synthesize(case, tmp_path)
-    assert post.power_up(path)["scatter_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert post.power_up(path, FILTER_FARAD)["scatter_pct"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_scatter_of_alternating_cycles():
@@ -188,7 +208,7 @@ def test_scatter_of_alternating_cycles():
 def test_supply_current_sign(tmp_path):
     case = load("steady_32k.json")
     path, _, _ = synthesize(case, tmp_path)
-    assert post.power_up(path)["idd_a"] > 0
+    assert post.power_up(path, FILTER_FARAD)["idd_a"] > 0
 
 
 def test_charge_current_of_known_ramp():
@@ -245,7 +265,7 @@ def test_spreads_need_reference():
 @pytest.mark.parametrize("name", ["garbled.txt", "short_row.txt", "missing.txt"])
 def test_broken_file_fails(name):
     with pytest.raises(measure.MeasureError):
-        post.power_up(CASES / name)
+        post.power_up(CASES / name, FILTER_FARAD)
 
 
 def test_code_between_levels_fails(tmp_path):
@@ -255,7 +275,7 @@ def test_code_between_levels_fails(tmp_path):
     table[-1, 5] = 0.9
     np.savetxt(path, table, fmt="%.12e")
     with pytest.raises(measure.MeasureError):
-        post.power_up(path)
+        post.power_up(path, FILTER_FARAD)
 
 
 def test_run_stopped_before_its_end_fails(tmp_path):
@@ -264,7 +284,7 @@ def test_run_stopped_before_its_end_fails(tmp_path):
     table = np.loadtxt(path)
     np.savetxt(path, table[table[:, 0] < edges[post.RUN_EDGES - 2]], fmt="%.12e")
     with pytest.raises(measure.MeasureError):
-        post.power_up(path)
+        post.power_up(path, FILTER_FARAD)
 
 
 # HELD RUNS
