@@ -10,7 +10,7 @@ CORNER ?= tt
 VDD ?= 1.8
 TEMP ?= 27
 
-.PHONY: all netlist cosim layout core layout-png tran mc drift line step model model-sweep crossings crossings-tran flow logic-power noise pytest signoff test datasheet clean
+.PHONY: all netlist cosim layout core layout-png tran mc drift line step model model-sweep xhigh-scaled crossings crossings-tran flow logic-power noise pytest signoff test datasheet clean
 
 all: netlist cosim layout
 
@@ -138,6 +138,14 @@ model-sweep: all
 	printf 'include = "signoff/silo.toml"\n\n[[bench]]\nname = "model_sweep"\ncommand = "python3 -m silo.model_sweep"\ncell = [%s]\nminutes = 60\n' \
 		'$(MODEL_CELLS)' > build/dev/model_sweep.toml
 	signoff sim build/dev/model_sweep.toml model_sweep --corner tt --out build/signoff/model_sweep
+
+# The tt drift with the kit card's res_xhigh_po coefficient in the remaining xhigh bodies' lengths,
+# from the netlist of the last `make drift CORNER=tt`.
+XHIGH_SOURCE ?= build/signoff/silo.sim.drift/spec/drift/tt_vdd_1.8
+
+xhigh-scaled:
+	@test -f $(XHIGH_SOURCE)/cells.spice || $(MAKE) drift CORNER=tt
+	python3 -m silo.xhigh_scaled $(XHIGH_SOURCE) build/xhigh_scaled
 
 # CROSSINGS
 # Each block's short bench at the crossing corners, one run at a time (make crossings), and the power-up

@@ -13,11 +13,14 @@ adone_late d_done d_done_late done_delay
 adone_level [d_done_late] [done_late] done_level
 .model done_level dac_bridge(out_low=0 out_high=1)
 
-* Settings as in the power-up bench.
+* Gear integration as in the power-up bench. The run's only figure is the chosen code, so trtol is raised
+* from the 1 that the logic's XSPICE devices force to 3, which cut the calibration at tt from about 340 to
+* 190 s of CPU on the same code.
 .option method=gear
 
 .control
 set num_threads=1
+set xtrtol=3
 save v(clk_out) v(cal_done) v(c3) v(c2) v(c1) v(c0) v(done_late)
 stop when v(done_late) > 0.5
 tran 10n 40m 0 1u

@@ -21,11 +21,11 @@ BENCHES = {
     "ota_start": ([], ["t_half_ms"]),
     "comp": ([], ["step_off_mv"]),
     "duty": ([], []),
-    "null": (["--samples", "20"], []),
+    "null": (["--samples", "20"], ["row null_mismatch"]),
     "tran": ([], ["freq_khz", "code", "lock_cycles", "locked", "idd_na"]),
 }
 PRINTED = re.compile(r"^(\w+) (\w+): (.*)$")  # signoff sim: "BENCH CORNER: name=value, name=value"
-ROW = re.compile(r"^row (\w+), (missed|met)")
+ROW = re.compile(r"^row (\w+), (missed|met)[^:]*: (\S+)")
 OUT = Path("build/crossings")
 
 
@@ -50,8 +50,10 @@ def read(bench, corner):
                 name, _, value = item.partition("=")
                 figures[name.strip()] = value.strip()
         row = ROW.match(line)
-        if row and row.group(2) == "missed":
-            missed.append(row.group(1))
+        if row:
+            figures[f"row {row.group(1)}"] = row.group(3)
+            if row.group(2) == "missed":
+                missed.append(row.group(1))
     return figures, missed
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from silo import measure, post
-from silo.run import BenchError, check_temperature, deck, simulate
+from silo.run import BenchError, check_temperature, deck, shared_simulate
 
 HELD_COLUMNS = ["out", "vtop", "vbot", "vctrl", "ref", "inp", "inn", "top_m1", "top_m2"]  # top_m1/2: reg_top pair
 STATE_NODES = {"vctrl": "xsilo.vctrl", "ref": "xsilo.xcore.xbridge.ref", "inp": "xsilo.xcore.inp",
@@ -57,23 +57,31 @@ def held_figures(path):
             "frequencies": frequencies, "vtop_v": top, "vbot_v": bottom, "top_share": top_share}
 
 
+def shared_store(folder):
+    """The folder for runs that benches share: beside the benches' own folders, so that it lasts one
+    signoff run (SIGNOFF_DIR is .../spec/BENCH/CORNER)."""
+    return Path(folder).parents[1] / "shared_runs"
+
+
 def continued_start(state):
     """The .ic line that starts a continued run where the run before it ended, on the nodes that
     settle slowly: C_FILT, C_IN and the input filters."""
     return ".ic " + " ".join(f"v({STATE_NODES[name]})={value:.6f}" for name, value in state.items())
 
 
-def settled_run(folder, name, text_for, temp, continue_unsettled=True):
+def settled_run(folder, name, text_for, temp, store, continue_unsettled=True):
     """A held run, continued once for 150 more cycles from where it ended if it has not settled.
-    text_for(lines, precharged) gives the deck. Returns the run's name and figures."""
-    output = simulate(folder / name, text_for((), 1), "ngspice.log")
+    text_for(lines, precharged) gives the deck. A run whose deck another bench of the same signoff run
+    has simulated is taken from the folder store (silo.run.shared_simulate). Returns the run's name and
+    figures."""
+    output = shared_simulate(folder / name, text_for((), 1), "ngspice.log", store)
     check_temperature(output, temp)
     figures = held_figures(folder / name / "held.txt")
     figures["first_trend_pct"] = figures["trend_pct"]
     if figures["trend_pct"] <= SETTLED_PCT or not continue_unsettled:
         return name, figures
     later = f"{name}_continued"
-    output = simulate(folder / later, text_for([continued_start(figures["state"])], 0), "ngspice.log")
+    output = shared_simulate(folder / later, text_for([continued_start(figures["state"])], 0), "ngspice.log", store)
     check_temperature(output, temp)
     continued = held_figures(folder / later / "held.txt")
     continued["first_trend_pct"] = figures["trend_pct"]
@@ -105,7 +113,12 @@ def main(argv):
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
     # CALIBRATION
-    output = simulate(folder / "calibration", deck(root, "calibrate.sp", header, netlist, CALIBRATION), "ngspice.log")
+    # At tt, drift and line calibrate from the same deck, and both hold the code at 27 C and 1.8 V, as the
+    # model bench's held run does at tt: one run serves them all (silo.run.shared_simulate), in a folder
+    # beside the benches' own in the same signoff run.
+    store = shared_store(folder)
+    output = shared_simulate(folder / "calibration", deck(root, "calibrate.sp", header, netlist, CALIBRATION),
+                             "ngspice.log", store)
     check_temperature(output, CALIBRATION["temp"])
     code, cycles = post.calibrated_code(folder / "calibration" / "calibrate.txt")
     print(f"code = {code}")
@@ -123,7 +136,7 @@ def main(argv):
             settings = {"code": held_code, "precharged": precharged, **condition}
             return deck(root, "held.sp", header, netlist, settings, lines)
         name = f"t{condition['temp']:g}_v{condition['vdd']:g}"
-        return settled_run(folder, name, text_for, condition["temp"], continue_unsettled=kind != "step")
+        return settled_run(folder, name, text_for, condition["temp"], store, continue_unsettled=kind != "step")
 
     results = [held_run(condition) for condition in CONDITIONS[kind]]
 

@@ -9,7 +9,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from silo import held, loop, measure
+from silo import held, loop, measure, run
 
 VMID = 0.75
 RAIL_TOP, RAIL_BOTTOM = 1.1, 0.3  # ideal rails of benches/model_bridge_dc.sp
@@ -37,10 +37,10 @@ class Blocks:
         self.settings = settings
 
     def run(self, name, template, lines=()):
-        text = held.deck(self.root, template, self.header, self.netlist, self.settings, list(lines))
-        output = held.simulate(self.folder / name, text, CELLS_LOG)
+        text = run.deck(self.root, template, self.header, self.netlist, self.settings, list(lines))
+        output = run.simulate(self.folder / name, text, CELLS_LOG)
         if self.settings:
-            held.check_temperature(output, self.settings["temp"])
+            run.check_temperature(output, self.settings["temp"])
         return output
 
     def ota(self):
@@ -184,9 +184,9 @@ def block_parameters(blocks, vdd):
     runs = {}
     for name, clock, duty in (("bridge_low", low, 50.0), ("bridge_high", high, 50.0),
                               ("bridge_duty", estimate, vco_duty)):
-        run = blocks.bridge(name, clock, duty / 100.0)
-        run["c_eff"] = effective_capacitance(run["inp_v"], r_ref, clock, run["vtop_v"], run["vbot_v"])
-        runs[name] = run
+        result = blocks.bridge(name, clock, duty / 100.0)
+        result["c_eff"] = effective_capacitance(result["inp_v"], r_ref, clock, result["vtop_v"], result["vbot_v"])
+        runs[name] = result
     half = runs["bridge_low"]["c_eff"] + (estimate - low) / (high - low) * (
         runs["bridge_high"]["c_eff"] - runs["bridge_low"]["c_eff"])
     shift = duty_shift(half, runs["bridge_duty"]["c_eff"], vco_duty)
@@ -273,20 +273,22 @@ def run_model(program, parameter_path):
 
 # TRANSISTORS
 
-def transistors(root, folder, header, netlist, temp, code):
+def transistors(root, folder, header, netlist, temp, vdd, code):
     """Locked frequency of the whole circuit with the model's code held.
 
     The transistors hold the code that the model's search chose, so that both lock at the same code
     and no calibration of the whole circuit is simulated here. The transistors' own search is shown by
     the power-up bench at every corner.
     """
+    # The settings in the held benches' order, so that at tt the run is the drift and line benches' 27 C
+    # run when the codes agree, and is simulated once for all three.
     def text_for(lines, precharged):
-        return held.deck(root, "held.sp", header, netlist, {"code": code, "temp": temp, "precharged": precharged},
-                         lines)
+        settings = {"code": code, "precharged": precharged, "temp": temp, "vdd": vdd}
+        return run.deck(root, "held.sp", header, netlist, settings, lines)
 
-    name, result = held.settled_run(folder, "held", text_for, temp)
+    name, result = held.settled_run(folder, "held", text_for, temp, held.shared_store(folder.parent))
     if result["trend_pct"] > held.SETTLED_PCT:
-        raise held.BenchError(f"{name}: the frequency still moves by {result['trend_pct']:.3f} % over 20 cycles")
+        raise run.BenchError(f"{name}: the frequency still moves by {result['trend_pct']:.3f} % over 20 cycles")
     result.update(locked_frequency(result["frequencies"]), code=code)
     return result
 
@@ -340,7 +342,7 @@ def main():
     print(f"model_vctrl_v = {model['vctrl_v']:.4f}")
 
     # TRANSISTORS
-    circuit = transistors(root, folder / "circuit", header, netlist, temp, model["code"])
+    circuit = transistors(root, folder / "circuit", header, netlist, temp, vdd, model["code"])
     print(f"held_code = {circuit['code']}")
     print(f"freq_khz = {circuit['lock_hz'] * 1e-3:.5f}")
     print(f"trend_pct = {circuit['trend_pct']:.4f}")

@@ -1,6 +1,9 @@
 """Running a bench's decks with ngspice and reading figures from their output."""
 
+import fcntl
+import hashlib
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -38,6 +41,53 @@ def simulate(folder, text, log_name):
     if done.returncode != 0 or "Error" in output or "error:" in output.lower():
         raise BenchError(f"ngspice failed in {folder}; see {log_name}")
     return output
+
+
+# RUNS SHARED BETWEEN BENCHES
+# drift and line both calibrate at 27 C and 1.8 V at tt, from the same deck and netlists. The first
+# bench to get there runs it in a folder that every bench of one signoff run sees; the other waits for
+# it and takes its result.
+
+def file_digest(path):
+    """Digest of a file's contents; a netlist's comment lines, which name its corner, are left out."""
+    data = Path(path).read_bytes()
+    if Path(path).suffix in (".spice", ".sp", ".inc"):
+        data = b"\n".join(line for line in data.splitlines() if not line.lstrip().startswith(b"*"))
+    return hashlib.sha256(data).hexdigest()
+
+
+def deck_key(text):
+    """Digest of what a deck simulates: its lines without comments, each included file and d_cosim
+    library taken by its contents rather than its path."""
+    digest = hashlib.sha256()
+    for line in text.splitlines():
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        for path in re.findall(r'(?i)^\.include\s+"?([^"\s]+)', line.strip()) + re.findall(r'simulation="([^"]+)"', line):
+            if not Path(path).is_file():
+                raise BenchError(f"the deck names {path}, which is not a file")
+            line = line.replace(path, file_digest(path))
+        digest.update(line.encode() + b"\n")
+    return digest.hexdigest()[:24]
+
+
+def shared_simulate(folder, text, log_name, store):
+    """simulate(), or the result of the same deck that another bench ran into the folder store. The
+    run's files are copied into folder either way, with a note of where they were made."""
+    place = Path(store) / deck_key(text)
+    place.mkdir(parents=True, exist_ok=True)
+    with open(place.with_suffix(".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        made_here = not (place / "done").exists()
+        if made_here:
+            simulate(place, text, log_name)
+            (place / "done").write_text("")
+    folder.mkdir(parents=True, exist_ok=True)
+    for path in place.iterdir():
+        if path.is_file() and path.name != "done":
+            shutil.copy2(path, folder / path.name)
+    (folder / "shared_run.txt").write_text(f"run in {place}{'' if made_here else ', by another bench'}\n")
+    return (folder / log_name).read_text(errors="replace")
 
 
 # OUTPUT

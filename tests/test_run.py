@@ -78,3 +78,50 @@ def test_temperature_must_match():
         run.check_temperature(output, 27.0)
     with pytest.raises(run.BenchError):
         run.check_temperature("", 27.0)
+
+
+# RUNS SHARED BETWEEN BENCHES
+
+def test_deck_key_follows_contents_not_paths_or_comments(tmp_path):
+    for name, corner in (("a", "tt vdd=1.8"), ("b", "tt")):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "header.spice").write_text(f"* {corner}\n.temp 27\n.param vdd=1.8\n")
+    first = run.deck_key(f"title\n.include {tmp_path / 'a' / 'header.spice'}\n* a comment\nr1 1 0 1k\n")
+    second = run.deck_key(f"title\n.include {tmp_path / 'b' / 'header.spice'}\nr1 1 0 1k\n")
+    assert first == second
+    (tmp_path / "b" / "header.spice").write_text("* tt\n.temp 70\n.param vdd=1.8\n")
+    assert run.deck_key(f"title\n.include {tmp_path / 'b' / 'header.spice'}\nr1 1 0 1k\n") != first
+    with pytest.raises(run.BenchError, match="not a file"):
+        run.deck_key(f"title\n.include {tmp_path / 'missing.spice'}\n")
+
+
+def test_shared_run_is_made_once(tmp_path, monkeypatch):
+    made = []
+
+    def fake_simulate(folder, text, log_name):
+        made.append(folder)
+        (folder / log_name).write_text("done\n")
+        return "done\n"
+
+    monkeypatch.setattr(run, "simulate", fake_simulate)
+    text = "title\nr1 1 0 1k\n"
+    assert run.shared_simulate(tmp_path / "drift", text, "ngspice.log", tmp_path / "store") == "done\n"
+    assert run.shared_simulate(tmp_path / "line", text, "ngspice.log", tmp_path / "store") == "done\n"
+    assert len(made) == 1
+    assert "another bench" in (tmp_path / "line" / "shared_run.txt").read_text()
+    run.shared_simulate(tmp_path / "other", "title\nr1 1 0 2k\n", "ngspice.log", tmp_path / "store")
+    assert len(made) == 2
+
+
+def test_failed_shared_run_is_made_again(tmp_path, monkeypatch):
+    calls = []
+
+    def failing_simulate(folder, text, log_name):
+        calls.append(folder)
+        raise run.BenchError("ngspice failed")
+
+    monkeypatch.setattr(run, "simulate", failing_simulate)
+    for bench in ("drift", "line"):
+        with pytest.raises(run.BenchError):
+            run.shared_simulate(tmp_path / bench, "title\n", "ngspice.log", tmp_path / "store")
+    assert len(calls) == 2

@@ -31,17 +31,17 @@ N 420 250 500 250 {lab=TAIL}
 N 500 250 660 250 {lab=TAIL}
 N 420 230 420 250 {lab=TAIL}
 N 660 230 660 250 {lab=TAIL}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 200 0 0 {name=M1 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=4 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 200 0 1 {name=M2 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=5 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 200 0 0 {name=M1 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 200 0 1 {name=M2 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 N 420 200 540 200 {lab=VSS}
 N 540 200 660 200 {lab=VSS}
 N 540 120 540 200 {lab=VSS}
 C {devices/lab_pin.sym} 540 120 3 1 {name=l3 lab=VSS}
 N 240 200 380 200 {lab=VREF}
-T {lvt pair in weak inversion, 4 : 5 units of 2/4:
-the larger OUT side puts V_TOP n UT ln(5/4), 7 mV,
-below VREF, a PTAT shift that offsets the rail's
-rise as the bridge current falls with temperature} 40 60 0 0 0.2 0.2 {}
+T {equal lvt pair, W/L = 2 in weak inversion: no built-in
+offset, so V_TOP follows VREF; a 4 : 5 pair's PTAT shift
+moved the lock 0.31 % over 0 to 70 C at ff. With the 1:14
+mirror the loop's gm is (I_bridge + tail) / (2 n UT)} 40 60 0 0 0.2 0.2 {}
 N 700 200 740 200 {lab=OUT}
 N 740 40 740 200 {lab=OUT}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 -120 0 1 {name=M3 L=16 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}

@@ -38,8 +38,8 @@ StrongARM comparator, so that the OTA output starts near mid-range, and then pow
 
 Every analog block is a leaf xschem schematic in `xschem/`, netlisted by the Makefile. The levels
 above, `silo_core` (bridge and OTA) and `silo_top` (everything but the logic), are hand-written SPICE
-in `spice/`. The start-up logic `rtl/silo_cal.sv` runs inside ngspice through d_cosim (Icarus), and
-reaches the analog blocks only through the kit's `sky130_fd_sc_hd__buf_1`.
+in `spice/`. The start-up logic `rtl/silo_cal.sv` runs inside ngspice through d_cosim as a Verilator build
+(`make cosim`, `build/cosim/silo_cal_cosim.so`), and reaches the analog blocks only through the kit's `sky130_fd_sc_hd__buf_1`.
 
 | cell | contents | ports |
 |---|---|---|
@@ -145,7 +145,7 @@ and 5.2, 5.3 and 5.1 mV over 1.5 to 1.95 V at tt, ss and ff, against 5 and 6 mV 
 |---|---|---|---|---|
 | CI of 242c1f8 | 32.682 | 32.619 | 32.639 | 0.428 %/V |
 
-The supply current excludes the logic, which runs in Icarus. After calibration its clock keeps running,
+The supply current excludes the logic, which runs as a Verilator model in d_cosim. After calibration its clock keeps running,
 and OpenSTA on the routed netlist at tt, clocked at 32.768 kHz with every data input static, gives
 48.7 nW, about 27 nA (`make logic-power`), so the whole product draws about 158 nA. Its leakage is 0.6 nW
 (`flow.leakage_nw`). The noise estimate (`doc/noise.md`) is recorded apart, because ngspice's devices
@@ -166,27 +166,37 @@ are in `doc/failures.md` and `doc/design_review.rst`; their benches were not rer
 
 ### Crossings
 
-Each block's short benches ran once at the crossings, outside CI, with the corners of a development
-configuration (ss with res and cap low, ff with res and cap high, ff at 1.5 V and 70 C). These runs are
-of the netlist before the drawn core and the wider VCO range, and were not repeated on this revision.
+Each block's short bench and one power-up ran once at the crossings, outside CI, on this revision (the
+equal reg_top pair, the Verilator logic, the power-up ended at the 416th edge at trtol 1), one run at a
+time for the blocks (`make crossings`) and the three power-ups side by side (`signoff sim
+build/dev/crossings.toml tran --corner C`, the configuration that `make crossings` writes). Every figure
+is of the extracted core where the bench holds it and of the other blocks' schematics.
 
-| figure | ss, res and cap low | ff, res and cap high | ff, 1.5 V |
+| figure | ss, 1.5 V, 0 C, res and cap low | ff, 1.95 V, 70 C, res and cap high | ff, 1.5 V, 70 C |
 |---|---|---|---|
-| loop crossover (Hz) / margin (deg) | 415 / 69.3 | 189 / 74.5 (misses 200 Hz) | 234 / 77.6 |
-| bridge lock (kHz) against VCO code 15 at VMID (kHz) | 44.5 against 35.6 (cannot lock) | 24.6 against 58.1 | 41.7 against 50.6 |
-| null, 3 sigma of 20 samples (%) | 0.845 | 0.917 | 0.900 |
-| pm_top / pm_bottom (deg) | 69.6 / 108.6 | 64.8 / 106.7 | 68.8 / 111.4 |
-| rails settled, top / bottom (ms) | 1.46 / 0.90 | 2.49 / 1.64 | 1.09 / 1.00 |
-| ota_start (ms) | 0.76 | 0.61 | 0.61 |
-| comp_step_off (mV) | 0.16 | 0.24 | 0.00 |
-| lock shift against duty (% per %) | -0.177 | -0.170 | -0.178 |
+| power-up: locked frequency, code, lock_cycles | 44.948 kHz, 1111, 233 | 24.514 kHz, 0000, 247 | 42.159 kHz, 1010, 263 |
+| power-up: supply current, cycle scatter | 106.9 nA, 0.10 % | 114.1 nA, 0.08 % | 111.2 nA, 0.08 % |
+| loop crossover (Hz) / margin (deg) | 418.4 / 67.7 | 187.5 / 73.7 (misses 200 Hz) | 240.0 / 76.4 |
+| bridge lock (kHz) against VCO codes 0 / 8 / 15 at VMID (kHz) | 44.29 against 13.78 / 25.18 / 34.57 | 24.23 against 25.91 / 43.05 / 56.47 | 41.52 against 23.55 / 38.12 / 49.80 |
+| null, 3 sigma of 20 samples (%) | 1.121 | 1.276 | 1.245 |
+| pm_top / pm_bottom (deg) | 88.8 / 97.6 | 86.1 / 94.9 | 87.5 / 96.7 |
+| Delta V span over 0 to 70 C / over 1.5 to 1.95 V (mV) | 2.4 / 5.7 | 4.8 / 3.9 | 3.1 / 4.5 |
+| rails settled, top / bottom (ms) | 1.16 / 1.39 | 1.49 / 1.78 | 1.15 / 1.38 |
+| ota_start (ms) | 0.90 | 0.67 | 0.62 |
+| comp_step_off (mV) | 0.08 | 0.12 | 0.00 |
+| lock shift against duty (% per %) | -0.176 | -0.168 | -0.177 |
+| VCO and phase current at code 8 (nA), OUT duty (%) | 15.9, 36.2 | 59.0, 33.1 | 28.3, 33.4 |
 
-The power-up at ff, 1.5 V of that netlist stopped on an Icarus time-reversal error at 5.75 ms, and the
-other two crossing power-ups were not run.
+Every power-up locked within the 400-cycle row. At ss with res and cap low the bridge balances above
+code 1111's frequency at VMID, so the search ends on 1111 and the loop holds VCTRL above VMID; at ff with
+res and cap high it balances below code 0000's, and the loop holds VCTRL below VMID. The loop's crossover
+at ff with res and cap high, 187.5 Hz, misses the project's 200 Hz floor (crossings in
+`signoff/pending`); its margin there is 73.7 deg and that power-up locked at cycle 247.
 
 ## Set-up
 
-The tools come with the machine: ngspice 45 with d_cosim, xschem, Icarus Verilog, Magic, netgen, KLayout,
+The tools come with the machine: ngspice 45 with d_cosim and its Verilator shim's sources, Verilator and
+g++ (the logic's d_cosim build), xschem, Icarus Verilog, Magic, netgen, KLayout,
 Yosys and OpenROAD with its flow scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT` and the
 sign-off command `signoff`, which this project needs. Only `SIGNOFF PASS` on the last
 line of `signoff run` is a sign-off; `SIGNOFF OPEN` means that every miss is listed in `signoff/pending`.
@@ -200,7 +210,8 @@ Other targets:
 | target | what it runs |
 |---|---|
 | `make netlist` | xschem netlists of the leaf schematics into `build/xschem/` |
-| `make cosim` | the start-up logic compiled for d_cosim (`build/cosim/silo_cal_cosim.vvp`) |
+| `make cosim` | the start-up logic built by Verilator for d_cosim (`build/cosim/silo_cal_cosim.so`) |
+| `make crossings`, `make crossings-tran` | each block's short bench, or the power-up, at the three crossing corners, one run at a time (table in `build/crossings/`) |
 | `make tran CORNER=ss VDD=1.5 TEMP=0` | the power-up bench; prints the frequency, the chosen code and the cycles to lock |
 | `make mc VDD=1.5` | the bridge-and-OTA null bench over 20 fixed-seed mismatch samples at ss and 0 C |
 | `make drift CORNER=tt`, `make line`, `make step CORNER=tt` | the held-code benches (drift and line also run in CI) |
@@ -214,8 +225,8 @@ Other targets:
 
 | bench | kind | what it shows |
 |---|---|---|
-| tran | deck `benches/tran.sp`, post `silo.post` | supply ramp, calibration through the logic and lock; freq_khz, code, locked, lock_cycles, idd_na, the cycle scatter, and the rails and OTA output current at the first strobe |
-| drift, line, step | command `silo.held` | calibrate once through the logic at 27 C and 1.8 V (`benches/calibrate.sp`, ended at CAL_DONE), then hold the code and run 0, 27 and 70 C, or 1.5, 1.8 and 1.95 V, or the next code up, for 150 cycles from an operating point with the rails at their targets, released from VMID after 16 cycles; Delta V at each condition, and overshoot and settling cycles for step. A run that still moves by more than 0.1 % over 20 cycles (a least-squares line through its last 60 cycles) is continued for 150 more from where it ended; if it still moves, the figure is void |
+| tran | deck `benches/tran.sp`, post `silo.post` | supply ramp, calibration through the logic and lock, ended at the 416th output edge; freq_khz, code, locked, lock_cycles, idd_na, the cycle scatter, the rails and OTA output current at the first strobe (C_FILT read from the simulated netlist), and ngspice's timepoints and CPU time |
+| drift, line, step | command `silo.held` | calibrate once through the logic at 27 C and 1.8 V (`benches/calibrate.sp`, ended at CAL_DONE; at tt one calibration and one 27 C, 1.8 V held run serve drift, line and the model bench, see CPU time), then hold the code and run 0, 27 and 70 C, or 1.5, 1.8 and 1.95 V, or the next code up, for 150 cycles from an operating point with the rails at their targets, released from VMID after 16 cycles; Delta V at each condition, and overshoot and settling cycles for step. A run that still moves by more than 0.1 % over 20 cycles (a least-squares line through its last 60 cycles) is continued for 150 more from where it ended; if it still moves, the figure is void |
 | calibrate | deck, post `silo.post calibrate` | the search alone, ended at CAL_DONE; the chosen code, used with `--samples` for the whole-circuit mismatch runs |
 | loop | command `silo.loop` | the loop's crossover and phase margin from the bridge and OTA in `.ac` (switched arm as its average resistor) and the VCO's gain from two short transients |
 | duty | deck | the bridge's balance at 35, 50 and 65 % clock duty, in percent of frequency per percent |

@@ -337,24 +337,8 @@ simulations.
   2. `delay=1u`: tt, ss and ff finished without an error, but chose codes 0111, 0011 and 1101 against
      1001, 1001 and 1101 with 1 ns. The cause of the changed decisions was not found, so the setting was
      not taken.
-  The benches keep the default. Open: listed in signoff/pending.
-- **The logic now runs as a Verilator build in d_cosim.** A Verilator build without timing has no time
-  of its own: d_cosim evaluates it on each input change of an accepted step, so a step that ngspice
-  retries cannot take it back in time. `make cosim` builds it as ngspice's vlnggen script does, from
-  rtl/silo_cal.sv and the same d_cosim shell, into build/cosim/silo_cal_cosim.so. Two things had to be
-  mended on the way:
-  1. ngspice's own shim for Verilator frees its VerilatedContext when its setup returns, while the model
-     keeps using it. The build compiles a copy of the shim that keeps the context.
-  2. Verilator starts every register at zero and evaluates only on an input change, so the outputs
-     showed the reset state at the first clock edge (50 us into the power-up at tt) rather than at once
-     as in Icarus. `--x-initial-edge` makes the first evaluation take POR_N's low level as an edge, and
-     a START input of the shell, which changes at 10 ns, brings that evaluation to the start of the run.
-
-  On a deck of the logic alone (clock, POR_N and a comparator pattern), both builds gave the same 14
-  output changes at the same times. Calibration at tt (`signoff sim signoff/silo.toml calibrate
-  --corner tt`) chose code 8 in 209 cycles with both builds, with CAL_DONE at 9.9987 ms (Icarus) and
-  9.9993 ms (Verilator), for 482 s and 342 s of CPU. At ss (1.5 V, 0 C) the Verilator build chose code 8
-  in 209 cycles (347 s).
+  The benches kept the default until the logic moved to a Verilator build (under Divider film and the
+  coupling to the logic), which has no time of its own to go back in.
 - **Power-up cycles scattered by 0.17 % rms.** On the drawn core a tt power-up at the default charge and
   current tolerances settled at cycle 240, but two late cycles fell 0.511 and 0.505 % below the mean, so
   the lock test read it as unlocked. A run of the schematic at chgtol = 1e-16 and abstol = 1e-15 gave
@@ -367,7 +351,38 @@ simulations.
   single cycles scattered by 0.10 % against 0.014 %, and the mean of the last 20 cycles read 32.522 kHz
   at the 416th edge and 32.473 kHz at the 480th, 0.15 % apart, against 0.003 % at 1e-16 and 1e-15. A run
   at chgtol = 1e-16 and abstol = 1e-14 had reached only 8.0 ms after 598 s of CPU, slower than the
-  tight run, and was stopped. The bench keeps 1e-16 and 1e-15 and raises trtol to 3 instead.
+  tight run, and was stopped. The bench keeps 1e-16 and 1e-15.
+- **A looser trtol scattered the ff power-up's locked cycles.** The logic's XSPICE devices make ngspice
+  force trtol to 1; `set xtrtol` raises it again. Power-ups of the extracted core with the Verilator logic,
+  ended at the 416th edge (`signoff sim signoff/silo.toml tran --corner C`, development copies), against
+  the tight run at trtol 1 to the 480th edge:
+
+  | trtol | tt: kHz, scatter, lock_cycles | ss | ff | CPU tt / ss / ff |
+  |---|---|---|---|---|
+  | 1, 480 edges | 32.643, 0.049 %, 239 | 26.180, 0.085 %, 266 | 42.237, 0.007 %, 258 | 1,572 / 1,410 / 1,529 s |
+  | 2, 416 edges | 32.636, 0.001 %, 240 | 26.195, 0.024 %, 253 | 42.248, 0.136 %, 253 | 1,037 / 969 / 1,006 s |
+  | 3, 416 edges | 32.633, 0.051 %, 239 | 26.192, 0.050 %, 262 | 42.221, 0.137 %, 253 | 1,026 / 933 / 1,017 s |
+
+  The locked frequencies agree within 0.06 %, but at ff single locked cycles lay up to 0.45 % (trtol 2)
+  and 0.42 % (trtol 3) off the last 20 cycles' mean, against 0.03 % at trtol 1, close to the 0.5 % window
+  that lock_cycles and locked judge. A looser trtol would loosen what the lock test sees, so the bench
+  keeps trtol 1 wherever the lock test reads, and ends at the 416th edge. The calibration bench, whose
+  only figure is the chosen code, runs at trtol 3 (codes 8, 8 and 12 at tt, ss and ff at 1.8 V and
+  27 C, as at trtol 1, in 190, 179 and 176 s against about 340 s at tt), and so does the power-up up to
+  CAL_DONE, with trtol set back to 1 for the lock (stop at CAL_DONE, `option trtol=1`, resume). On the
+  equal-pair revision that gave 32.583, 26.158 and 42.170 kHz, lock_cycles 240, 264 and 259 and 0.056,
+  0.066 and 0.010 % of scatter at tt, ss and ff, for 1,146, 1,012 and 1,098 s of CPU, of which 498,
+  446 and 474 s up to CAL_DONE (`signoff sim` of a development copy; the tight runs above are of the
+  4:5-pair revision). The crossing power-ups at trtol 1 throughout took 1,070 to 1,222 s.
+- **A looser trtol moved the held runs.** The drift bench at tt with trtol 3 in its held runs gave 32.658,
+  32.666 and 32.628 kHz at 0, 27 and 70 C (drift 0.115 %, trends up to 0.085 %) against 32.621, 32.619
+  and 32.618 kHz (0.005 %, trends up to 0.044 %) at trtol 1, for 586 s of CPU against about 1,090 s. The
+  held runs keep trtol 1.
+- **The bench's edge counter does not cost timepoints.** The power-up's first 3 ms at tt took 20,772
+  accepted and 8,136 rejected timepoints with the counter and 20,790 and 8,145 without it (78.4 and
+  79.5 s), so the digital events of the bench are not what makes the steps short. About two thirds of
+  the accepted points of a locked cycle lie within 200 ns after an output edge, where the ring, the phase
+  generator, the bridge switches and the kit buffers switch.
 
 - **The comparator bench stopped at ff with one 36 pF MIM on VCTRL.** With C_FILT doubled, its load as a
   single W = L = 133.95 um device stopped the ff run on "timestep too small" at 5.5 us on the clock node.
@@ -416,7 +431,7 @@ Moving the replica to res_high_po as drawn would take about 378 mm of resistor. 
 use a 1:B output mirror and no resistor at all: the pair balances when the
 bridge draws (B - 1) T/2, the output branch is the bridge current itself, and a change dI of the
 bridge current moves each side of the pair by only dI/(B + 1). reg_top: 6 nA tail, 4:5 lvt pair, 1:14
-lvt PMOS mirror at L = 16, 40 pF. reg_bot: 7 nA PMOS tail, 4:5 lvt pair with wells on VDD, 1:13 lvt
+lvt PMOS mirror at L = 16, 40 pF (the pair is equal now, see the last entry of this section). reg_bot: 7 nA PMOS tail, 4:5 lvt pair with wells on VDD, 1:13 lvt
 NMOS mirror at L = 8, 100 pF. The regulators draw 16.4 nA beside the bridge (reg bench, tt), against
 40.8 nA with the replica. Design notes and failures on the way:
 
@@ -457,6 +472,17 @@ NMOS mirror at L = 8, 100 pF. The regulators draw 16.4 nA beside the bridge (reg
   the rails settle in 1.28, 1.48 and 1.12 ms (top) and 1.52, 1.78 and 1.32 ms (bottom) at tt, ss and ff
   without it (rail_start, 40 pF on reg_top), inside the logic's 96 settling cycles at code 0000, and the
   isolated p-well it needed is gone too.
+- **The drift stretch missed at ff with reg_top's 4:5 pair, attempt 2 of the stretch.** With reg_top's
+  4:5 pair and 40 pF, CI of 242c1f8 gave 0.005, 0.261 and 0.314 % at tt, ss and ff against the 0.3 %
+  stretch: the pair's PTAT shift of V_TOP, added to reg_bot's, over-corrects the fall of the bridge
+  current at ff. reg_top's pair is now equal (W/L = 8/4, one unit each), as the earlier variant with
+  10 pF had shown (0.144, 0.186 and 0.209 %). With 40 pF: held drift 0.052, 0.237 and 0.298 % at tt,
+  ss and ff (`signoff sim signoff/silo.toml drift --corner C`, development copies; ff calibrates to code
+  1011, and its 0 and 70 C runs were continued), pm_top 86.7, 86.8 and 87.2 deg, Delta V span 3.4, 4.3
+  and 2.7 mV over 0 to 70 C and 4.6, 4.7 and 4.5 mV over 1.5 to 1.95 V (reg and reg_dv at tt, ss, ff).
+  The load-cap fault still leaves pm_top unmeasured at tt and ss (reg bench on a patched copy). The
+  stretch is met at ff by 0.002 %, so it is a met figure with no margin.
+
 ## Divider film and the coupling to the logic
 
 - **A res_xhigh_po divider, attempt 1 of 3.** The divider is res_high_po (8 segments of 5018 um) since
@@ -469,7 +495,7 @@ NMOS mirror at L = 8, 100 pF. The regulators draw 16.4 nA beside the bridge (reg
   does not show that the fault is gone, because the earlier faults came 7.7 to 15.6 ms into a run and
   this one ended at 4.6 ms. The divider also carries DC current, on a film whose temperature
   coefficient the simulated models drop. Open, listed as divider-film in signoff/pending.
-- **The logic as a Verilator build in d_cosim, tried and not taken yet.** A Verilator build without
+- **The logic as a Verilator build in d_cosim.** A Verilator build without
   timing has no time of its own, so a step that ngspice retries cannot take it back in time. Built as
   ngspice's vlnggen script does, it needed two mends: ngspice's own Verilator shim frees its
   VerilatedContext when its setup returns while the model keeps using it (a patched copy of the shim
@@ -479,8 +505,13 @@ NMOS mirror at L = 8, 100 pF. The regulators draw 16.4 nA beside the bridge (reg
   Icarus and 9.9993 ms with Verilator, 482 s and 342 s of CPU), and at ss (1.5 V, 0 C) code 8 in 209
   cycles. The case that stopped an ss calibration (ss, 1.8 V, 27 C, the regulators' seven res_xhigh_po
   lengths scaled by 0.99507) gave five time-reversal errors at 8.114 ms with Icarus and none with
-  Verilator, both on code 8. The power-up bench was not run with the Verilator build, so the build is not
-  in this revision and the Icarus coupling stays (solver-time-reversal in signoff/pending).
+  Verilator, both on code 8. A deck of the logic alone (clock, POR_N and a comparator pattern) gave the
+  same 14 output changes at the same times with both builds.
+
+  Taken since: the power-up, calibration and held benches run the Verilator build. Power-ups of the
+  extracted core at tt, ss and ff and at the three crossings, and calibrations at ss and ff, ran without
+  an error (runs in "A looser trtol scattered the ff power-up's locked cycles" above and in the README's Crossings), and the Icarus reset test and
+  logic bench stay as they were.
 - **The model bench's calibration at ff stopped on the Icarus shim's time reversal** with the new
   regulators, at 1.098 ms into the ramp (`.ci/run` of 4d010d3, which otherwise passed every row but
   model_match at ff; drift_stretch missed at ff at 0.314 %). The model bench no longer calibrates the
