@@ -248,26 +248,30 @@ with them are below. Figures are from the schematic.
      - blocks drift in silicon
      - The replica could not move to res_high_po as drawn (about 378 mm of resistor). Both regulators now
        have 1:B output mirrors, so each pair balances near the bridge's own current and no replica, bleeder
-       or feed-forward is needed. No resistor that carries DC current is res_xhigh_po.
+       or feed-forward is needed. No resistor that carries DC current is res_xhigh_po. reg_top's pair is
+       equal, since a 4:5 pair's PTAT shift took ff to 0.314 %, over the 0.3 % stretch.
      - ``drift`` at every corner, which prints V_TOP, V_BOT and reg_top's pair share at 0, 27 and 70 C
-       (0.082, 0.101 and 0.319 %); ``reg_dv``. The held run at tt with the filters' res_xhigh_po scaled by
-       the card's coefficients gave 0.031 % (README, Results). ff misses the stretch (resistor-films in
-       ``signoff/pending``).
+       (README, Results, from CI); ``reg_dv``. The held run at tt with the filters' res_xhigh_po scaled by
+       the card's coefficients (``make xhigh-scaled``) is recorded beside the unscaled figure in the
+       README.
    * - 31
      - reg, reg_dv and rail_start load the regulators with the retired bridge (xhigh divider, six-segment
        R_REF, no C_IN or input filters).
      - degrades pm_top, pm_bottom, drift
      - The benches instantiate silo_bridge with its switches open and a res_high_po arm of 1/(f C_SW) from
        REF to V_BOT, as the loop bench does.
-     - ``reg`` at every corner (pm_top 87.1 to 87.7 deg, pm_bottom 95.6 to 96.0 deg), ``reg_dv`` and
-       ``rail_start`` at tt, ss and ff.
+     - ``reg`` at every corner (pm_top and pm_bottom rows), ``reg_dv`` and ``rail_start`` at tt, ss and
+       ff, and at the crossings (README, Crossings).
    * - 32
      - The crossings were run on the netlist before the drawn core and the wider VCO range. At ff with
        res and cap high the loop crosses over at 187.5 Hz, and at ss with res and cap low the bridge locks
        at 44.3 kHz against 34.6 kHz for code 1111 at VMID.
      - degrades locked at the crossings
-     - Not rerun on this revision.
-     - README, Crossings. Listed as crossings in ``signoff/pending``.
+     - Rerun on this revision (``make crossings``, and the power-up at each crossing): every power-up
+       locks, at ss with res and cap low on code 1111 with VCTRL above VMID (44.95 kHz, 233 cycles), and
+       at ff with res and cap high on code 0000 with VCTRL below VMID (24.51 kHz, 247 cycles). The
+       crossover at ff with res and cap high, 187.5 Hz, still misses the 200 Hz floor.
+     - README, Crossings. The crossover miss is listed as crossings in ``signoff/pending``.
    * - 33
      - The divider is res_high_po, not the specification's res_xhigh_po, at about 34,000 um2 against about
        5,000 um2, and no list named the departure.
@@ -279,18 +283,23 @@ with them are below. Figures are from the schematic.
      - A clean-clone CI pass costs 215 CPU-minutes and fails on a loaded machine, and the drift and line
        benches start their three held runs side by side.
      - blocks every addition
-     - Held runs now go one after another. The power-up's settings by convergence run, a shorter
-       power-up and cheaper held benches are not done yet.
-     - The CI pass's CPU in the README. Listed as ci-cost in ``signoff/pending``.
+     - Held runs go one after another. The power-up ends at its 416th edge and runs at trtol 3 up to
+       CAL_DONE and 1 for the lock, chosen by convergence runs against the tight run (looser settings
+       scattered the ff lock by 0.14 %); the calibration runs at trtol 3; at tt one calibration and one
+       27 C, 1.8 V held run serve drift, line and model (``silo.run.shared_simulate``); the logic is a
+       Verilator build.
+     - The CI pass's CPU and wall time, and each whole-circuit bench's CPU a corner, in the README
+       (CPU time).
    * - 37
      - strobe_ota_na reads C_FILT at 17.94 pF against 36 pF drawn, core_null's description says 50 %
        phases while its deck runs PH1 for 64 %, the model sweep draws its plots with a canvas of its own,
        and the benches borrow the deck-running helpers from each other.
      - minor
      - core_null's description corrected, the sweep plots drawn with matplotlib, and the deck-running and
-       log-reading helpers moved into ``silo/run.py``. ``silo.run.filter_farad`` reads C_FILT from a
-       netlist, but ``silo.post`` does not use it yet.
-     - ``tests/test_run.py``; ``loop`` at tt after the move. strobe-filter in ``signoff/pending``.
+       log-reading helpers moved into ``silo/run.py``. ``silo.post`` reads C_FILT from the simulated
+       netlist (``silo.run.filter_farad``), so strobe_ota_na reads -0.70 nA at tt where it read -0.35.
+     - ``tests/test_run.py``, ``test_strobe_current_uses_the_netlists_filter``; ``loop`` at tt after the
+       move; the power-ups of this revision.
    * - 38
      - The leaf schematics hold no wire and their texts overlap, and no leaf has a symbol.
      - degrades the design document

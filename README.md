@@ -45,7 +45,7 @@ in `spice/`. The start-up logic `rtl/silo_cal.sv` runs inside ngspice through d_
 |---|---|---|
 | silo_bridge | divider of 8 res_high_po segments (5 MOhm each, where the specification names res_xhigh_po: the kit's xhigh body reached a false solution of kilovolts in held runs, and the divider costs about 34,000 um2 on this film against about 5,000 um2, listed as divider-film in `signoff/pending`), R_REF of 18 res_high_po segments and one res_generic_po (18.2 MOhm), C_SW of 2 pF with its two switches, C_IN of 10 pF and matched 20 MOhm, 2 pF filters on both OTA inputs | VTOP VBOT INP INN PH1 PH1B PH2 PH2B VSS |
 | silo_ota | subthreshold folded cascode, nfet_01v8_lvt pair of 6 units against 2, folding sources of two W = 20 um units each with a start-up pull-down on their bias, C_FILT of 36 pF, precharge switch | VDD VSS INP INN OUT IBIAS PRECHARGE VMID |
-| silo_reg_top | NMOS-input OTA follower (6 nA tail, 4:5 lvt pair) with a 1:14 PMOS output mirror, so the pair balances near the bridge's own current and no feed-forward or replica is needed, 40 pF output capacitor | VDD VSS VREF OUT IBIAS |
+| silo_reg_top | NMOS-input OTA follower (6 nA tail, equal lvt pair) with a 1:14 PMOS output mirror, so the pair balances near the bridge's own current and no feed-forward or replica is needed, 40 pF output capacitor | VDD VSS VREF OUT IBIAS |
 | silo_reg_bot | PMOS-input OTA follower (7 nA tail, 4:5 lvt pair with its wells on VDD) with a 1:13 NMOS output mirror, 100 pF output capacitor | VDD VSS VREF OUT IBIAS |
 | silo_vco | pair referenced to VMID steering four 0.5 nA units against a fixed one, so the ring runs from a third to five thirds of its VMID current; 4-bit shifter of 8 to 23 units, three-stage ring starved on its pull-up, tapered edge restorer | VDD VSS VCTRL VMID C0 C1 C2 C3 IBIAS OUT |
 | silo_phase | non-overlapping two-phase generator with complements, current-limited by res_high_po | VDD VSS CLK PH1 PH1B PH2 PH2B |
@@ -134,12 +134,14 @@ held drift run at tt of that version outside CI, with the length of the two rema
 bodies (the input filters, which carry no DC current) scaled per temperature by the kit card's tc1 and
 tc2, gave 32.623, 32.613 and 32.616 kHz at 0, 27 and 70 C, a drift of 0.031 % against 0.082 % unscaled.
 
-With the replica regulators of the previous revision the same benches gave 0.081, 0.178 and 0.194 %, but
+With the replica regulators of an earlier revision the same benches gave 0.081, 0.178 and 0.194 %, but
 the replica and a bleeder were res_xhigh_po, and with the kit card's coefficient applied the tt run
-drifted -0.78 % at 70 C. The 4:5 pairs put each rail about 7 mV inside its reference (V_TOP 1.092 V,
-V_BOT 0.312 V at tt), a PTAT shift that offsets the fall of the bridge current with temperature, so
-Delta V is 780 mV rather than 800 mV. reg_dv gives a Delta V span of 2.9, 3.8 and 2.2 mV over 0 to 70 C
-and 5.2, 5.3 and 5.1 mV over 1.5 to 1.95 V at tt, ss and ff, against 5 and 6 mV (`signoff sim`).
+drifted -0.78 % at 70 C. reg_bot's 4:5 pair puts V_BOT about 12 mV above its reference (0.312 V at tt), a
+PTAT shift that halves Delta V's rise as the bridge current falls with temperature; reg_top's pair is
+equal (V_TOP 1.098 V at tt), because with a 4:5 pair there too the drift at ff was 0.314 %. Delta V is
+786 mV at tt. reg_dv gives a Delta V span of 3.4, 4.3 and 2.7 mV over 0 to 70 C and 4.6, 4.7 and 4.5 mV
+over 1.5 to 1.95 V at tt, ss and ff, against 5 and 6 mV (`signoff sim signoff/silo.toml reg_dv --corner
+C` on this revision).
 
 | held run at tt, 27 C (kHz) | 1.5 V | 1.8 V | 1.95 V | line |
 |---|---|---|---|---|
