@@ -250,10 +250,10 @@ with them are below. Figures are from the schematic.
        have 1:B output mirrors, so each pair balances near the bridge's own current and no replica, bleeder
        or feed-forward is needed. No resistor that carries DC current is res_xhigh_po. reg_top's pair is
        equal, since a 4:5 pair's PTAT shift took ff to 0.314 %, over the 0.3 % stretch.
-     - ``drift`` at every corner, which prints V_TOP, V_BOT and reg_top's pair share at 0, 27 and 70 C
-       (README, Results, from CI); ``reg_dv``. The held run at tt with the filters' res_xhigh_po scaled by
-       the card's coefficients (``make xhigh-scaled``) is recorded beside the unscaled figure in the
-       README.
+     - ``drift`` at every corner, which prints V_TOP, V_BOT and reg_top's pair share at 0, 27 and 70 C:
+       0.052, 0.237 and 0.298 % at tt, ss and ff in the CI run of dae8846 (README, Results); ``reg_dv``.
+       The held run at tt with the filters' res_xhigh_po scaled by the card's coefficients (``make
+       xhigh-scaled``) gave 0.094 % against 0.052 % unscaled, recorded in the README.
    * - 31
      - reg, reg_dv and rail_start load the regulators with the retired bridge (xhigh divider, six-segment
        R_REF, no C_IN or input filters).
@@ -288,8 +288,9 @@ with them are below. Figures are from the schematic.
        scattered the ff lock by 0.14 %); the calibration runs at trtol 3; at tt one calibration and one
        27 C, 1.8 V held run serve drift, line and model (``silo.run.shared_simulate``); the logic is a
        Verilator build.
-     - The CI pass's CPU and wall time, and each whole-circuit bench's CPU a corner, in the README
-       (CPU time).
+     - The clean-clone ``.ci/run`` of dae8846 on an idle 8-core machine: 132 CPU-minutes and 23 minutes
+       13 seconds, SIGNOFF PASS on both configurations. That run's CPU and wall time, each whole-circuit
+       bench's CPU a corner and the convergence runs are in the README (CPU time).
    * - 37
      - strobe_ota_na reads C_FILT at 17.94 pF against 36 pF drawn, core_null's description says 50 %
        phases while its deck runs PH1 for 64 %, the model sweep draws its plots with a canvas of its own,

@@ -88,21 +88,21 @@ Magic's full rules and the kit's KLayout deck, an LVS match by netgen, and its o
 
 Every transistor figure below simulates the drawn core (bridge, switches and OTA) as extracted by Magic
 (capacitance only) wherever its bench holds it, and the other blocks as schematics. The figures come from
-the clean-clone `.ci/run` of 242c1f8 (`signoff run signoff/silo.toml`), unless a row says otherwise.
+the clean-clone `.ci/run` of dae8846 (`signoff run signoff/silo.toml`), unless a row says otherwise.
 What is not met or not built is listed in `signoff/pending`, which CI prints.
 
 | row | limit | figure | corner | status |
 |---|---|---|---|---|
-| locked frequency | 32.768 kHz within 3 % | 32.631 kHz | tt | met on the extracted core |
+| locked frequency | 32.768 kHz within 3 % | 32.583 kHz | tt | met on the extracted core |
 | locked | 1 | 1 / 1 / 1 | tt / ss / ff | met |
-| lock_cycles | at most 400 cycles | 240 / 255 / 258 | tt / ss / ff | met |
-| supply current while locked | at most 220 nA (stretch 130) | 104.93 nA | tt | met, stretch met |
-| drift over 0 to 70 C at 1.8 V | at most 0.75 % (stretch 0.3) | 0.005 / 0.261 / 0.314 % | tt / ss / ff | met, stretch missed at ff |
-| line sensitivity, 1.5 to 1.95 V | at most 1 %/V | 0.428 %/V | tt | met |
+| lock_cycles | at most 400 cycles | 240 / 264 / 259 | tt / ss / ff | met |
+| supply current while locked | at most 220 nA (stretch 130) | 105.19 nA | tt | met, stretch met |
+| drift over 0 to 70 C at 1.8 V | at most 0.75 % (stretch 0.3) | 0.052 / 0.237 / 0.298 % | tt / ss / ff | met, stretch met (at ff by 0.002 %) |
+| line sensitivity, 1.5 to 1.95 V | at most 1 %/V | 0.658 %/V | tt | met |
 | null imbalance, 3 sigma of 20 samples | at most 2 % | 1.121 % | ss, 1.5 V | met |
-| reg_top phase margin | at least 55 deg | 87.1 / 87.3 / 87.7 deg | tt / ss / ff | met, loaded by silo_bridge |
-| reg_bot phase margin | at least 55 deg | 95.6 / 95.6 / 96.0 deg | tt / ss / ff | met, loaded by silo_bridge |
-| model against transistors | at most 0.3 % | 0.045 / 0.047 / 0.037 % | tt / ss / ff | met (model against a held run of the transistors at the code the model's search chose) |
+| reg_top phase margin | at least 55 deg | 86.7 / 86.8 / 87.2 deg | tt / ss / ff | met, loaded by silo_bridge |
+| reg_bot phase margin | at least 55 deg | 95.6 / 95.6 / 96.1 deg | tt / ss / ff | met, loaded by silo_bridge |
+| model against transistors | at most 0.3 % | 0.032 / 0.018 / 0.071 % | tt / ss / ff | met (model against a held run of the transistors at the code the model's search chose) |
 | logic bench failures, reset unknowns | 0, 0 | 0, 0 | Icarus | met |
 | flow violations, setup / hold slack | 0, at least 0 ns | 0, 7994.6 / 0.117 ns | slow and fast Liberty, 5 % derate | met |
 | loop crossover (project row) | 200 to 420 Hz | 287.7 / 323.3 / 238.6 Hz | tt / ss / ff | met |
@@ -111,45 +111,65 @@ What is not met or not built is listed in `signoff/pending`, which CI prints.
 | VCTRL step at comparator power-down (project row) | within 1 mV | 0.22 / 0.06 / 0.15 mV | tt / ss / ff | met (schematic comparator, 36 pF load) |
 | core null (silo_core row) | 32.768 kHz within 3 % | 32.697 kHz | tt | met on the extracted core |
 
-The power-up bench picks code 1000 at every corner, as did all six fixed-seed mismatch samples of the
-calibration at tt and ff (`signoff sim signoff/silo.toml calibrate --corner C --samples 3`, outside CI), and the locked power-ups of the CI run of 242c1f8 run at 32.631, 26.184
-and 42.238 kHz at tt, ss and ff, with single cycles scattered by 0.044, 0.043 and 0.009 % rms over their
-last 100 cycles. Drawing the core lowered the tt lock by about 2.3 %, because C_SW carries 31 fF of wiring
-and its four units more perimeter than the estimate (33.254 kHz on the schematic before).
+The power-up bench picks code 1000 at every corner, and the locked power-ups of the CI run of dae8846 run
+at 32.583, 26.158 and 42.170 kHz at tt, ss and ff, with single cycles scattered by 0.056, 0.066 and
+0.010 % rms over their last 100 cycles. Under mismatch the calibration chose code 1000, 1010 and 1000 in three fixed-seed samples at tt and
+1000 in all three at ff (`signoff sim signoff/silo.toml calibrate --corner tt,ff --samples 3`, outside
+CI, on the tree of dae8846). Drawing the core lowered the tt lock by about
+2.3 % on an earlier revision, because C_SW carries 31 fF of wiring and its four units more perimeter
+than the estimate (33.254 kHz on the schematic before).
 
 The held benches calibrate once at 27 C and 1.8 V through the logic, hold the code and run each
 condition for 150 cycles, one after another, from an operating point with the rails at their targets,
-released from VMID after 16 cycles (the ff run at 70 C was continued for 150 more). No resistor that
-carries DC current is res_xhigh_po, so these figures do not rest on a temperature coefficient that the
-models drop.
+released from VMID after 16 cycles (the ff runs at 0 and 70 C still moved by 0.10 and 0.16 % over 20
+cycles and were continued for 150 more). At ff the calibration at 27 C and 1.8 V picks 1011, where the
+power-up at ff's own 1.95 V and 70 C picks 1000. No resistor that carries DC current is res_xhigh_po, so these
+figures do not rest on a temperature coefficient that the models drop.
 
-| held run (kHz), CI of 242c1f8 | code | 0 C | 27 C | 70 C | drift | Delta V at 0 / 27 / 70 C (mV) |
+| held run (kHz), CI of dae8846 | code | 0 C | 27 C | 70 C | drift | Delta V at 0 / 27 / 70 C (mV) |
 |---|---|---|---|---|---|---|
-| tt | 1000 | 32.621 | 32.619 | 32.618 | 0.005 % | 779.4 / 780.6 / 782.9 |
-| ss | 1000 | 26.147 | 26.189 | 26.120 | 0.261 % | 786.8 / 788.4 / 791.4 |
-| ff | 1100 | 42.259 | 42.308 | 42.440 | 0.314 % | 768.2 / 768.7 / 770.3 |
+| tt | 1000 | 32.606 | 32.589 | 32.578 | 0.052 % | 784.7 / 786.1 / 788.9 |
+| ss | 1000 | 26.140 | 26.140 | 26.078 | 0.237 % | 792.2 / 794.2 / 797.7 |
+| ff | 1011 | 42.215 | 42.250 | 42.376 | 0.298 % | 773.2 / 774.2 / 776.3 |
 
-Earlier runs of the same regulators with a 10 pF capacitor on reg_top gave 0.082, 0.101 and 0.319 %. A
-held drift run at tt of that version outside CI, with the length of the two remaining res_xhigh_po
-bodies (the input filters, which carry no DC current) scaled per temperature by the kit card's tc1 and
-tc2, gave 32.623, 32.613 and 32.616 kHz at 0, 27 and 70 C, a drift of 0.031 % against 0.082 % unscaled.
+The drift bench also prints each rail and the reg_top OTA's output current as a share of its tail, the
+pair's imbalance |I1 - I2| over I1 + I2, which shows how far the follower's pair sits from balance:
+
+| same runs, 0 / 27 / 70 C | V_TOP (mV) | V_BOT (mV) | reg_top OTA output, share of tail (%) |
+|---|---|---|---|
+| tt | 1097.5 / 1098.2 / 1099.7 | 312.8 / 312.1 / 310.8 | 6.54 / 5.37 / 3.33 |
+| ss | 1101.2 / 1102.2 / 1104.1 | 309.0 / 308.1 / 306.4 | 0.74 / 1.80 / 3.63 |
+| ff | 1092.0 / 1092.3 / 1093.3 | 318.7 / 318.1 / 317.0 | 16.86 / 15.51 / 13.07 |
+
+A held drift run at tt outside CI (`make xhigh-scaled`, development runs on the tree of e026c3d, the
+same circuit), with the length of the two remaining res_xhigh_po bodies (the input filters, which carry
+no DC current) scaled per temperature by the kit card's tc1 and tc2, gave 32.606, 32.588 and 32.558 kHz
+at 0, 27 and 70 C, a drift of 0.094 % against 0.052 % unscaled, for 675 s of CPU. The filters' 20 MOhm
+and 2 pF sit in front of the OTA's gates, so their coefficient moves only the filter's pole.
 
 With the replica regulators of an earlier revision the same benches gave 0.081, 0.178 and 0.194 %, but
 the replica and a bleeder were res_xhigh_po, and with the kit card's coefficient applied the tt run
 drifted -0.78 % at 70 C. reg_bot's 4:5 pair puts V_BOT about 12 mV above its reference (0.312 V at tt), a
 PTAT shift that halves Delta V's rise as the bridge current falls with temperature; reg_top's pair is
-equal (V_TOP 1.098 V at tt), because with a 4:5 pair there too the drift at ff was 0.314 %. Delta V is
-786 mV at tt. reg_dv gives a Delta V span of 3.4, 4.3 and 2.7 mV over 0 to 70 C and 4.6, 4.7 and 4.5 mV
-over 1.5 to 1.95 V at tt, ss and ff, against 5 and 6 mV (`signoff sim signoff/silo.toml reg_dv --corner
-C` on this revision).
+equal (V_TOP 1.098 V at tt), because with a 4:5 pair there too the drift at ff was 0.314 % (CI of
+242c1f8). Delta V is 786 mV at tt. reg_dv gives a Delta V span of 3.4, 4.3 and 2.7 mV over 0 to 70 C and
+4.6, 4.7 and 4.5 mV over 1.5 to 1.95 V at tt, ss and ff, against 5 and 6 mV (`signoff sim
+signoff/silo.toml reg_dv --corner C` on the tree of e026c3d).
 
 | held run at tt, 27 C (kHz) | 1.5 V | 1.8 V | 1.95 V | line |
 |---|---|---|---|---|
-| CI of 242c1f8 | 32.682 | 32.619 | 32.639 | 0.428 %/V |
+| CI of dae8846 | 32.635 | 32.589 | 32.538 | 0.658 %/V |
+| CI of 242c1f8 (reg_top 4:5 pair) | 32.682 | 32.619 | 32.639 | 0.428 %/V |
+
+The 27 C, 1.8 V held run at tt is one run that drift, line and the model bench share (see CPU time).
+The real-number model's fine sweeps at tt with the code held (`make model-sweep` on the tree of dae8846,
+`doc/model_sweep.md`, parameters from block runs at 0, 27 and 70 C and 1.5, 1.8 and 1.95 V) give a drift
+of 0.065 % and a line sensitivity of 0.396 %/V, against 0.052 % and 0.658 %/V from the held transistor
+runs above; the model_match row compares the two at 27 C and 1.8 V only.
 
 The supply current excludes the logic, which runs as a Verilator model in d_cosim. After calibration its clock keeps running,
 and OpenSTA on the routed netlist at tt, clocked at 32.768 kHz with every data input static, gives
-48.7 nW, about 27 nA (`make logic-power`), so the whole product draws about 158 nA. Its leakage is 0.6 nW
+48.7 nW, about 27 nA (`make logic-power`), so the whole product draws about 132 nA. Its leakage is 0.6 nW
 (`flow.leakage_nw`). The noise estimate (`doc/noise.md`) is recorded apart, because ngspice's devices
 are silent in transient.
 
@@ -162,9 +182,10 @@ are silent in transient.
 | VCO at VMID, codes 0 / 8 / 15, from the model bench (kHz) | 17.89 / 31.51 / 41.98 | 13.78 / 25.39 / 34.90 | 25.94 / 43.76 / 57.11 |
 | effective C_SW, from the model bench (pF) | 2.048 | 2.308 | 1.804 |
 
-The bridge, OTA and VCO-gain rows come from the loop bench of the full run (extracted core), the others
-from the model bench's block runs. The duty, comparator, rail and crossing figures of earlier revisions
-are in `doc/failures.md` and `doc/design_review.rst`; their benches were not rerun on this revision.
+The bridge, OTA and VCO-gain rows come from the loop bench of the CI run of dae8846 (extracted core), the
+others from the model bench's block runs of the same CI run. The duty, comparator, rail and crossing
+figures of earlier revisions are in `doc/failures.md` and `doc/design_review.rst`; the block benches'
+figures at the crossing corners on this revision are under Crossings.
 
 ### Crossings
 
@@ -256,42 +277,76 @@ described in `tests/cases/`.
 
 ## CPU time
 
-The power-up bench runs at chgtol = 1e-16 and abstol = 1e-15. At the default tolerances single locked
-cycles scattered by 0.17 % rms, which put two late cycles of a drawn-core power-up just outside the 0.5 %
-lock window. The convergence run of the schematic at tt against the defaults:
+The power-up bench integrates by Gear at chgtol = 1e-16 and abstol = 1e-15. At the default tolerances
+single locked cycles scattered by 0.17 % rms, which put two late cycles of a drawn-core power-up just
+outside the 0.5 % lock window; on the extracted core chgtol = 1e-15 and abstol = 1e-14 still moved the
+mean of a run's last 20 cycles by 0.15 % between the 416th and the 480th edge. The convergence run of the
+schematic at tt of an earlier revision, against the defaults:
 
-| tolerances | locked frequency | cycle scatter | lock_cycles | idd | CPU, 480 cycles |
-|---|---|---|---|---|---|
-| default, gear | 33.254 kHz | 0.168 % | 392 | 130.53 nA | 788 s (1.64 s a cycle) |
-| chgtol = 1e-16, abstol = 1e-15 | 33.276 kHz | 0.050 % | 240 | 129.46 nA | 1,512 s (3.15 s a cycle) |
+| tolerances | locked frequency | cycle scatter | lock_cycles | CPU, 480 cycles |
+|---|---|---|---|---|
+| default, gear | 33.254 kHz | 0.168 % | 392 | 788 s (1.64 s a cycle) |
+| chgtol = 1e-16, abstol = 1e-15 | 33.276 kHz | 0.050 % | 240 | 1,512 s (3.15 s a cycle) |
 
-The held benches keep the default tolerances, because their figures are 20-cycle means whose error from
-the scatter is about 0.04 %. A held run at tt, 0 C at the tight tolerances read 33.265 kHz against
-33.276 kHz (0.03 % apart), with 0.12 % scatter against 0.19 %, for 468 s against 242 s of CPU. The 1 s a
-cycle target is not met and stays in `signoff/pending`.
+The logic's XSPICE devices make ngspice hold trtol at 1 unless `xtrtol` is set. The bench runs at
+xtrtol = 3 from the ramp to CAL_DONE, where only the logic's code matters, and at 1 from CAL_DONE to the
+416th output edge, 40 cycles after a lock by cycle 375. The runs that chose this (extracted core, `signoff
+sim` of development copies of the bench, the three corners side by side; tt, ss and ff in each cell):
 
-| bench | CPU time, one corner | where measured |
+| revision and tolerances | locked frequency (kHz) | cycle scatter (%) | lock_cycles | CPU (s) |
+|---|---|---|---|---|
+| 84c2b1b, trtol 1 throughout, 480 edges | 32.643 / 26.180 / 42.237 | 0.049 / 0.085 / 0.007 | 239 / 266 / 258 | 1,572 / 1,410 / 1,529 |
+| 84c2b1b, trtol 2 throughout, 416 edges | 32.636 / 26.195 / 42.248 | 0.001 / 0.024 / 0.136 | 240 / 253 / 253 | 1,037 / 969 / 1,006 |
+| 84c2b1b, trtol 3 throughout, 416 edges | 32.633 / 26.192 / 42.221 | 0.051 / 0.050 / 0.137 | 239 / 262 / 253 | 1,026 / 933 / 1,017 |
+| e026c3d, trtol 3 to CAL_DONE, then 1, 416 edges | 32.583 / 26.158 / 42.170 | 0.056 / 0.066 / 0.010 | 240 / 264 / 259 | 1,146 / 1,012 / 1,098 |
+
+At trtol 2 and 3 the ff power-up's single locked cycles were up to 0.45 % off, against 0.03 % at trtol 1,
+too near the 0.5 % lock window. e026c3d changed the circuit from 84c2b1b (reg_top's pair made equal), so
+the last row's frequencies are not comparable with the rows above it; the CI run of dae8846, the same
+circuit and bench, gave the same figures as that row. Its power-ups, one corner each (ngspice's own
+`rusage`, 415 output cycles, 209 of them to CAL_DONE):
+
+| CI of dae8846 | tt | ss | ff |
+|---|---|---|---|
+| CPU to CAL_DONE / in all (s) | 537.5 / 1,201.8 | 463.1 / 1,028.2 | 508.3 / 1,153.7 |
+| CPU a cycle, to CAL_DONE / after it (s) | 2.57 / 3.22 | 2.22 / 2.74 | 2.43 / 3.13 |
+| timepoints accepted / rejected | 315,915 / 141,674 | 285,100 / 124,035 | 303,765 / 135,214 |
+| Newton iterations | 1,469,015 | 1,317,195 | 1,432,366 |
+
+At ss ngspice printed "Too many iterations without convergence" at the stop at CAL_DONE, after the stop
+condition had been met (tt and ff print "pause requested" there); the run resumed and reached the 416th
+edge. The 1 s a cycle target is not met and stays in `signoff/pending` (cpu-per-cycle).
+
+The held benches keep the default tolerances at trtol 1, because their figures are 20-cycle means whose
+error from the scatter is about 0.04 %; at trtol 3 the tt drift read 0.115 % against 0.005 % (a
+development run of an earlier revision, `doc/failures.md`). At tt the drift, line and model benches hold
+the same code at 27 C and 1.8 V from the same calibration, so the calibration and that held run are one
+run each (`silo.run.shared_simulate`, in `build/signoff/silo/spec/shared_runs/` of a sign-off run); the
+bench that comes second copies the files and notes where they were made.
+
+| bench, CI of dae8846 | wall time, one corner | what it runs |
 |---|---|---|
-| tran | about 25 minutes (3.2 s a cycle) | convergence run above; on a loaded machine the three corners ran past a 30-minute wall limit, so the bench allows 90 minutes |
-| drift | about 17 minutes: a 209-cycle calibration and three 150-cycle held runs at about 1.55 s a cycle, one after another | `signoff sim signoff/silo.toml drift --corner C` |
-| line | 19 minutes (1,135 s of CPU) with the held runs one after another, on the previous regulators | `signoff sim signoff/silo.toml line` |
-| model | 349, 349 and 557 s at tt, ss and ff (user plus system), with no calibration of the transistors | `time signoff sim signoff/silo.toml model --corner C`, three corners at once |
-| loop | about 70 s | `signoff sim ... loop --corner C` |
-| null | about 17 s for 20 samples | `signoff sim ... null --corner ss --samples 20 --at vdd=1.5` |
-| flow | about 1.7 minutes | `signoff sim signoff/silo.toml flow` |
-| reg, ota_start, comp, core_null, faults | a few seconds to about two minutes each | `signoff run` |
+| tran | 17 to 20 minutes (the CPU above) | one power-up |
+| drift | about 14 minutes at tt and ss, 20 at ff | a 27 C calibration (185 to 214 s) and three 150-cycle held runs (179 to 229 s each), one after another; at ff the 0 and 70 C runs were continued for 150 more cycles |
+| line | about 7 minutes beyond what it shares with drift at tt | the 1.5 and 1.95 V held runs |
+| model | 305.5 / 294.1 / 288.8 s of CPU at tt / ss / ff (block runs 100.2 / 69.9 / 75.2 s) | the block runs and the model's search, and a held run (shared at tt) |
+| loop | 43 to 45 s | `.ac` of bridge and OTA, two short VCO transients |
+| null | 1 to 2 s a sample, 20 samples | `signoff sim ... null --corner ss --samples 20 --at vdd=1.5` |
+| flow | 112 s | the stock ORFS flow |
+| reg, ota_start, comp, core_null, faults | up to about 100 s each | `signoff run` |
 
-`.ci/run` of 242c1f8 in a clean clone with an empty HOME, on an otherwise idle 8-core machine, took
-30 minutes 59 seconds and 183 CPU-minutes (181.7 user, 1.7 system) and ended SIGNOFF PASS for both
-configurations, over the 150 CPU-minutes that a 2-core machine needs (ci-cost in `signoff/pending`).
-An earlier `.ci/run` in a clean clone with an empty HOME (revision 1dc1aef, with the replica regulators) took 41 minutes 10 seconds on 8 cores, shared with a few short design runs, and
-232 CPU-minutes, and ended SIGNOFF PASS for both configurations: 19 of 19 spec items and 3 faults for
-`signoff/silo.toml`, DRC, LVS, extraction, 2 spec items and the layout fault for `signoff/silo_core.toml`.
-By this revision's 183 CPU-minutes a pass needs about 92 minutes on 2 cores. The power-up bench at its
-tight tolerances is most of it.
+The clean-clone `.ci/run` of dae8846 with an empty HOME, on an otherwise idle 8-core machine, took
+23 minutes 13 seconds and 132 CPU-minutes (7,878 s user, 53 s system, from `/usr/bin/time -v`) and ended
+SIGNOFF PASS for both configurations: 19 of 19 spec items and 3 faults for `signoff/silo.toml`, DRC, LVS,
+extraction, 2 spec items and the layout fault for `signoff/silo_core.toml`. No bench starts simulations
+side by side; signoff runs benches side by side up to the machine's cores, and the load average read 7.5
+during the run. By its 132 CPU-minutes a pass needs about 66 minutes on 2 cores. Earlier passes cost
+183 CPU-minutes and 31 minutes (242c1f8, each bench calibrating and holding on its own and the power-up at
+trtol 1 throughout) and 232 CPU-minutes and 41 minutes (1dc1aef, with the replica regulators).
 
 ## Datasheet
 
 `doc/datasheet.md` lists every row of both configurations with its corner, its figure and its source, and
 shows the drift, line and power-up curves. `make datasheet` writes it from the tables of the last
-`signoff run` (a fresh clone runs sign-off first). The committed copy comes from the CI run above.
+`signoff run` (a fresh clone runs sign-off first). The committed copy comes from the clean-clone CI run
+of dae8846.

@@ -393,6 +393,13 @@ simulations.
   into drawn units. They now take every MIM on the SW or REF net and every res_xhigh_po of silo_bridge.
   The noise bench also groups noise sources by schematic instance names, so it runs on the schematics
   (`--schematic`).
+- **A CI pass cost 215 and then 183 CPU-minutes, against 150.** The drift and line benches started their
+  three held runs side by side (16 simulations on 8 cores at times), every held bench calibrated through
+  the logic at trtol 1, and the power-up ran to its 480th edge at trtol 1 through the Icarus shim. Now the
+  held runs go one after another, the calibration runs at trtol 3, one calibration and one 27 C, 1.8 V
+  held run at tt serve drift, line and model, the power-up ends at its 416th edge with trtol 3 up to
+  CAL_DONE, and the logic is a Verilator build. The clean-clone `.ci/run` of dae8846 took 132
+  CPU-minutes and 23 minutes 13 seconds on an idle 8-core machine.
 
 ## Power-up bench attempts
 
@@ -481,7 +488,8 @@ NMOS mirror at L = 8, 100 pF. The regulators draw 16.4 nA beside the bridge (reg
   1011, and its 0 and 70 C runs were continued), pm_top 86.7, 86.8 and 87.2 deg, Delta V span 3.4, 4.3
   and 2.7 mV over 0 to 70 C and 4.6, 4.7 and 4.5 mV over 1.5 to 1.95 V (reg and reg_dv at tt, ss, ff).
   The load-cap fault still leaves pm_top unmeasured at tt and ss (reg bench on a patched copy). The
-  stretch is met at ff by 0.002 %, so it is a met figure with no margin.
+  stretch is met at ff by 0.002 %, so it is a met figure with no margin. The clean-clone CI run of
+  dae8846 gave the same three figures.
 
 ## Divider film and the coupling to the logic
 
