@@ -303,15 +303,21 @@ sim` of development copies of the bench, the three corners side by side; tt, ss 
 At trtol 2 and 3 the ff power-up's single locked cycles were up to 0.45 % off, against 0.03 % at trtol 1,
 too near the 0.5 % lock window. e026c3d changed the circuit from 84c2b1b (reg_top's pair made equal), so
 the last row's frequencies are not comparable with the rows above it; the CI run of dae8846, the same
-circuit and bench, gave the same figures as that row. Its power-ups, one corner each (ngspice's own
-`rusage`, 415 output cycles, 209 of them to CAL_DONE):
+circuit and bench, gave the same figures as that row, and so did the CI run of b36e043. Their power-ups,
+one corner each (ngspice's own `rusage`, 415 output cycles, 209 of them to CAL_DONE):
 
-| CI of dae8846 | tt | ss | ff |
+| power-up | tt | ss | ff |
 |---|---|---|---|
-| CPU to CAL_DONE / in all (s) | 537.5 / 1,201.8 | 463.1 / 1,028.2 | 508.3 / 1,153.7 |
-| CPU a cycle, to CAL_DONE / after it (s) | 2.57 / 3.22 | 2.22 / 2.74 | 2.43 / 3.13 |
-| timepoints accepted / rejected | 315,915 / 141,674 | 285,100 / 124,035 | 303,765 / 135,214 |
-| Newton iterations | 1,469,015 | 1,317,195 | 1,432,366 |
+| CPU to CAL_DONE / in all (s), CI of b36e043 | 351.4 / 787.3 | 333.1 / 743.3 | 368.0 / 794.6 |
+| CPU a cycle, to CAL_DONE / after it (s), CI of b36e043 | 1.68 / 2.12 | 1.59 / 1.99 | 1.76 / 2.07 |
+| CPU to CAL_DONE / in all (s), CI of dae8846 | 537.5 / 1,201.8 | 463.1 / 1,028.2 | 508.3 / 1,153.7 |
+| CPU a cycle, to CAL_DONE / after it (s), CI of dae8846 | 2.57 / 3.22 | 2.22 / 2.74 | 2.43 / 3.13 |
+| timepoints accepted / rejected, both runs | 315,915 / 141,674 | 285,100 / 124,035 | 303,765 / 135,214 |
+| Newton iterations, both runs | 1,469,015 | 1,317,195 | 1,432,366 |
+
+The two runs took the same timepoints and iterations, and the run of dae8846 (in an earlier session on
+this machine) took 1.4 to 1.5 times the CPU of the run of b36e043. The CPU that a timepoint costs depends
+on the host's state, so the slower run is the one that the 150 CPU-minutes are judged by.
 
 At ss ngspice printed "Too many iterations without convergence" at the stop at CAL_DONE, after the stop
 condition had been met (tt and ff print "pause requested" there); the run resumed and reached the 416th
@@ -324,12 +330,12 @@ the same code at 27 C and 1.8 V from the same calibration, so the calibration an
 run each (`silo.run.shared_simulate`, in `build/signoff/silo/spec/shared_runs/` of a sign-off run); the
 bench that comes second copies the files and notes where they were made.
 
-| bench, CI of dae8846 | wall time, one corner | what it runs |
+| bench, CI of dae8846 (the slower run) | wall time, one corner | what it runs |
 |---|---|---|
 | tran | 17 to 20 minutes (the CPU above) | one power-up |
 | drift | about 14 minutes at tt and ss, 20 at ff | a 27 C calibration (185 to 214 s) and three 150-cycle held runs (179 to 229 s each), one after another; at ff the 0 and 70 C runs were continued for 150 more cycles |
 | line | about 7 minutes beyond what it shares with drift at tt | the 1.5 and 1.95 V held runs |
-| model | 305.5 / 294.1 / 288.8 s of CPU at tt / ss / ff (block runs 100.2 / 69.9 / 75.2 s) | the block runs and the model's search, and a held run (shared at tt) |
+| model | 305.5 / 294.1 / 288.8 s of CPU at tt / ss / ff (block runs 100.2 / 69.9 / 75.2 s; 197.1 / 197.0 / 193.7 s in the CI of b36e043) | the block runs and the model's search, and a held run (shared at tt) |
 | loop | 43 to 45 s | `.ac` of bridge and OTA, two short VCO transients |
 | null | 1 to 2 s a sample, 20 samples | `signoff sim ... null --corner ss --samples 20 --at vdd=1.5` |
 | flow | 112 s | the stock ORFS flow |
@@ -338,9 +344,12 @@ bench that comes second copies the files and notes where they were made.
 The clean-clone `.ci/run` of dae8846 with an empty HOME, on an otherwise idle 8-core machine, took
 23 minutes 13 seconds and 132 CPU-minutes (7,878 s user, 53 s system, from `/usr/bin/time -v`) and ended
 SIGNOFF PASS for both configurations: 19 of 19 spec items and 3 faults for `signoff/silo.toml`, DRC, LVS,
-extraction, 2 spec items and the layout fault for `signoff/silo_core.toml`. No bench starts simulations
-side by side; signoff runs benches side by side up to the machine's cores, and the load average read 7.5
-during the run. By its 132 CPU-minutes a pass needs about 66 minutes on 2 cores. Earlier passes cost
+extraction, 2 spec items and the layout fault for `signoff/silo_core.toml`. The same run of b36e043 (the
+same circuit and benches; the commit changed documents and the datasheet's script) took 15 minutes
+52 seconds and 91 CPU-minutes (5,392 s user, 45 s system), ended SIGNOFF PASS for both configurations,
+and gave every row's figure as the run of dae8846 did. No bench starts simulations side by side; signoff
+runs benches side by side up to the machine's cores, and the load average read 7.5 during both runs. By
+the slower run's 132 CPU-minutes a pass needs about 66 minutes on 2 cores. Earlier passes cost
 183 CPU-minutes and 31 minutes (242c1f8, each bench calibrating and holding on its own and the power-up at
 trtol 1 throughout) and 232 CPU-minutes and 41 minutes (1dc1aef, with the replica regulators).
 

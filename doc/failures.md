@@ -399,7 +399,9 @@ simulations.
   held runs go one after another, the calibration runs at trtol 3, one calibration and one 27 C, 1.8 V
   held run at tt serve drift, line and model, the power-up ends at its 416th edge with trtol 3 up to
   CAL_DONE, and the logic is a Verilator build. The clean-clone `.ci/run` of dae8846 took 132
-  CPU-minutes and 23 minutes 13 seconds on an idle 8-core machine.
+  CPU-minutes and 23 minutes 13 seconds on an idle 8-core machine, and that of b36e043, with the same
+  circuit, benches, timepoints and figures, 91 CPU-minutes and 15 minutes 52 seconds: the CPU a timepoint
+  costs moved by 1.4 to 1.5 times with the host's state, so the margin to 150 is judged by the slower run.
 
 ## Power-up bench attempts
 
