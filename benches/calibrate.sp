@@ -24,6 +24,8 @@ set xtrtol=3
 save v(clk_out) v(cal_done) v(c3) v(c2) v(c1) v(c0) v(done_late)
 stop when v(done_late) > 0.5
 tran 10n 40m 0 1u
+* CPU time of the run, which the held benches print per output cycle.
+rusage time
 wrdata calibrate.txt v(clk_out) v(cal_done) v(c3) v(c2) v(c1) v(c0)
 .endc
 .end

@@ -50,6 +50,8 @@ save v(clk_out) v(xsilo.vtop) v(xsilo.vbot) v(xsilo.vctrl) v(xsilo.xcore.xbridge
 + @m.xsilo.xreg_top.xm1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xsilo.xreg_top.xm2.msky130_fd_pr__nfet_01v8_lvt[id]
 stop when v(run_end) > 0.5
 tran 10n 20m 0 1u
+* CPU time of the run, which the bench prints per output cycle.
+rusage time
 wrdata held.txt v(clk_out) v(xsilo.vtop) v(xsilo.vbot) v(xsilo.vctrl) v(xsilo.xcore.xbridge.ref) v(xsilo.xcore.inp) v(xsilo.xcore.inn)
 + @m.xsilo.xreg_top.xm1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xsilo.xreg_top.xm2.msky130_fd_pr__nfet_01v8_lvt[id]
 .endc

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from silo import measure, post
-from silo.run import BenchError, check_temperature, deck, shared_simulate
+from silo.run import BenchError, check_temperature, cpu_seconds, deck, shared_simulate
 
 HELD_COLUMNS = ["out", "vtop", "vbot", "vctrl", "ref", "inp", "inn", "top_m1", "top_m2"]  # top_m1/2: reg_top pair
 STATE_NODES = {"vctrl": "xsilo.vctrl", "ref": "xsilo.xcore.xbridge.ref", "inp": "xsilo.xcore.inp",
@@ -78,6 +78,7 @@ def settled_run(folder, name, text_for, temp, store, continue_unsettled=True):
     check_temperature(output, temp)
     figures = held_figures(folder / name / "held.txt")
     figures["first_trend_pct"] = figures["trend_pct"]
+    figures["cpu_s"] = cpu_seconds(output)
     if figures["trend_pct"] <= SETTLED_PCT or not continue_unsettled:
         return name, figures
     later = f"{name}_continued"
@@ -85,6 +86,7 @@ def settled_run(folder, name, text_for, temp, store, continue_unsettled=True):
     check_temperature(output, temp)
     continued = held_figures(folder / later / "held.txt")
     continued["first_trend_pct"] = figures["trend_pct"]
+    continued["cpu_s"] = figures["cpu_s"] + cpu_seconds(output)
     return later, continued
 
 
@@ -123,6 +125,10 @@ def main(argv):
     code, cycles = post.calibrated_code(folder / "calibration" / "calibrate.txt")
     print(f"code = {code}")
     print(f"cal_cycles = {cycles}")
+    # CPU figures are ngspice's own; a run that another bench made (shared_run.txt) cost its CPU once.
+    calibration_cpu = cpu_seconds(output)
+    print(f"cal_cpu_s = {calibration_cpu:.1f}")
+    print(f"cal_cpu_per_cycle_s = {calibration_cpu / cycles:.3f}")
 
     # HELD RUNS
     # The step bench holds the next code up, so that the loop must slew a whole code step.
@@ -152,7 +158,10 @@ def main(argv):
         print(f"trend_{label}_pct = {figures['trend_pct']:.4f}")
         if name.endswith("_continued"):
             print(f"trend_{label}_first_pct = {figures['first_trend_pct']:.4f}")
-        print(f"cycles_{label} = {300 if name.endswith('_continued') else 150}")
+        run_cycles = 300 if name.endswith("_continued") else 150
+        print(f"cycles_{label} = {run_cycles}")
+        print(f"cpu_{label}_s = {figures['cpu_s']:.1f}")
+        print(f"cpu_per_cycle_{label}_s = {figures['cpu_s'] / run_cycles:.3f}")
         if figures["trend_pct"] > SETTLED_PCT:
             unsettled.append(f"{name} moves by {figures['trend_pct']:.3f} % over 20 cycles")
         if kind == "step":

@@ -289,7 +289,7 @@ def transistors(root, folder, header, netlist, temp, vdd, code):
     name, result = held.settled_run(folder, "held", text_for, temp, held.shared_store(folder.parent))
     if result["trend_pct"] > held.SETTLED_PCT:
         raise run.BenchError(f"{name}: the frequency still moves by {result['trend_pct']:.3f} % over 20 cycles")
-    result.update(locked_frequency(result["frequencies"]), code=code)
+    result.update(locked_frequency(result["frequencies"]), code=code, cycles=300 if name.endswith("_continued") else 150)
     return result
 
 
@@ -349,6 +349,10 @@ def main():
     print(f"freq_last20_khz = {circuit['freq_hz'] * 1e-3:.5f}")
     print(f"trend_last20_pct = {circuit['trend_pct']:.4f}")
     print(f"held_dv_mv = {circuit['dv_v'] * 1e3:.3f}")
+    # ngspice's own CPU time of the held run (150 cycles, or 300 if continued); at tt it may have been
+    # made by the drift or line bench (circuit/held/shared_run.txt), and then cpu_s does not hold it.
+    print(f"held_cpu_s = {circuit['cpu_s']:.1f}")
+    print(f"held_cpu_per_cycle_s = {circuit['cpu_s'] / circuit['cycles']:.3f}")
     print(f"freq_err_pct = {error_pct(model['freq_khz'] * 1e3, circuit['lock_hz']):.4f}")
     print(f"blocks_cpu_s = {blocks_cpu:.1f}")
     print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")

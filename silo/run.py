@@ -110,6 +110,14 @@ def figure(output, name):
         raise measure.MeasureError(f"{name} = {found[-1]} is not a number") from error
 
 
+def cpu_seconds(output):
+    """The CPU time of a run, from the last "Total analysis time" that ngspice's rusage printed."""
+    found = re.findall(r"^Total analysis time \(seconds\) = (\S+)", output, re.M)
+    if not found:
+        raise measure.MeasureError("no Total analysis time in the ngspice output")
+    return float(found[-1])
+
+
 # NETLISTS
 
 def spice_number(text):

@@ -71,6 +71,13 @@ def test_figure_reads_the_last_value():
         run.figure("iarm = failed\n", "iarm")
 
 
+def test_cpu_seconds_reads_the_last_rusage():
+    output = "Total analysis time (seconds) = 351.39\nAccepted timepoints = 1\nTotal analysis time (seconds) = 787.311\n"
+    assert run.cpu_seconds(output) == pytest.approx(787.311)
+    with pytest.raises(measure.MeasureError):
+        run.cpu_seconds("doAnalyses: pause requested\n")
+
+
 def test_temperature_must_match():
     output = "Doing analysis at TEMP = 70.000000 and TNOM = 27.000000\n"
     run.check_temperature(output, 70.0)

@@ -38,8 +38,9 @@ StrongARM comparator, so that the OTA output starts near mid-range, and then pow
 
 Every analog block is a leaf xschem schematic in `xschem/`, netlisted by the Makefile. The levels
 above, `silo_core` (bridge and OTA) and `silo_top` (everything but the logic), are hand-written SPICE
-in `spice/`. The start-up logic `rtl/silo_cal.sv` runs inside ngspice through d_cosim as a Verilator build
-(`make cosim`, `build/cosim/silo_cal_cosim.so`), and reaches the analog blocks only through the kit's `sky130_fd_sc_hd__buf_1`.
+in `spice/`. The start-up logic `rtl/silo_cal.sv` runs inside ngspice through d_cosim as a Verilator
+build (`make cosim`, `build/cosim/silo_cal_cosim.so`), and reaches the analog blocks only through the
+kit's `sky130_fd_sc_hd__buf_1`.
 
 | cell | contents | ports |
 |---|---|---|
@@ -113,11 +114,11 @@ What is not met or not built is listed in `signoff/pending`, which CI prints.
 
 The power-up bench picks code 1000 at every corner, and the locked power-ups of the CI run of dae8846 run
 at 32.583, 26.158 and 42.170 kHz at tt, ss and ff, with single cycles scattered by 0.056, 0.066 and
-0.010 % rms over their last 100 cycles. Under mismatch the calibration chose code 1000, 1010 and 1000 in three fixed-seed samples at tt and
-1000 in all three at ff (`signoff sim signoff/silo.toml calibrate --corner tt,ff --samples 3`, outside
-CI, on the tree of dae8846). Drawing the core lowered the tt lock by about
-2.3 % on an earlier revision, because C_SW carries 31 fF of wiring and its four units more perimeter
-than the estimate (33.254 kHz on the schematic before).
+0.010 % rms over their last 100 cycles. Under mismatch the calibration chose code 1000, 1010 and 1000 in three
+fixed-seed samples at tt and 1000 in all three at ff (`signoff sim signoff/silo.toml calibrate --corner
+tt,ff --samples 3`, outside CI, on the tree of dae8846). Drawing the core lowered the tt lock by about
+2.3 % on an earlier revision, because C_SW carries 31 fF of wiring and its four units more perimeter than
+the estimate (33.254 kHz on the schematic before).
 
 The held benches calibrate once at 27 C and 1.8 V through the logic, hold the code and run each
 condition for 150 cycles, one after another, from an operating point with the rails at their targets,
@@ -167,11 +168,11 @@ The real-number model's fine sweeps at tt with the code held (`make model-sweep`
 of 0.065 % and a line sensitivity of 0.396 %/V, against 0.052 % and 0.658 %/V from the held transistor
 runs above; the model_match row compares the two at 27 C and 1.8 V only.
 
-The supply current excludes the logic, which runs as a Verilator model in d_cosim. After calibration its clock keeps running,
-and OpenSTA on the routed netlist at tt, clocked at 32.768 kHz with every data input static, gives
-48.7 nW, about 27 nA (`make logic-power`), so the whole product draws about 132 nA. Its leakage is 0.6 nW
-(`flow.leakage_nw`). The noise estimate (`doc/noise.md`) is recorded apart, because ngspice's devices
-are silent in transient.
+The supply current excludes the logic, which runs as a Verilator model in d_cosim. After calibration its
+clock keeps running, and OpenSTA on the routed netlist at tt, clocked at 32.768 kHz with every data input
+static, gives 48.7 nW, about 27 nA (`make logic-power`), so the whole product draws about 132 nA. Its
+leakage is 0.6 nW (`flow.leakage_nw`). The noise estimate (`doc/noise.md`) is recorded apart, because
+ngspice's devices are silent in transient.
 
 | block figure | tt | ss | ff |
 |---|---|---|---|

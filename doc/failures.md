@@ -402,6 +402,10 @@ simulations.
   CPU-minutes and 23 minutes 13 seconds on an idle 8-core machine, and that of b36e043, with the same
   circuit, benches, timepoints and figures, 91 CPU-minutes and 15 minutes 52 seconds: the CPU a timepoint
   costs moved by 1.4 to 1.5 times with the host's state, so the margin to 150 is judged by the slower run.
+- **The datasheet named a clean tree dirty.** `make datasheet` wrote its curves into `doc/` before it
+  read the tree's revision, so a datasheet made on a clean checkout named its revision "-dirty". It now
+  reads the revision first (`silo/datasheet.py`); the committed datasheet, from the CI run of dae8846,
+  names dae8846.
 
 ## Power-up bench attempts
 
@@ -437,12 +441,12 @@ Each attempt below is a run of `benches/tran.sp` on the schematics. The fifth is
 The replica of reg_top (8:1 PTAT amplifier, 4 x 12,800 um of res_xhigh_po, a 16x source) and reg_bot's
 res_xhigh_po bleeder were tuned to a resistor that has no temperature coefficient in the simulator.
 Moving the replica to res_high_po as drawn would take about 378 mm of resistor. Both regulators now
-use a 1:B output mirror and no resistor at all: the pair balances when the
-bridge draws (B - 1) T/2, the output branch is the bridge current itself, and a change dI of the
-bridge current moves each side of the pair by only dI/(B + 1). reg_top: 6 nA tail, 4:5 lvt pair, 1:14
-lvt PMOS mirror at L = 16, 40 pF (the pair is equal now, see the last entry of this section). reg_bot: 7 nA PMOS tail, 4:5 lvt pair with wells on VDD, 1:13 lvt
-NMOS mirror at L = 8, 100 pF. The regulators draw 16.4 nA beside the bridge (reg bench, tt), against
-40.8 nA with the replica. Design notes and failures on the way:
+use a 1:B output mirror and no resistor at all: the pair balances when the bridge draws (B - 1) T/2, the
+output branch is the bridge current itself, and a change dI of the bridge current moves each side of the
+pair by only dI/(B + 1). reg_top: 6 nA tail, 4:5 lvt pair, 1:14 lvt PMOS mirror at L = 16, 40 pF (the
+pair is equal now, see the last entry of this section). reg_bot: 7 nA PMOS tail, 4:5 lvt pair with wells
+on VDD, 1:13 lvt NMOS mirror at L = 8, 100 pF. The regulators draw 16.4 nA beside the bridge (reg bench,
+tt), against 40.8 nA with the replica. Design notes and failures on the way:
 
 - **The regulator benches carried a retired bridge** (a res_xhigh_po divider and a 6-segment R_REF).
   They now instantiate silo_bridge itself with its switches held open and a res_high_po arm of
@@ -520,8 +524,8 @@ NMOS mirror at L = 8, 100 pF. The regulators draw 16.4 nA beside the bridge (reg
 
   Taken since: the power-up, calibration and held benches run the Verilator build. Power-ups of the
   extracted core at tt, ss and ff and at the three crossings, and calibrations at ss and ff, ran without
-  an error (runs in "A looser trtol scattered the ff power-up's locked cycles" above and in the README's Crossings), and the Icarus reset test and
-  logic bench stay as they were.
+  an error (runs in "A looser trtol scattered the ff power-up's locked cycles" above and in the README's
+  Crossings), and the Icarus reset test and logic bench stay as they were.
 - **The model bench's calibration at ff stopped on the Icarus shim's time reversal** with the new
   regulators, at 1.098 ms into the ramp (`.ci/run` of 4d010d3, which otherwise passed every row but
   model_match at ff; drift_stretch missed at ff at 0.314 %). The model bench no longer calibrates the
