@@ -291,8 +291,10 @@ with them are below. Figures are from the schematic.
      - The clean-clone ``.ci/run`` of dae8846 on an idle 8-core machine: 132 CPU-minutes and 23 minutes
        13 seconds, SIGNOFF PASS on both configurations; that of b36e043, the same circuit and benches,
        91 CPU-minutes and 15 minutes 52 seconds, SIGNOFF PASS, the same figures and timepoints (the run
-       of dae8846 took 1.4 to 1.5 times the CPU, from the host's state). Both runs' CPU and wall time,
-       each whole-circuit bench's CPU a corner and the convergence runs are in the README (CPU time).
+       of dae8846 took 1.4 to 1.5 times the CPU, from the host's state); that of 3ae838c, which prints
+       the held runs' CPU a cycle, 85 CPU-minutes and 14 minutes 56 seconds, SIGNOFF PASS, the same
+       figures. The runs' CPU and wall time, each whole-circuit run's CPU a cycle at each corner and the
+       convergence runs are in the README (CPU time).
    * - 37
      - strobe_ota_na reads C_FILT at 17.94 pF against 36 pF drawn, core_null's description says 50 %
        phases while its deck runs PH1 for 64 %, the model sweep draws its plots with a canvas of its own,

@@ -304,55 +304,70 @@ sim` of development copies of the bench, the three corners side by side; tt, ss 
 At trtol 2 and 3 the ff power-up's single locked cycles were up to 0.45 % off, against 0.03 % at trtol 1,
 too near the 0.5 % lock window. e026c3d changed the circuit from 84c2b1b (reg_top's pair made equal), so
 the last row's frequencies are not comparable with the rows above it; the CI run of dae8846, the same
-circuit and bench, gave the same figures as that row, and so did the CI run of b36e043. Their power-ups,
-one corner each (ngspice's own `rusage`, 415 output cycles, 209 of them to CAL_DONE):
+circuit and bench, gave the same figures as that row, and so did the CI runs of b36e043 and 3ae838c.
+Their power-ups, one corner each (ngspice's own `rusage`, 415 output cycles, 209 of them to CAL_DONE):
 
 | power-up | tt | ss | ff |
 |---|---|---|---|
+| CPU to CAL_DONE / in all (s), CI of 3ae838c | 331.5 / 743.4 | 303.6 / 668.1 | 319.6 / 727.6 |
+| CPU a cycle, to CAL_DONE / after it / in all (s), CI of 3ae838c | 1.59 / 2.00 / 1.79 | 1.45 / 1.77 / 1.61 | 1.53 / 1.98 / 1.75 |
 | CPU to CAL_DONE / in all (s), CI of b36e043 | 351.4 / 787.3 | 333.1 / 743.3 | 368.0 / 794.6 |
-| CPU a cycle, to CAL_DONE / after it (s), CI of b36e043 | 1.68 / 2.12 | 1.59 / 1.99 | 1.76 / 2.07 |
 | CPU to CAL_DONE / in all (s), CI of dae8846 | 537.5 / 1,201.8 | 463.1 / 1,028.2 | 508.3 / 1,153.7 |
-| CPU a cycle, to CAL_DONE / after it (s), CI of dae8846 | 2.57 / 3.22 | 2.22 / 2.74 | 2.43 / 3.13 |
-| timepoints accepted / rejected, both runs | 315,915 / 141,674 | 285,100 / 124,035 | 303,765 / 135,214 |
-| Newton iterations, both runs | 1,469,015 | 1,317,195 | 1,432,366 |
+| CPU a cycle, to CAL_DONE / after it / in all (s), CI of dae8846 | 2.57 / 3.22 / 2.90 | 2.22 / 2.74 / 2.48 | 2.43 / 3.13 / 2.78 |
+| timepoints accepted / rejected, all three runs | 315,915 / 141,674 | 285,100 / 124,035 | 303,765 / 135,214 |
+| Newton iterations, all three runs | 1,469,015 | 1,317,195 | 1,432,366 |
 
-The two runs took the same timepoints and iterations, and the run of dae8846 (in an earlier session on
-this machine) took 1.4 to 1.5 times the CPU of the run of b36e043. The CPU that a timepoint costs depends
-on the host's state, so the slower run is the one that the 150 CPU-minutes are judged by.
+The runs took the same timepoints and iterations, and the run of dae8846 (in an earlier session on this
+machine) took 1.5 to 1.6 times the CPU of the run of 3ae838c. The CPU that a timepoint costs depends on
+the host's state, so the slowest run is the one that the 150 CPU-minutes are judged by.
 
 At ss ngspice printed "Too many iterations without convergence" at the stop at CAL_DONE, after the stop
 condition had been met (tt and ff print "pause requested" there); the run resumed and reached the 416th
-edge. The 1 s a cycle target is not met and stays in `signoff/pending` (cpu-per-cycle).
+edge. The 1 s a cycle target is not met by the power-up and stays in `signoff/pending` (cpu-per-cycle).
 
 The held benches keep the default tolerances at trtol 1, because their figures are 20-cycle means whose
 error from the scatter is about 0.04 %; at trtol 3 the tt drift read 0.115 % against 0.005 % (a
 development run of an earlier revision, `doc/failures.md`). At tt the drift, line and model benches hold
 the same code at 27 C and 1.8 V from the same calibration, so the calibration and that held run are one
 run each (`silo.run.shared_simulate`, in `build/signoff/silo/spec/shared_runs/` of a sign-off run); the
-bench that comes second copies the files and notes where they were made.
+bench that comes second copies the files and notes where they were made. Each held and calibration run
+prints ngspice's CPU time and CPU a cycle (`cal_cpu_per_cycle_s`, `cpu_per_cycle_0c_s` and so on). The
+whole-circuit runs of the CI run of 3ae838c, CPU a cycle in seconds:
 
-| bench, CI of dae8846 (the slower run) | wall time, one corner | what it runs |
+| whole-circuit run, CI of 3ae838c | tt | ss | ff |
+|---|---|---|---|
+| power-up (tran), 415 cycles | 1.79 | 1.61 | 1.75 |
+| calibration at 27 C and 1.8 V (drift; at tt also line and model), 209 cycles | 0.672 | 0.587 | 0.585 |
+| drift held runs at 0 / 27 / 70 C, 150 cycles (300 where continued) | 0.873 / 0.941 / 0.826 | 0.942 / 0.897 / 0.881 | 0.925 (300) / 0.893 / 0.850 (300) |
+| line held runs at 1.5 / 1.8 / 1.95 V, 150 cycles | 0.849 / 0.941 / 0.964 | - | - |
+| model's held run at 27 C and 1.8 V, 150 cycles | 0.941 | 0.858 | 0.877 |
+
+At tt the 27 C, 1.8 V held run (0.941 s a cycle) is one run that drift, line and model share, made by the
+model bench in this run. In this run the held runs stayed under the 1 s a cycle target; in the slower
+CI run of dae8846 they took 179 to 229 s for 150 cycles of wall time, about 1.2 to 1.5 s a cycle.
+
+| bench, CI of 3ae838c | CPU, one corner | what it runs |
 |---|---|---|
-| tran | 17 to 20 minutes (the CPU above) | one power-up |
-| drift | about 14 minutes at tt and ss, 20 at ff | a 27 C calibration (185 to 214 s) and three 150-cycle held runs (179 to 229 s each), one after another; at ff the 0 and 70 C runs were continued for 150 more cycles |
-| line | about 7 minutes beyond what it shares with drift at tt | the 1.5 and 1.95 V held runs |
-| model | 305.5 / 294.1 / 288.8 s of CPU at tt / ss / ff (block runs 100.2 / 69.9 / 75.2 s; 197.1 / 197.0 / 193.7 s in the CI of b36e043) | the block runs and the model's search, and a held run (shared at tt) |
-| loop | 43 to 45 s | `.ac` of bridge and OTA, two short VCO transients |
-| null | 1 to 2 s a sample, 20 samples | `signoff sim ... null --corner ss --samples 20 --at vdd=1.5` |
-| flow | 112 s | the stock ORFS flow |
-| reg, ota_start, comp, core_null, faults | up to about 100 s each | `signoff run` |
+| tran | 743 / 668 / 728 s at tt / ss / ff | one power-up |
+| drift | 537 / 531 / 789 s at tt / ss / ff | a 27 C calibration and three 150-cycle held runs, one after another; at ff the 0 and 70 C runs were continued for 150 more cycles |
+| line | 272 s at tt beyond what it shares with drift and model | the 1.5 and 1.95 V held runs |
+| model | 202.8 / 172.8 / 186.1 s at tt / ss / ff (block runs 61.5 / 45.4 / 54.7 s) | the block runs, the model's search and a held run (made here at tt, and shared) |
+| loop | 43 to 45 s (CI of dae8846) | `.ac` of bridge and OTA, two short VCO transients |
+| null | 1 to 2 s a sample, 20 samples (CI of dae8846) | `signoff sim ... null --corner ss --samples 20 --at vdd=1.5` |
+| flow | 112 s of wall time (CI of dae8846) | the stock ORFS flow |
+| reg, ota_start, comp, core_null, faults | up to about 100 s each (CI of dae8846) | `signoff run` |
 
-The clean-clone `.ci/run` of dae8846 with an empty HOME, on an otherwise idle 8-core machine, took
-23 minutes 13 seconds and 132 CPU-minutes (7,878 s user, 53 s system, from `/usr/bin/time -v`) and ended
+The clean-clone `.ci/run` of 3ae838c with an empty HOME, on an otherwise idle 8-core machine, took
+14 minutes 56 seconds and 85 CPU-minutes (5,049 s user, 43 s system, from `/usr/bin/time -v`) and ended
 SIGNOFF PASS for both configurations: 19 of 19 spec items and 3 faults for `signoff/silo.toml`, DRC, LVS,
-extraction, 2 spec items and the layout fault for `signoff/silo_core.toml`. The same run of b36e043 (the
-same circuit and benches; the commit changed documents and the datasheet's script) took 15 minutes
-52 seconds and 91 CPU-minutes (5,392 s user, 45 s system), ended SIGNOFF PASS for both configurations,
-and gave every row's figure as the run of dae8846 did. No bench starts simulations side by side; signoff
-runs benches side by side up to the machine's cores, and the load average read 7.5 during both runs. By
-the slower run's 132 CPU-minutes a pass needs about 66 minutes on 2 cores. Earlier passes cost
-183 CPU-minutes and 31 minutes (242c1f8, each bench calibrating and holding on its own and the power-up at
-trtol 1 throughout) and 232 CPU-minutes and 41 minutes (1dc1aef, with the replica regulators).
+extraction, 2 spec items and the layout fault for `signoff/silo_core.toml`, with every row's figure as in
+the CI run of dae8846. The same circuit and benches cost 91 CPU-minutes and 15 minutes 52 seconds in the
+CI run of b36e043, and 132 CPU-minutes and 23 minutes 13 seconds (7,878 s user, 53 s system) in that of
+dae8846. No bench starts simulations side by side; signoff runs benches side by side up to the machine's
+cores, and the load average read 7.5 during the runs of dae8846 and b36e043. By the slowest run's
+132 CPU-minutes a pass needs about 66 minutes on 2 cores. Earlier passes cost 183 CPU-minutes and
+31 minutes (242c1f8, each bench calibrating and holding on its own and the power-up at trtol 1
+throughout) and 232 CPU-minutes and 41 minutes (1dc1aef, with the replica regulators).
 
 ## Datasheet
 
