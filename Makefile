@@ -28,12 +28,14 @@ build/xschem/%.spice: xschem/%.sch
 # Cosim_setup frees the VerilatedContext on return while the model keeps using it, so the copy keeps it.
 NGSPICE_SRC := $(abspath $(dir $(shell command -v ngspice))../share/ngspice/scripts/src)
 COSIM_OBJ := build/cosim/obj
+KIT_CELLS := rtl/kit_cells.f
 COSIM_SOURCES := benches/cosim/silo_cal_cosim.sv rtl/silo_cal.sv
-VERILATOR_FLAGS := --Mdir $(COSIM_OBJ) --prefix Vlng --top-module silo_cal_cosim --x-initial-edge -Wno-fatal --CFLAGS -fpic
+VERILATOR_FLAGS := --Mdir $(COSIM_OBJ) --prefix Vlng --top-module silo_cal_cosim --x-initial-edge -Wno-fatal --CFLAGS -fpic \
+	-f $(KIT_CELLS)
 
 cosim: $(COSIM)
 
-$(COSIM): $(COSIM_SOURCES)
+$(COSIM): $(COSIM_SOURCES) $(KIT_CELLS)
 	rm -rf $(COSIM_OBJ)
 	mkdir -p $(COSIM_OBJ)
 	verilator $(VERILATOR_FLAGS) --cc $(COSIM_SOURCES) > build/cosim/verilator.log 2>&1 \
@@ -111,7 +113,7 @@ flow:
 	flow/run_flow.sh build/flow
 	python3 -m silo.flow build/flow
 
-# The logic's power once calibrated, from the routed netlist of make flow.
+# The logic's power at tt with its clock gate open and closed, from the routed netlist of make flow.
 logic-power:
 	@test -f build/flow/results/sky130hd/silo_cal/base/6_final.v || $(MAKE) flow
 	FLOW_RESULTS=build/flow/results/sky130hd/silo_cal/base sta -no_init -exit flow/clock_power.tcl

@@ -27,10 +27,23 @@ module silo_cal #(
   logic [3:0]            code_next;
   logic [1:0]            reset_sync;
   logic                  rst_n;
+  logic                  clock_enable;
+  logic                  clk_gated;
+
+  // CLOCK GATE
+  // Every register runs on the gated clock, which stops once CAL_DONE is set. POR_N clears CAL_DONE
+  // at once through the synchroniser, and the kit's latch then passes the next whole clock pulse.
+  assign clock_enable = !cal_done;
+
+  sky130_fd_sc_hd__dlclkp_1 clock_gate (
+    .CLK  (clk),
+    .GATE (clock_enable),
+    .GCLK (clk_gated)
+  );
 
   // POR_N SYNCHRONISER
   // Asserted at once and released on the second edge, so that every register leaves reset together.
-  always_ff @(posedge clk or negedge por_n) begin
+  always_ff @(posedge clk_gated or negedge por_n) begin
     if (!por_n) reset_sync <= 2'b00;
     else        reset_sync <= {reset_sync[0], 1'b1};
   end
@@ -86,7 +99,7 @@ module silo_cal #(
 
   // REGISTERS
   // Outputs are decoded from the next state and registered, so none of them glitches.
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge clk_gated or negedge rst_n) begin
     if (!rst_n) begin
       state     <= RESET;
       count     <= '0;

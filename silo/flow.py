@@ -1,4 +1,4 @@
-"""Flow bench: violations, slack and leakage read from the stock ORFS flow's reports."""
+"""Flow bench: violations, slack, leakage and clock-gated power read from the stock ORFS flow's reports."""
 
 import math
 import re
@@ -10,6 +10,7 @@ from silo.measure import MeasureError
 STAGE = Path("sky130hd") / "silo_cal" / "base"
 SIGNOFF_CORNERS = ("slow", "fast")
 POWER_CORNER = "typical"
+CLOCK_POWER_REPORT = "6_clock_power.rpt"  # written by run_flow.sh
 
 DRC_ENTRY = re.compile(r"^violation type:", re.M)
 DRC_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
@@ -93,23 +94,39 @@ def worst_slack(slacks, check, corners=SIGNOFF_CORNERS):
 
 # POWER
 
-def leakage_w(text, corner=POWER_CORNER):
-    """Total leakage at one corner from the power section of the final report."""
-    blocks = re.split(r"^Corner: ", text, flags=re.M)
-    found = [block for block in blocks[1:] if block.split(None, 1)[0] == corner]
+def power_section(text, header, name):
+    """The one report that follows the line 'HEADER: NAME'."""
+    blocks = re.split(rf"^{header}: ", text, flags=re.M)
+    found = [block for block in blocks[1:] if block.split(None, 1)[:1] == [name]]
     if len(found) != 1:
-        raise MeasureError(f"found {len(found)} power reports for corner {corner}, expected one")
-    for line in found[0].splitlines():
+        raise MeasureError(f"found {len(found)} power reports for {header.lower()} {name}, expected one")
+    return found[0]
+
+
+def power_total(section, column, what):
+    """One column of the Total row of an OpenSTA power report, in watts."""
+    for line in section.splitlines():
         fields = line.split()
         if fields and fields[0] == "Total":
             try:
-                value = float(fields[3])
+                value = float(fields[column])
             except (ValueError, IndexError) as error:
                 raise MeasureError(f"garbled power total: {line!r}") from error
             if not math.isfinite(value) or value <= 0:
-                raise MeasureError(f"leakage {fields[3]} W is not a positive number")
+                raise MeasureError(f"{what} {fields[column]} W is not a positive number")
             return value
-    raise MeasureError(f"no Total row in the power report for corner {corner}")
+    raise MeasureError(f"no Total row in the power report for {what}")
+
+
+def leakage_w(text, corner=POWER_CORNER):
+    """Total leakage at one corner from the power section of the final report."""
+    return power_total(power_section(text, "Corner", corner), 3, "leakage")
+
+
+def clock_power_w(text, case):
+    """Total power of the routed logic at tt with its clock running, from flow/clock_power.tcl, for
+    one case of the clock gate (ungated or calibrated)."""
+    return power_total(power_section(text, "Power", case), 4, f"{case} power")
 
 
 # BENCH
@@ -126,6 +143,8 @@ def main(argv):
     nets, pins = antenna_violations(route_log)
     slacks = corner_slacks(read(reports / "6_corner_slack.rpt"))
     leakage = leakage_w(read(reports / "6_finish.rpt"))
+    clock_power = read(reports / CLOCK_POWER_REPORT)
+    ungated, calibrated = (clock_power_w(clock_power, case) for case in ("ungated", "calibrated"))
 
     print(f"violations = {drc + nets}")
     print(f"drc_violations = {drc}")
@@ -137,6 +156,8 @@ def main(argv):
         for check in ("setup", "hold"):
             print(f"{check}_slack_{corner}_ns = {slacks[(corner, check)]:.3f}")
     print(f"leakage_nw = {leakage * 1e9:.4f}")
+    print(f"ungated_power_nw = {ungated * 1e9:.4f}")
+    print(f"calibrated_power_nw = {calibrated * 1e9:.4f}")
     return 0
 
 

@@ -19,6 +19,7 @@ CLOCK_LOW, CLOCK_HIGH = 0.98, 1.02  # bridge clocks about the estimated lock
 TYPICAL_DUTY_SHIFT = -0.177  # percent of lock per percent of duty, duty bench at tt
 BRIDGE_SETTLED_V = 1e-4  # INP between the bridge runs' last two windows, 0.05 % of frequency
 MODEL_SOURCES = ("rtl/silo_cal.sv", "model/silo_model.sv", "model/silo_model_run.sv")
+KIT_CELLS = "rtl/kit_cells.f"  # the clock gate from the kit's own Verilog
 CELLS_LOG = "ngspice.log"
 LOCK_CYCLES = 50  # held-run cycles in the transistors' locked frequency
 
@@ -254,7 +255,8 @@ def compile_model(root, folder):
     folder.mkdir(parents=True, exist_ok=True)
     program = folder / "silo_model.vvp"
     sources = [str(root / source) for source in MODEL_SOURCES]
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(program), *sources], capture_output=True, text=True)
+    command = ["iverilog", "-g2012", "-c", str(root / KIT_CELLS), "-o", str(program), *sources]
+    done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode != 0:
         raise measure.MeasureError(f"iverilog failed: {done.stderr.strip()}")
     return program

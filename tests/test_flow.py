@@ -73,3 +73,45 @@ def test_missing_power_corner_fails():
 def test_missing_report_fails(tmp_path):
     with pytest.raises(MeasureError, match="5_2_route.log"):
         flow.main(["flow", str(tmp_path)])
+
+
+def test_power_with_the_clock_gate_open_and_closed():
+    report = text("flow_clock_power.rpt")
+    assert flow.clock_power_w(report, "ungated") == pytest.approx(5.1847e-08)
+    assert flow.clock_power_w(report, "calibrated") == pytest.approx(1.5102e-09)
+
+
+def test_missing_calibrated_power_fails():
+    report = text("flow_clock_power.rpt").split("Power: calibrated")[0]
+    with pytest.raises(MeasureError, match="power reports for power calibrated"):
+        flow.clock_power_w(report, "calibrated")
+
+
+def test_garbled_calibrated_power_fails():
+    report = text("flow_clock_power.rpt").replace("1.5102e-09 100.0%", "-nan 100.0%")
+    with pytest.raises(MeasureError, match="calibrated power -nan"):
+        flow.clock_power_w(report, "calibrated")
+
+
+def test_calibrated_power_without_a_total_fails():
+    report = "Power: calibrated\nGroup                  Internal  Switching    Leakage      Total\n"
+    with pytest.raises(MeasureError, match="no Total row"):
+        flow.clock_power_w(report, "calibrated")
+
+
+def test_missing_power_report_fails(tmp_path, monkeypatch):
+    reads = []
+
+    def read(path):
+        reads.append(Path(path).name)
+        if Path(path).name == flow.CLOCK_POWER_REPORT:
+            raise MeasureError(f"{path}: missing")
+        return ""
+
+    monkeypatch.setattr(flow, "read", read)
+    monkeypatch.setattr(flow, "drc_violations", lambda report, log: 0)
+    monkeypatch.setattr(flow, "antenna_violations", lambda log: (0, 0))
+    monkeypatch.setattr(flow, "corner_slacks", lambda text: {})
+    monkeypatch.setattr(flow, "leakage_w", lambda text: 6e-10)
+    with pytest.raises(MeasureError, match=flow.CLOCK_POWER_REPORT):
+        flow.main(["flow", str(tmp_path)])

@@ -18,10 +18,10 @@ module reset_tb;
   function automatic void check_known(string phase);
     logic [7:0] outputs;
     outputs = {code, comp_en, comp_clk, precharge, cal_done};
-    if ((^outputs) === 1'bx) begin
+    if ((^{outputs, dut.clk_gated}) === 1'bx) begin
       unknowns++;
-      $display("%s: unknown output at %0t ns: code=%b comp_en=%b comp_clk=%b precharge=%b cal_done=%b",
-               phase, $time, code, comp_en, comp_clk, precharge, cal_done);
+      $display("%s: unknown at %0t ns: code=%b comp_en=%b comp_clk=%b precharge=%b cal_done=%b gated clock=%b",
+               phase, $time, code, comp_en, comp_clk, precharge, cal_done, dut.clk_gated);
     end
   endfunction
 

@@ -46,6 +46,18 @@ module search_tb;
     strobes = 0;
   endtask
 
+  // SLEEP
+  // Once CAL_DONE is set, any move of the gated clock, an output or a register of the logic counts.
+  bit asleep = 1'b0;
+  int sleep_changes = 0;
+  int gated_edges = 0;
+
+  always @(posedge dut.logic_core.clk_gated) gated_edges++;
+
+  always @(dut.logic_core.clk_gated, dut.logic_core.reset_sync, dut.logic_core.state, dut.logic_core.count,
+           dut.logic_core.bit_index, dut.logic_core.code, comp_en, comp_clk, precharge, cal_done)
+    if (asleep) sleep_changes++;
+
   // No output may be unknown once POR_N has been low.
   always @(negedge clk)
     if ((^{code, comp_en, comp_clk, precharge, cal_done}) === 1'bx) unknowns++;
@@ -90,10 +102,18 @@ module search_tb;
   endtask
 
   // Lock after the search: the code holds, the comparator stays off and the frequency settles
-  // with VCTRL inside the OTA's range.
+  // with VCTRL inside the OTA's range. The logic sleeps from the first input edge after CAL_DONE,
+  // by which time the gated clock has fallen.
   task automatic hold_lock(input string name, input logic [3:0] chosen, output real lock_hz);
     real first_half, second_half, last_edge;
-    repeat (LOCK_EDGES) begin
+    int  changes, gated, input_edges;
+    @(posedge clk);
+    #1;
+    changes = sleep_changes;
+    gated = gated_edges;
+    input_edges = edges;
+    asleep = 1'b1;
+    repeat (LOCK_EDGES - 1) begin
       @(posedge clk);
       #1;
       if (code !== chosen || comp_en !== 1'b0 || precharge !== 1'b0 || cal_done !== 1'b1) begin
@@ -111,6 +131,10 @@ module search_tb;
       last_edge = $realtime;
     end
     lock_hz = LAST / second_half * 1e9;
+    asleep = 1'b0;
+    check(sleep_changes == changes && gated_edges == gated,
+          $sformatf("%s: %0d gated clock edges and %0d moves of the logic over %0d input edges after CAL_DONE",
+                    name, gated_edges - gated, sleep_changes - changes, edges - input_edges));
     check(dut.vctrl > dut.ota_vmin + 0.01 && dut.vctrl < dut.ota_vmax - 0.01,
           $sformatf("%s: VCTRL at %.3f V, at the end of its range", name, dut.vctrl));
     check($abs(first_half / second_half - 1.0) * 100.0 < SETTLED_PCT,
@@ -134,7 +158,7 @@ module search_tb;
 
   initial begin
     real lock_tt, lock_ss, lock_ff, lock_hz, target, scale, low, high;
-    int  done_edges;
+    int  done_edges, gated, input_edges;
 
     if (!$value$plusargs("params=%s", folder)) folder = "benches/logic";
 
@@ -157,6 +181,26 @@ module search_tb;
     corner_case("tt", 8, lock_tt);
     corner_case("ss", 8, lock_ss);
     corner_case("ff", 8, lock_ff);
+
+    // WAKE
+    // POR_N falls while the logic sleeps at ff, inside a high clock phase. The gated clock must pass
+    // every input edge from the next one, and the new search must take exactly as long as the first.
+    check(cal_done === 1'b1 && dut.logic_core.clk_gated === 1'b0, "wake: the logic is not asleep");
+    @(posedge clk);
+    #7000 por_n = 1'b0;
+    gated = gated_edges;
+    input_edges = edges;
+    repeat (4) @(negedge clk);
+    check(gated_edges - gated == 3 && edges - input_edges == 3,
+          $sformatf("wake: %0d gated clock edges for %0d input edges under POR_N", gated_edges - gated,
+                    edges - input_edges));
+    check_reset_values("wake");
+    por_n = 1'b1;
+    search("wake", done_edges);
+    check(code == 8 && done_edges == done_expected,
+          $sformatf("wake: code %0d after %0d edges, expected 8 after %0d", code, done_edges, done_expected));
+    hold_lock("wake", code, lock_hz);
+    $display("wake: code %0d, CAL_DONE after %0d edges, locked at %.2f Hz", code, done_edges, lock_hz);
 
     // EVERY CODE
     // The bridge is moved so that the lock falls midway between two codes at VMID, and the search
@@ -249,6 +293,7 @@ module search_tb;
     release dut.comp_out;
 
     check(unknowns == 0, $sformatf("%0d output edges with an unknown output", unknowns));
+    $display("sleep_changes = %0d", sleep_changes);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $finish;

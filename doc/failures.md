@@ -220,6 +220,22 @@ simulations.
   to avoid counting it twice.
 - **Per-corner slack was not in the stock reports.** `report_worst_slack -corner` stops with STA-0562 in
   this OpenROAD, which uses `-scenes`. The hook uses `report_checks -scenes C -format slack_only`.
+- **Case analysis did not close the clock gate in the power report.** With `set_case_analysis` on the
+  gate's GATE pin, on GCLK or on the CAL_DONE register's output, both `sta` and `openroad` crashed with
+  signal 11 in Power::findActivity. With every register's output also held static, which avoids the
+  crash, report_power still gave GATE a duty of 0.5 and the gated clock half the input's rate (26.7 nW),
+  so it ignores the case value. The power analysis does honour a pin's own activity, so
+  `flow/clock_power.tcl` now holds the CAL_DONE register's output static, low for the ungated figure and
+  high for the calibrated one, and OpenSTA carries it through the gate's latch to the gated clock and
+  every register.
+- **The clock port's activity was never applied.** OpenSTA refuses `set_power_activity` on a clock port
+  (Warning 310), so the 48.7 nW of the ungated logic always came from the clock's period alone. The line
+  is gone, and the figure is unchanged on the netlist without the gate.
+- **The clock gate alone takes most of the calibrated power.** The tt Liberty gives
+  sky130_fd_sc_hd__dlclkp_1 6.3 fJ for each rising and 20.0 fJ for each falling edge on CLK, which is
+  0.87 nW at 32.768 kHz whatever GATE holds. With 0.64 nW of leakage the calibrated logic draws 1.51 nW
+  against the 1 nW row, and the ungated logic 51.85 nW (flow bench, development run on branch logic,
+  routed netlist with its SPEF). No RTL change reaches the gate's own clock pin, so the row is pending.
 
 ## Real-number model and logic bench
 
