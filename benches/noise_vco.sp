@@ -9,9 +9,10 @@ VMD vmid 0 0.75
 VC3 c3 0 {vdd}
 
 * BIAS CHAIN
-* The bench adds silo_vco_bias here: silo_vco without its ring and edge restorer, with a copy of the
-* first stage's starving device whose drain is the port SENSE. The drain is held at mid-supply, where
-* the stage's node passes during its starved edge, and HOUT turns its current into the noise output.
+* The bench adds silo_vco_bias here: silo_vco without its ring and edge restorer, with a copy of each
+* device that starves the first stage (the quiet and the control source), their drains joined at the
+* port SENSE. SENSE is held at mid-supply, where the stage's node passes during its starved edge, and
+* HOUT turns the summed current into the noise output.
 XBIAS vdd 0 vctrl vmid 0 0 0 c3 ibias sense silo_vco_bias
 VDRAIN sense 0 {vdd/2}
 HOUT nout 0 VDRAIN 1

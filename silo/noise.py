@@ -127,19 +127,34 @@ def filter_resistor(netlist):
     return f"XRPROBE rpa rpb 0 {model} {rest}"
 
 
-def vco_bias_copy(netlist):
-    """silo_vco without its ring and edge restorer, and a copy of the starving device into SENSE.
+def starving_devices(lines, nodes):
+    """Names of the devices that starve the first ring stage: every device from VDD into the starved
+    node of STARVING_DEVICE, in netlist order."""
+    if STARVING_DEVICE not in nodes:
+        raise measure.MeasureError(f"silo_vco has no {STARVING_DEVICE}")
+    starved = nodes[STARVING_DEVICE][0].upper()
+    names = [line.split()[0].upper() for line in lines]
+    return [name for name in names if len(nodes[name]) == 4
+            and nodes[name][0].upper() == starved and nodes[name][2].upper() == "VDD"]
 
-    Every node that a starving mirror of PB drives belongs to the ring or the restorer, and so does every
-    node that shares a device with one of them, except the supplies and PB.
+
+def vco_bias_copy(netlist):
+    """silo_vco without its ring and edge restorer, and a copy of each device that starves the first
+    stage, their drains joined at SENSE so that SENSE carries the sum of their currents.
+
+    Every node that a mirror of a starving gate drives belongs to the ring or the restorer, and so does
+    every node that shares a device with one of them, except the supplies and the starving gates.
     """
     lines = subckt_lines(netlist, "silo_vco")
     nodes = {line.split()[0].upper(): element_nodes(line) for line in lines}
-    if STARVING_DEVICE not in nodes:
-        raise measure.MeasureError(f"{netlist}: silo_vco has no {STARVING_DEVICE}")
-    gate = nodes[STARVING_DEVICE][1]
-    kept_nodes = {"VDD", "VSS", gate.upper()}
-    ring = {pins[0].upper() for pins in nodes.values() if len(pins) == 4 and pins[1] == gate and pins[0] != gate}
+    try:
+        starving = starving_devices(lines, nodes)
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"{netlist}: {error}") from error
+    gates = {nodes[name][1].upper() for name in starving}
+    kept_nodes = {"VDD", "VSS"} | gates
+    ring = {pins[0].upper() for pins in nodes.values()
+            if len(pins) == 4 and pins[1].upper() in gates and pins[0].upper() not in kept_nodes}
     grown = True
     while grown:
         touched = {pin.upper() for pins in nodes.values() if ring & {pin.upper() for pin in pins} for pin in pins}
@@ -149,9 +164,11 @@ def vco_bias_copy(netlist):
     if ring & ports:
         raise measure.MeasureError(f"the ring reaches the VCO's ports {sorted(ring & ports)}")
     body = [line for line in lines if not ring & {pin.upper() for pin in element_nodes(line)}]
-    starving = next(line for line in lines if line.split()[0].upper() == STARVING_DEVICE).split()
-    sense = " ".join([SENSE_DEVICE, "SENSE", *starving[2:]])
-    return "\n".join([".subckt silo_vco_bias VDD VSS VCTRL VMID C0 C1 C2 C3 IBIAS SENSE", *body, sense, ".ends"])
+    copies = []
+    for index, name in enumerate(starving, 1):
+        tokens = next(line for line in lines if line.split()[0].upper() == name).split()
+        copies.append(" ".join([f"{SENSE_DEVICE}{index}", "SENSE", *tokens[2:]]))
+    return "\n".join([".subckt silo_vco_bias VDD VSS VCTRL VMID C0 C1 C2 C3 IBIAS SENSE", *body, *copies, ".ends"])
 
 
 # SPECTRA AND STATISTICS
@@ -245,16 +262,18 @@ def main():
     gain_vco = loop.relative_gain(*frequencies, loop.VCO_STEP)
 
     # VCO BIAS CHAIN
-    text = run.deck(root, "noise_vco.sp", header, netlist, lines=[vco_bias_copy(netlist)])
+    bias = vco_bias_copy(netlist)
+    count = sum(line.startswith(SENSE_DEVICE) for line in bias.splitlines())
+    text = run.deck(root, "noise_vco.sp", header, netlist, lines=[bias])
     output = simulate(folder / "vco", text)
     starving = run.figure(output, "isense_a")
     vco_vectors = read_raw(folder / "vco" / "noise.raw")
     if vco_vectors["frequency"].shape != frequency.shape or not np.allclose(vco_vectors["frequency"], frequency):
         raise measure.MeasureError("the VCO deck's noise sweep differs from the bridge deck's")
     vco_devices = device_spectra(vco_vectors)
-    own = [path for path in vco_devices if path.startswith(f"xbias.{SENSE_DEVICE.lower()}")]
-    if len(own) != 1:
-        raise measure.MeasureError(f"found {len(own)} noise sources for the starving device, expected one")
+    own = [path for path in vco_devices if re.match(rf"xbias\.{SENSE_DEVICE.lower()}\d+$", path)]
+    if len(own) != count:
+        raise measure.MeasureError(f"found {len(own)} noise sources for the {count} starving devices")
 
     # REFERRED TO RELATIVE FREQUENCY
     # The bias chain's noise current is referred to VCTRL by its low-frequency gain, and the VCO's
@@ -265,7 +284,7 @@ def main():
     vco_shape, input_shape = loop_shaping(loop_gain)
     to_vctrl = abs(vco_vectors["onoise_spectrum"][0] / vco_vectors["inoise_spectrum"][0])
     vco_psd = (gain_vco * vco_vectors["onoise_spectrum"] / to_vctrl) ** 2
-    vco_own_psd = (gain_vco * vco_devices[own[0]] / to_vctrl) ** 2
+    vco_own_psd = gain_vco ** 2 * sum(vco_devices[path] ** 2 for path in own) / to_vctrl ** 2
     input_psd = {name: np.abs(spectrum / step) ** 2 for name, spectrum in groups.items()}
     total_input = np.abs(vectors["onoise_spectrum"] / step) ** 2
     psd = np.abs(vco_shape) ** 2 * vco_psd + np.abs(input_shape) ** 2 * total_input
@@ -294,6 +313,7 @@ def main():
     print(f"vco_own_10khz_pct = {100 * spot(frequency, vco_own_psd, 1e4) / spot(frequency, vco_psd, 1e4):.1f}")
     print(f"jitter_ns = {jitter * 1e9:.2f}")
     print(f"jitter_ppm = {relative * 1e6:.1f}")
+    print(f"period_jitter_pct = {relative * 100:.4f}")
     for label, tau in TAUS.items():
         print(f"adev_{label}_ppm = {np.sqrt(allan_variance(frequency, psd, tau)) * 1e6:.4g}")
     return 0

@@ -85,9 +85,23 @@ def test_device_in_no_group_fails():
 def test_vco_bias_copy_drops_the_ring():
     copy = noise.vco_bias_copy(CASES / "noise_vco.spice")
     names = [line.split()[0] for line in copy.splitlines()[1:-1]]
-    assert names == ["XMB1", "XMA", "XMNP", "XMPD", "XCD2", "XMSENSE"]
-    assert copy.splitlines()[-2].startswith("XMSENSE SENSE PB VDD VDD sky130_fd_pr__pfet_01v8 L=8 W=2")
+    assert names == ["XMB1", "XMA", "XMNP", "XMPD", "XCD2", "XMCPB", "XMCD", "XMSENSE1", "XMSENSE2"]
+    assert copy.splitlines()[-3].startswith("XMSENSE1 SENSE PB VDD VDD sky130_fd_pr__pfet_01v8 L=8 W=2")
+    assert copy.splitlines()[-2].startswith("XMSENSE2 SENSE CTL VDD VDD sky130_fd_pr__pfet_01v8 L=8 W=2")
     assert copy.splitlines()[0].endswith("IBIAS SENSE")
+
+
+def test_vco_bias_copy_takes_every_starving_device():
+    lines = noise.subckt_lines(CASES / "noise_vco.spice", "silo_vco")
+    nodes = {line.split()[0].upper(): noise.element_nodes(line) for line in lines}
+    assert noise.starving_devices(lines, nodes) == ["XMPS1", "XMPC1"]
+
+
+def test_vco_with_one_starving_device_copies_one(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((CASES / "noise_vco.spice").read_text().replace("XMPC1 PS1 CTL", "XMPC1 PS3 CTL"))
+    copy = noise.vco_bias_copy(netlist)
+    assert [line.split()[0] for line in copy.splitlines() if line.startswith("XMSENSE")] == ["XMSENSE1"]
 
 
 def test_vco_without_a_starving_device_fails(tmp_path):
