@@ -16,14 +16,17 @@ FILTER_PATTERN = re.compile(r"^(X\S+)\s+\S+\s+\S+\s+\S+\s+(sky130_fd_pr__res_xhi
 STARVING_DEVICE = "XMPS1"
 SENSE_DEVICE = "XMSENSE"
 
-# Noise sources of the bridge deck, by the device path that ngspice gives them.
-BRIDGE_GROUPS = (
-    ("bridge_res", re.compile(r"^xbridge\.xr[dhg]")),
-    ("filter_res", re.compile(r"^(xbridge\.xrf|rnf)")),
+# Noise sources of the bridge deck outside silo_bridge, by the device path that ngspice gives them.
+# silo_bridge's own devices are grouped by their model, because the extracted core renames them.
+OTHER_GROUPS = (
     ("arm", re.compile(r"^rsw$")),
     ("ota", re.compile(r"^xota\.")),
-    ("switches", re.compile(r"^xbridge\.xm")),
     ("bench", re.compile(r"^(r(vmid|pre)$|xrprobe\.)")),
+)
+BRIDGE_MODELS = (
+    ("filter_res", re.compile(r"res_xhigh_po", re.I)),
+    ("bridge_res", re.compile(r"res_(high|generic)_po", re.I)),
+    ("switches", re.compile(r"fet_", re.I)),
 )
 PRINTED_GROUPS = ("bridge_res", "filter_res", "arm", "ota")
 
@@ -138,6 +141,28 @@ def starving_devices(lines, nodes):
             and nodes[name][0].upper() == starved and nodes[name][2].upper() == "VDD"]
 
 
+def bridge_groups(netlist):
+    """Groups of the bridge deck's noise sources, silo_bridge's devices named one by one from their model.
+    The ideal resistors that stand in for the filter resistors' silent bodies join the filter group."""
+    members = {name: [] for name, _ in BRIDGE_MODELS}
+    for line in subckt_lines(netlist, "silo_bridge"):
+        tokens = line.split()
+        if tokens[0][0].upper() != "X":
+            continue
+        model = tokens[len(element_nodes(line)) + 1]
+        found = [name for name, pattern in BRIDGE_MODELS if pattern.search(model)]
+        if found:
+            members[found[0]].append(re.escape(tokens[0].lower()))
+    if not members["bridge_res"] or not members["filter_res"]:
+        raise measure.MeasureError(f"{netlist}: silo_bridge has no bridge or no filter resistor")
+    groups = []
+    for name, names in members.items():
+        alternatives = "|".join(names) if names else "(?!)"
+        extra = "|rnf[pn]$" if name == "filter_res" else ""
+        groups.append((name, re.compile(rf"^(xbridge\.({alternatives})(\.|$){extra})")))
+    return (*groups, *OTHER_GROUPS), members["filter_res"]
+
+
 def vco_bias_copy(netlist):
     """silo_vco without its ring and edge restorer, and a copy of each device that starves the first
     stage, their drains joined at SENSE so that SENSE carries the sum of their currents.
@@ -247,10 +272,11 @@ def main():
             and np.allclose(check, frequency) and np.allclose(vectors["frequency"], frequency)):
         raise measure.MeasureError("the bridge deck's AC and noise sweeps have different frequencies")
     devices = device_spectra(vectors)
-    if any(re.match(r"xbridge\.xrf[pn]\d*\.x0\.rbody$", path) for path in devices):
+    groups_by_model, filters = bridge_groups(netlist)
+    if any(re.match(rf"xbridge\.({'|'.join(filters)})\..*rbody$", path) for path in devices):
         raise measure.MeasureError("ngspice gives the filter resistors' body its own noise, so the added "
                                    "sources would count it twice")
-    groups = group_spectra(devices, BRIDGE_GROUPS)
+    groups = group_spectra(devices, groups_by_model)
 
     # VCO GAIN
     frequencies = []

@@ -122,3 +122,21 @@ def test_missing_filter_resistor_fails(tmp_path):
                                                                        "XRFN1 INN TAP VSS sky130_fd_pr__res_high_po_0p35"))
     with pytest.raises(MeasureError, match="found 1"):
         noise.filter_resistor(netlist)
+
+
+def test_bridge_groups_follow_the_models():
+    groups, filters = noise.bridge_groups(CASES / "noise_vco.spice")
+    patterns = dict(groups)
+    assert filters == ["xrfp1", "xrfn1"]
+    assert patterns["bridge_res"].search("xbridge.xrd1.x0.rbody")
+    assert patterns["filter_res"].search("xbridge.xrfn1.x0.rhead")
+    assert patterns["filter_res"].search("rnfp")
+    assert not patterns["bridge_res"].search("xbridge.xrd10")
+    assert not patterns["switches"].search("xbridge.xrd1")
+
+
+def test_bridge_without_filter_resistors_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((CASES / "noise_vco.spice").read_text().replace("res_xhigh_po", "res_high_po"))
+    with pytest.raises(MeasureError, match="no bridge or no filter"):
+        noise.bridge_groups(netlist)

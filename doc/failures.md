@@ -533,3 +533,36 @@ tt), against 40.8 nA with the replica. Design notes and failures on the way:
   the bench has no d_cosim device at all, and the transistors' own search is shown by the power-up bench
   at every corner. This also takes three calibrations out of a CI pass. The drift, line and power-up
   benches still run the logic through the Icarus shim (solver-time-reversal in signoff/pending).
+
+## Quiet VCO bias (review finding 35)
+
+The ring's bias chain ran at 0.6 to 1.2 nA a branch, and its shot noise gave 0.353 % rms period jitter at
+tt (noise bench on 0707dd0, schematic). The VCO now starves each stage with two parallel PMOS: MPS from
+QB, a code-weighted mirror whose nodes SH and QB carry large MOS capacitors, and MPC from CTL, the
+steering pair's diode at twice the ring's unit current. The tail (MT) sits on SH, so the control share
+follows the code. Every figure below is from a development run on branch vco, schematic, at tt unless a
+corner is named.
+
+- **The first cut was quieter but not quiet enough (0.173 %).** SHIN of 16 units put 0.5 nA into SH at
+  code 1000, the tail had 8 units (4 nA) and CTL had no capacitor. The starving current rose to 1.69 nA,
+  but at 10 kHz the starving devices gave only 37 % of the noise power against 21.5 % for the tail, 27.5 %
+  for the pair and 11 % for the CTL diode. CTL's pole sat above 50 kHz, where the old chain rolled off at
+  5.0 to 6.3 kHz, so the control path passed its noise unfiltered. The ring ran at 43.4 kHz at code 1000,
+  with krel 8.5 /V and idd_na 37.7.
+- **Seven tail units and a larger ring load alone did not help (0.178 %).** krel fell to 8.2 /V and
+  idd_na to 29.2 at 28.4 kHz.
+- **A MOS capacitor on CTL brought the control path back to the old roll-off (0.130 %).** MCCTL (W/L =
+  10/14) puts CTL's pole at 4 to 5 kHz, which cuts the control path's share at 10 kHz to about 17 %. The
+  loop bench models the VCO as a gain, so this pole is placed no lower than the old chain's.
+- **A six-unit tail narrowed the control range and left the ring unsettled.** With SHIN at 12 units (SH
+  0.67 nA), MT at 6 and MCCTL at 9/14, krel was 7.0 /V, but the ring ran at 0.482 of its code 1000
+  frequency at VCTRL = 0.45 V, narrower than the 0.46 before, and the noise bench stopped because the
+  period moved by 0.07 % over the last 10 of its 25 cycles (limit 0.05 %). Seven units are kept.
+- **Target met with 12 SHIN units, 7 tail units and W = 5.1 um ring loads.** The starving current is
+  2.05 nA a stage (0.67 nA quiet, 1.38 nA control), and the starving devices give 67 % of the VCO's
+  noise at 10 kHz. Period jitter is 0.111, 0.111 and 0.133 % at tt, ss and ff. The loop crosses over at
+  308.9, 317.6 and 290.4 Hz with 70.4, 65.6 and 75.0 deg. idd_na (silo_vco and silo_phase with the 3 nA
+  bias) is 33.9 at tt against 27.4 before. The ring's corner spread is narrower than before, because the
+  MOS loads invert earlier where Vt is low: code 1000 runs at 31.6, 27.7 and 37.5 kHz at tt, ss and ff
+  against 31.1, 25.4 and 43.8 kHz. Parallel units are single mult = m = N instances (61 devices against
+  99), so the ff power-up of "Merged shifter units broke the ff power-up" must be run again.
