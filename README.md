@@ -48,7 +48,7 @@ kit's `sky130_fd_sc_hd__buf_1`.
 | silo_ota | subthreshold folded cascode, nfet_01v8_lvt pair of 6 units against 2, folding sources of two W = 20 um units each with a start-up pull-down on their bias, C_FILT of 36 pF, precharge switch | VDD VSS INP INN OUT IBIAS PRECHARGE VMID |
 | silo_reg_top | NMOS-input OTA follower (6 nA tail, equal lvt pair) with a 1:14 PMOS output mirror, so the pair balances near the bridge's own current and no feed-forward or replica is needed, 40 pF output capacitor | VDD VSS VREF OUT IBIAS |
 | silo_reg_bot | PMOS-input OTA follower (7 nA tail, 4:5 lvt pair with its wells on VDD) with a 1:13 NMOS output mirror, 100 pF output capacitor | VDD VSS VREF OUT IBIAS |
-| silo_vco | pair referenced to VMID steering four 0.5 nA units against a fixed one, so the ring runs from a third to five thirds of its VMID current; 4-bit shifter of 8 to 23 units, three-stage ring starved on its pull-up, tapered edge restorer | VDD VSS VCTRL VMID C0 C1 C2 C3 IBIAS OUT |
+| silo_vco | 4-bit shifter of 8 to 23 units into a filtered reference (SH), which sets a quiet mirror (QB) and the tail of a pair referenced to VMID; each stage of the three-stage ring is starved on its pull-up by a quiet source from QB and a control source from the pair's diode at half its current, so the ring runs from about 0.44 to 1.6 times its VMID frequency; tapered edge restorer | VDD VSS VCTRL VMID C0 C1 C2 C3 IBIAS OUT |
 | silo_phase | non-overlapping two-phase generator with complements, current-limited by res_high_po | VDD VSS CLK PH1 PH1B PH2 PH2B |
 | silo_comp | preamplifier on VDD with its tail and drains switched off by EN and loads of twenty L = 20 um units, StrongARM latch and SR latch behind a PMOS header, output held low when off | VDD VSS EN CLK INP INN OUT IBIAS |
 | silo_cal | successive-approximation start-up logic | clk por_n comp_out code[3:0] comp_en comp_clk precharge cal_done |

@@ -1,6 +1,6 @@
 # Noise estimate
 
-SILO's output is a clocked, switched circuit, and ngspice has no periodic steady-state or periodic noise analysis. Its devices are also silent in transient, so no bench of the whole circuit shows jitter. The figures below are therefore an estimate built from `.noise` of the blocks at the locked operating point and a linear model of the loop. They are not a measurement, and no row of the specification reads them.
+SILO's output is a clocked, switched circuit, and ngspice has no periodic steady-state or periodic noise analysis. Its devices are also silent in transient, so no bench of the whole circuit shows jitter. The figures below are therefore an estimate built from `.noise` of the blocks at the locked operating point and a linear model of the loop. They are not a measurement. The project's period_jitter row holds the period jitter under 0.15 % rms at every corner, so that a silicon oscillator keeps its single cycles well inside the 0.5 % window of the lock test.
 
 ## Method
 
@@ -8,7 +8,7 @@ The noise bench (`signoff sim signoff/silo.toml noise --corner C --schematic`, o
 
 - `benches/noise_bridge.sp` finds the lock as the loop bench does (the switched arm replaced by its average resistor and bisected until the OTA sources no current at VMID). It then takes the OTA's output current per unit of relative frequency, the admittance of VCTRL, and `.noise` of the bridge and OTA with the OTA output held at VMID. ngspice reports each device's share of the output noise current.
 - `benches/loop_vco.sp` gives the VCO's relative gain at code 1000 from two short transients at VMID ± 5 mV, as in the loop bench.
-- `benches/noise_vco.sp` runs `.noise` on a copy of silo_vco's bias chain (pair, shifter, mirrors) that ends in a copy of the first ring stage's starving transistor, whose drain is held at mid-supply. Its noise current is referred to VCTRL through the chain's low-frequency gain.
+- `benches/noise_vco.sp` runs `.noise` on a copy of silo_vco's bias chain (shifter, filtered mirrors, pair) that ends in copies of every device that starves the first ring stage, the quiet source MPS1 and the control source MPC1, with their drains joined and held at mid-supply. Their summed noise current is referred to VCTRL through the chain's low-frequency gain.
 
 The loop gain L(f) follows from the same AC data as in the loop bench. In the closed loop the VCO's own noise reaches the output through 1/(1 + L), and the noise of the bridge and OTA through L/(1 + L), so the spectrum of relative frequency is
 
@@ -23,30 +23,30 @@ The Allan variance is 2∫ S_y(f) sin⁴(πfτ)/(πfτ)² df, integrated from 1 
 - The body of res_xhigh_po is a behavioural resistor, which ngspice leaves silent. The two 20 MΩ input filter resistors get their thermal noise from an ideal resistor of their measured value, whose conductance a controlled source cancels. The bench fails if ngspice ever gives the body its own noise, to avoid counting it twice.
 - The rails, VMID and the bench's bias currents are ideal and noiseless. The regulators' noise is left out. It moves both arms of the bridge together, and ΔV reaches the frequency only with a weight of about 0.16.
 - The VCO's frequency follows the starving current. The bias chain's noise is turned into frequency through the measured VCO gain, not the chain's own gain, because the ring is not wholly current-limited (at tt, 0.81 of a relative current step reaches the frequency).
-- One starving transistor carries the noise of all three stages. For white noise this gives the same period variance as three independent devices that each act for a third of the cycle. For their flicker noise it is pessimistic by a factor of 3 in power.
+- The starving devices of one stage carry the noise of all three stages. For white noise this gives the same period variance as three independent devices that each act for a third of the cycle. For their flicker noise it is pessimistic by a factor of 3 in power.
 - The ring's switching transistors and the edge restorer are left out, as is the delay noise they add to each edge.
-- The loop model is continuous. It holds well below the clock, and the loop filters the VCO's own noise below its crossover, about 280 Hz at tt. Above the crossover the VCO runs free.
+- The loop model is continuous. It holds well below the clock, and the loop filters the VCO's own noise below its crossover, about 310 Hz at tt. Above the crossover the VCO runs free.
 - The code is 1000 and VCTRL sits at VMID, as the power-up bench finds at every corner.
+- silo_bridge's devices are grouped by their model (res_high_po and res_generic_po, res_xhigh_po, the switches), so the bench runs on the schematic and on the extracted core alike.
 - The kit's noise models are taken as they are. In weak inversion the starving transistor shows about two thirds of the full shot noise √(2qI) in amplitude, so the white part of the VCO's noise may be underestimated by up to 1.5 times.
 
 ## Results
 
-From `signoff sim signoff/silo.toml noise --corner C --schematic` of the revision with the wider VCO range and 36 pF C_FILT, on the schematics (the bench groups noise sources by the schematic's instance names, which the extracted core renames).
+From `signoff sim signoff/silo.toml noise --corner C --schematic` on branch vco, with the quiet-bias VCO (development runs, schematic). The extracted core at tt gives 0.111 % as well.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | lock (kHz) | 32.534 | 26.265 | 41.688 |
-| loop crossover (Hz) / margin (deg) | 293.7 / 71.2 | 331.7 / 64.5 | 242.4 / 77.4 |
-| starving current (nA) | 0.601 | 0.550 | 0.634 |
+| loop crossover (Hz) / margin (deg) | 308.4 / 70.4 | 317.6 / 65.6 | 290.4 / 74.9 |
+| starving current of one stage, quiet and control sources (nA) | 2.048 | 1.866 | 2.166 |
 | bridge resistors at the OTA input, 10 Hz (nV/√Hz) | 478.7 | 477.2 | 484.8 |
 | bridge and OTA, referred to relative frequency, 10 Hz (ppm/√Hz) | 8.81 | 8.19 | 9.80 |
 | of which the OTA (ppm/√Hz) | 7.28 | 6.47 | 8.46 |
-| VCO's own noise, 10 kHz (ppm/√Hz) | 31.3 | 32.2 | 30.2 |
-| period jitter, rms (ns) | 108.5 | 135.2 | 85.2 |
-| period jitter, rms (ppm of the period) | 3531 | 3550 | 3553 |
-| Allan deviation at 1 ms / 10 ms (ppm) | 977 / 120 | 1097 / 124 | 899 / 122 |
-| Allan deviation at 100 ms / 1 s (ppm) | 24.6 / 13.9 | 23.4 / 12.8 | 26.7 / 15.2 |
+| VCO's own noise, 10 kHz (ppm/√Hz) | 8.68 | 8.85 | 9.73 |
+| share of the starving devices in it at 10 kHz (%) | 66.8 | 60.5 | 70.1 |
+| period jitter, rms (ns) | 34.2 | 42.4 | 31.9 |
+| period jitter, rms (% of the period) | 0.111 | 0.111 | 0.133 |
+| Allan deviation at 1 ms / 10 ms (ppm) | 930 / 118 | 1002 / 119 | 942 / 126 |
+| Allan deviation at 100 ms / 1 s (ppm) | 24.5 / 13.9 | 23.2 / 12.8 | 27.0 / 15.2 |
 
-The period jitter, about 0.35 % of the period at every corner, comes almost entirely from the VCO. Its bias chain runs at well under a nanoampere, so the shot noise of each mirror is a large fraction of its current. The starving transistor's own noise is about a sixth of the VCO's noise power at 10 kHz, and the mirror from SH to PB (XMNP) is the largest single share. Below the crossover the loop removes this noise, and from about 100 ms on the bridge and OTA set the Allan deviation. At 1 s the OTA's flicker noise dominates (most of the 13.9 ppm at tt), mostly from the smaller side of the input pair (XMN) and the NMOS mirror (XMML, XMMR). The bridge resistors, the filter resistors and the switched arm together give about 3.5 ppm at 1 s.
-
-Note that the lock_cycles row asks every single cycle to stay within 0.5 % of the mean, only 1.4 times this jitter. It is met on the silent transient of the power-up bench, but a silicon oscillator with this jitter would leave about 15 % of its cycles outside that window.
+The previous VCO gave 0.353, 0.355 and 0.355 % (3531, 3550 and 3553 ppm) with 0.60 nA of starving current, almost all of it from the bias chain. In the quiet-bias VCO the starving devices' own shot noise dominates, so the jitter now goes roughly as one over the square root of the starving current. At tt and 10 kHz the quiet source gives 27 % of the VCO's noise power, the control source 40 %, the tail 10 %, the pair 13 % and the CTL diode 5 %. SH and QB carry large MOS capacitors, so the shifter and the quiet mirror give under 2 % at 10 kHz. The control path from VCTRL to the starving current rolls off at 5.0 to 6.3 kHz at tt, where the previous chain did too. Below the crossover the loop removes the VCO's noise, and from about 100 ms on the bridge and OTA set the Allan deviation. At 1 s the OTA's flicker noise dominates (most of the 13.9 ppm at tt), mostly from the smaller side of the input pair (XMN) and the NMOS mirror (XMML, XMMR).
