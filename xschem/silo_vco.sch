@@ -8,10 +8,10 @@ C {devices/iopin.sym} -200 20 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -200 1000 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} 2020 620 0 0 {name=p3 lab=VCTRL}
 C {devices/ipin.sym} 2380 620 0 1 {name=p4 lab=VMID}
-C {devices/ipin.sym} 1440 320 0 0 {name=p5 lab=C0}
-C {devices/ipin.sym} 1200 320 0 0 {name=p6 lab=C1}
-C {devices/ipin.sym} 960 320 0 0 {name=p7 lab=C2}
-C {devices/ipin.sym} 720 320 0 0 {name=p8 lab=C3}
+C {devices/ipin.sym} 1460 380 0 0 {name=p5 lab=C0}
+C {devices/ipin.sym} 1220 380 0 0 {name=p6 lab=C1}
+C {devices/ipin.sym} 980 380 0 0 {name=p7 lab=C2}
+C {devices/ipin.sym} 740 380 0 0 {name=p8 lab=C3}
 C {devices/ipin.sym} -120 700 0 0 {name=p9 lab=IBIAS}
 C {devices/opin.sym} 5500 380 0 0 {name=p10 lab=OUT}
 N -200 20 5600 20 {}
@@ -58,7 +58,8 @@ N 820 160 820 290 {}
 N 820 350 820 420 {}
 N 820 320 890 320 {}
 C {devices/lab_pin.sym} 890 320 0 1 {name=l1 lab=VSS}
-N 720 320 780 320 {}
+N 740 380 740 320 {}
+N 740 320 780 320 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 940 470 0 0 {name=CSB3 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 N 820 230 940 230 {}
 N 940 230 940 440 {}
@@ -72,7 +73,8 @@ N 1060 160 1060 290 {}
 N 1060 350 1060 420 {}
 N 1060 320 1130 320 {}
 C {devices/lab_pin.sym} 1130 320 0 1 {name=l3 lab=VSS}
-N 960 320 1020 320 {}
+N 980 380 980 320 {}
+N 980 320 1020 320 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1180 470 0 0 {name=CSB2 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 N 1060 230 1180 230 {}
 N 1180 230 1180 440 {}
@@ -86,7 +88,8 @@ N 1300 160 1300 290 {}
 N 1300 350 1300 420 {}
 N 1300 320 1370 320 {}
 C {devices/lab_pin.sym} 1370 320 0 1 {name=l5 lab=VSS}
-N 1200 320 1260 320 {}
+N 1220 380 1220 320 {}
+N 1220 320 1260 320 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1420 470 0 0 {name=CSB1 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 N 1300 230 1420 230 {}
 N 1420 230 1420 440 {}
@@ -100,7 +103,8 @@ N 1540 160 1540 290 {}
 N 1540 350 1540 420 {}
 N 1540 320 1610 320 {}
 C {devices/lab_pin.sym} 1610 320 0 1 {name=l7 lab=VSS}
-N 1440 320 1500 320 {}
+N 1460 380 1460 320 {}
+N 1460 320 1500 320 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1660 470 0 0 {name=CSB0 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 N 1540 230 1660 230 {}
 N 1660 230 1660 440 {}
@@ -290,7 +294,7 @@ T {their sum, 2 nA a stage, sets the ring's own shot noise} 3000 -80 0 0 0.2 0.2
 T {MC1 to MC3: W/L = 5.1/2 MOS load, sets 31 kHz at code 1000 with} 3000 760 0 0 0.2 0.2 {}
 T {2 nA a stage; the ring is starved on its pull-up only} 3000 785 0 0 0.2 0.2 {}
 T {MPI, MNI: L = 1 um so the ring starts at ss} 3000 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4400 130 0 0 {name=ML1 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=2 m=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4400 130 0 0 {name=ML1 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=4 m=4 model=pfet_01v8 spiceprefix=X}
 N 4420 130 4420 100 {}
 N 4420 100 4420 20 {}
 N 4380 130 4380 80 {}
@@ -304,9 +308,9 @@ N 4420 450 4420 480 {}
 N 4420 480 4420 1000 {}
 N 4380 290 4380 450 {}
 N 4420 380 4680 380 {}
-T {ML1: 2 units of MQD, 1.3 nA; ME1N at} 4300 560 0 0 0.2 0.2 {}
-T {half the ring's current density} 4300 585 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4700 130 0 0 {name=ML2 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=2 m=2 model=pfet_01v8 spiceprefix=X}
+T {ML1: 4 units of MQD, 2.7 nA, so E1 rises} 4300 560 0 0 0.2 0.2 {}
+T {fast; ME1N trips below the ring} 4300 585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4700 130 0 0 {name=ML2 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
 N 4720 130 4720 100 {}
 N 4720 100 4720 20 {}
 N 4680 130 4680 80 {}
@@ -334,7 +338,7 @@ N 5020 450 5020 480 {}
 N 5020 480 5020 1000 {}
 N 4980 290 4980 450 {}
 N 5020 380 5280 380 {}
-T {ML2, ML3: about 20 and 150 nA limits,} 4620 -130 0 0 0.2 0.2 {}
+T {ML2, ML3: about 10 and 150 nA limits,} 4620 -130 0 0 0.2 0.2 {}
 T {ME2 to ME4: short logic devices, L of} 4620 650 0 0 0.2 0.2 {}
 T {0.35 um on the PMOS against leakage} 4620 675 0 0 0.2 0.2 {}
 T {each stage loaded only by the next} 4620 -105 0 0 0.2 0.2 {}

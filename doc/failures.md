@@ -560,9 +560,18 @@ corner is named.
   period moved by 0.07 % over the last 10 of its 25 cycles (limit 0.05 %). Seven units are kept.
 - **Target met with 12 SHIN units, 7 tail units and W = 5.1 um ring loads.** The starving current is
   2.05 nA a stage (0.67 nA quiet, 1.38 nA control), and the starving devices give 67 % of the VCO's
-  noise at 10 kHz. Period jitter is 0.111, 0.111 and 0.133 % at tt, ss and ff. The loop crosses over at
-  308.9, 317.6 and 290.4 Hz with 70.4, 65.6 and 75.0 deg. idd_na (silo_vco and silo_phase with the 3 nA
-  bias) is 33.9 at tt against 27.4 before. The ring's corner spread is narrower than before, because the
-  MOS loads invert earlier where Vt is low: code 1000 runs at 31.6, 27.7 and 37.5 kHz at tt, ss and ff
-  against 31.1, 25.4 and 43.8 kHz. Parallel units are single mult = m = N instances (61 devices against
-  99), so the ff power-up of "Merged shifter units broke the ff power-up" must be run again.
+  noise at 10 kHz. Period jitter was 0.111, 0.111 and 0.133 % at tt, ss and ff, and the loop crossed over
+  at 308.9, 317.6 and 290.4 Hz with 70.4, 65.6 and 75.0 deg. idd_na (silo_vco and silo_phase with the
+  3 nA bias) was 33.9 at tt against 27.4 before, with the restorer drawing more at 43.6 % duty.
+- **A faster first restorer stage paid back half of the added current.** With ML1 at 2 units, E1 rose at
+  1.3 nA and the 20 nA second stage conducted through that slow edge. ML1 at 4 units and ML2 at 1 unit
+  bring idd_na to 30.9 at tt (ML1 at 4 units alone 31.8, ML2 at 1 unit alone 32.0, ML3 at 2 units alone
+  33.5), the OUT edge to 6.8 ns and the duty to 39.8 %. ML1 at 8 units gave 36.7 % duty but 31.8 nA.
+  ME1N still trips below the ring's own threshold, at 1.6 nA/um against the ring's 4.9 nA/um. Taken:
+  period jitter 0.108, 0.113 and 0.117 % at tt, ss and ff, crossover 298.6, 320.7 and 256.7 Hz with 71.0,
+  65.4 and 76.7 deg, idd_na 30.9, 24.7 and 39.9 at tt, ss and ff.
+- **The ring's corner spread is narrower than before,** because the MOS loads invert earlier where Vt is
+  low. Code 1000 runs at 31.7, 27.8 and 36.6 kHz at tt, ss and ff against 31.1, 25.4 and 43.8 kHz. OUT's
+  duty is 39.8, 41.3 and 38.4 % at tt, ss and ff against 33.1 to 36.3 % before, which at 0.18 % of
+  frequency per percent of duty lowers the lock by about 0.6 to 1.2 % (an estimate, no held run yet). Parallel units are single mult = m = N instances (61 devices
+  against 99), so the ff power-up of "Merged shifter units broke the ff power-up" must be run again.

@@ -32,21 +32,21 @@ The Allan variance is 2∫ S_y(f) sin⁴(πfτ)/(πfτ)² df, integrated from 1 
 
 ## Results
 
-From `signoff sim signoff/silo.toml noise --corner C --schematic` on branch vco, with the quiet-bias VCO (development runs, schematic). The extracted core at tt gives 0.111 % as well.
+From `signoff sim signoff/silo.toml noise --corner C --schematic` on branch vco, with the quiet-bias VCO (development runs, schematic). On the extracted core, the previous restorer sizes gave 0.111 % at tt, as on the schematic.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | lock (kHz) | 32.534 | 26.265 | 41.688 |
-| loop crossover (Hz) / margin (deg) | 308.4 / 70.4 | 317.6 / 65.6 | 290.4 / 74.9 |
+| loop crossover (Hz) / margin (deg) | 298.4 / 70.9 | 320.6 / 65.4 | 256.7 / 76.7 |
 | starving current of one stage, quiet and control sources (nA) | 2.048 | 1.866 | 2.166 |
 | bridge resistors at the OTA input, 10 Hz (nV/√Hz) | 478.7 | 477.2 | 484.8 |
 | bridge and OTA, referred to relative frequency, 10 Hz (ppm/√Hz) | 8.81 | 8.19 | 9.80 |
 | of which the OTA (ppm/√Hz) | 7.28 | 6.47 | 8.46 |
-| VCO's own noise, 10 kHz (ppm/√Hz) | 8.68 | 8.85 | 9.73 |
+| VCO's own noise, 10 kHz (ppm/√Hz) | 8.39 | 8.95 | 8.56 |
 | share of the starving devices in it at 10 kHz (%) | 66.8 | 60.5 | 70.1 |
-| period jitter, rms (ns) | 34.2 | 42.4 | 31.9 |
-| period jitter, rms (% of the period) | 0.111 | 0.111 | 0.133 |
-| Allan deviation at 1 ms / 10 ms (ppm) | 930 / 118 | 1002 / 119 | 942 / 126 |
-| Allan deviation at 100 ms / 1 s (ppm) | 24.5 / 13.9 | 23.2 / 12.8 | 27.0 / 15.2 |
+| period jitter, rms (ns) | 33.0 | 42.9 | 28.1 |
+| period jitter, rms (% of the period) | 0.108 | 0.113 | 0.117 |
+| Allan deviation at 1 ms / 10 ms (ppm) | 905 / 116 | 1011 / 120 | 851 / 121 |
+| Allan deviation at 100 ms / 1 s (ppm) | 24.5 / 13.9 | 23.3 / 12.8 | 26.7 / 15.2 |
 
 The previous VCO gave 0.353, 0.355 and 0.355 % (3531, 3550 and 3553 ppm) with 0.60 nA of starving current, almost all of it from the bias chain. In the quiet-bias VCO the starving devices' own shot noise dominates, so the jitter now goes roughly as one over the square root of the starving current. At tt and 10 kHz the quiet source gives 27 % of the VCO's noise power, the control source 40 %, the tail 10 %, the pair 13 % and the CTL diode 5 %. SH and QB carry large MOS capacitors, so the shifter and the quiet mirror give under 2 % at 10 kHz. The control path from VCTRL to the starving current rolls off at 5.0 to 6.3 kHz at tt, where the previous chain did too. Below the crossover the loop removes the VCO's noise, and from about 100 ms on the bridge and OTA set the Allan deviation. At 1 s the OTA's flicker noise dominates (most of the 13.9 ppm at tt), mostly from the smaller side of the input pair (XMN) and the NMOS mirror (XMML, XMMR).
