@@ -573,5 +573,10 @@ corner is named.
 - **The ring's corner spread is narrower than before,** because the MOS loads invert earlier where Vt is
   low. Code 1000 runs at 31.7, 27.8 and 36.6 kHz at tt, ss and ff against 31.1, 25.4 and 43.8 kHz. OUT's
   duty is 39.8, 41.3 and 38.4 % at tt, ss and ff against 33.1 to 36.3 % before, which at 0.18 % of
-  frequency per percent of duty lowers the lock by about 0.6 to 1.2 % (an estimate, no held run yet). Parallel units are single mult = m = N instances (61 devices
-  against 99), so the ff power-up of "Merged shifter units broke the ff power-up" must be run again.
+  frequency per percent of duty lowers the lock by about 0.6 to 1.2 %. Parallel units are single mult = m = N instances (61 devices
+  against 99), so the ff power-up of "Merged shifter units broke the ff power-up" was run again (below).
+- **The power-up locks at tt and ff with the merged units.** `signoff sim signoff/silo.toml tran` on
+  the extracted core (development run on branch vco, silo_vco as drawn) locked at 32.382 kHz on code 1000
+  in 280 cycles with 108.0 nA at tt (580 s of CPU), and at 41.752 kHz on code 1001 in 308 cycles with
+  126.7 nA at ff (582 s), against 32.583 and 42.170 kHz and 105.2 nA at tt in the CI run of dae8846. The
+  lock fell by 0.62 % at tt, as the duty predicts. The ss power-up and the held benches were not run.
