@@ -279,6 +279,35 @@ with them are below. Figures are from the schematic.
      - Named in the README's block table and in ``signoff/pending`` (divider-film) with its reason and
        area, until a res_xhigh_po divider runs clean or three recorded attempts show it out of reach.
      - ``signoff/pending``.
+   * - 34
+     - The logic keeps its clock after calibration: OpenSTA on the routed netlist gives 48.7 nW, about
+       27 nA, which idd leaves out because the logic runs in d_cosim.
+     - degrades the 130 nA stretch for the product
+     - Every register of silo_cal runs on the output of the kit's clock gate sky130_fd_sc_hd__dlclkp_1,
+       whose enable is the complement of CAL_DONE, so the gate closes after the search's last update and
+       POR_N, which clears CAL_DONE at once, opens it again. Icarus and the Verilator build read the
+       kit's own Verilog of the cell, and the routed netlist holds it. Once calibrated the logic draws
+       1.51 nW, of which the gate's own clock pin takes 0.88 nW, against the 1 nW project row.
+     - ``logic`` bench (``search_tb`` checks that nothing moves for 1540 input edges after CAL_DONE and
+       that POR_N wakes a second search; ``reset_tb``), fault ``logic_gate_enable``; ``flow`` bench's
+       ``calibrated_power_nw`` and ``ungated_power_nw`` under the logic_sleep_power row, pending at
+       1.51 nW with three attempts in ``doc/failures.md``; ``calibrate`` at tt gave the same code and
+       CAL_DONE time as before.
+   * - 35
+     - The VCO's bias chain runs at 0.6 to 1.2 nA a branch, and its shot noise gives 0.35 % rms period
+       jitter (noise bench), so about 15 % of single cycles would fall outside the lock test's 0.5 %
+       window in silicon.
+     - blocks lock_cycles in silicon
+     - Each ring stage is starved by two PMOS in parallel: a quiet source on QB, a code-weighted mirror
+       whose nodes SH and QB carry 240 um2 MOS capacitors (poles near 1 and 1.5 kHz, which the control
+       does not cross), and a control source on the steering pair's diode at half its current, whose own
+       pole stays at 5 to 6 kHz as before. The tail is on SH, so the control share follows the code, and
+       the ring runs at about 2 nA a stage. The restorer's first two stages were resized to pay back part
+       of the added current.
+     - ``noise`` bench and its period_jitter row (at most 0.15 %) at tt, ss and ff: 0.108, 0.113 and
+       0.117 % (development runs on the schematic), against 0.353 to 0.355 % before; ``loop`` rows at
+       every corner; ``vco`` bench; faults ``vco_quiet_ratio`` (period_jitter) and ``vco_tail_units``
+       (loop_pm).
    * - 36
      - A clean-clone CI pass costs 215 CPU-minutes and fails on a loaded machine, and the drift and line
        benches start their three held runs side by side.
@@ -308,6 +337,6 @@ with them are below. Figures are from the schematic.
    * - 38
      - The leaf schematics hold no wire and their texts overlap, and no leaf has a symbol.
      - degrades the design document
-     - Each sheet is redrawn by hand when its block is next changed. silo_reg_top and silo_reg_bot are
+     - Each sheet is redrawn when its block is next changed. silo_reg_top, silo_reg_bot and silo_vco are
        redrawn with wires and have symbols.
-     - The other five sheets are listed as schematics in ``signoff/pending``.
+     - The other four sheets are listed as schematics in ``signoff/pending``.

@@ -51,13 +51,15 @@ kit's `sky130_fd_sc_hd__buf_1`.
 | silo_vco | 4-bit shifter of 8 to 23 units into a filtered reference (SH), which sets a quiet mirror (QB) and the tail of a pair referenced to VMID; each stage of the three-stage ring is starved on its pull-up by a quiet source from QB and a control source from the pair's diode at half its current, so the ring runs from about 0.44 to 1.6 times its VMID frequency; tapered edge restorer | VDD VSS VCTRL VMID C0 C1 C2 C3 IBIAS OUT |
 | silo_phase | non-overlapping two-phase generator with complements, current-limited by res_high_po | VDD VSS CLK PH1 PH1B PH2 PH2B |
 | silo_comp | preamplifier on VDD with its tail and drains switched off by EN and loads of twenty L = 20 um units, StrongARM latch and SR latch behind a PMOS header, output held low when off | VDD VSS EN CLK INP INN OUT IBIAS |
-| silo_cal | successive-approximation start-up logic | clk por_n comp_out code[3:0] comp_en comp_clk precharge cal_done |
+| silo_cal | successive-approximation start-up logic, its registers clocked through the kit's clock gate sky130_fd_sc_hd__dlclkp_1, which CAL_DONE closes and POR_N opens again | clk por_n comp_out code[3:0] comp_en comp_clk precharge cal_done |
 
 The bench feeds 2 nA into the OTA's IBIAS and 3 nA into each of the others, all from the same VDD
 source as the circuit, so the supply current includes them.
 
 The leaf schematics were first placed by short scripts during the first cut. Those scripts were not
-kept, and the `.sch` files are maintained as sources in xschem from now on.
+kept, and the `.sch` files are maintained as sources in xschem from now on. silo_reg_top, silo_reg_bot
+and silo_vco are redrawn with wires and have symbols; silo_vco's sheet was also placed by a short script
+that was not kept, and its netlist was compared device by device with the one simulated before.
 
 ## Layout
 
@@ -263,9 +265,9 @@ Other targets:
 | reg_dv | deck | Delta V over temperature and supply |
 | vco | deck | frequency at VMID for codes 0, 7, 8 and 15, relative gain, OUT edge, current of silo_vco and silo_phase |
 | comp | deck | comparator offset, decision time, VCTRL step at power-down and power-up on a 36 pF MIM load fed through 1 GOhm, current on and off |
-| logic | command, Icarus | reset test of `rtl/silo_cal.sv` |
-| flow | command `flow/run_flow.sh`, `silo.flow` | the logic through the stock ORFS flow: routing and antenna violations, worst setup and hold slack at the slow and fast Liberty corners with a 5 % derate, leakage at tt |
-| noise | command `silo.noise` | period jitter and Allan deviation of the locked loop, estimated from `.noise` of the bridge, OTA and VCO bias chain |
+| logic | command, Icarus | reset test of `rtl/silo_cal.sv`, then the search against the real-number model at tt, ss and ff, which also checks that no register and no output moves for 1540 input edges after CAL_DONE and that POR_N wakes the clock for a second search; the kit's clock gate comes from the kit's own Verilog (`rtl/kit_cells.f`), as in the Verilator build |
+| flow | command `flow/run_flow.sh`, `silo.flow` | the logic through the stock ORFS flow: routing and antenna violations, worst setup and hold slack at the slow and fast Liberty corners with a 5 % derate, leakage at tt, and OpenSTA's power at tt with the clock at 32.768 kHz and every data input static, ungated (CAL_DONE held low) and calibrated (CAL_DONE held high) |
+| noise | command `silo.noise` | period jitter (the period_jitter row) and Allan deviation of the locked loop, estimated from `.noise` of the bridge, OTA and VCO bias chain at code 1000 |
 | core_null | deck, in `signoff/silo_core.toml` | clock frequency at which the extracted bridge and OTA balance between ideal rails |
 
 The supply current is read as charge. A sense source sits behind the bench's decoupling capacitor and a

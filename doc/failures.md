@@ -236,6 +236,15 @@ simulations.
   0.87 nW at 32.768 kHz whatever GATE holds. With 0.64 nW of leakage the calibrated logic draws 1.51 nW
   against the 1 nW row, and the ungated logic 51.85 nW (flow bench, development run on branch logic,
   routed netlist with its SPEF). No RTL change reaches the gate's own clock pin, so the row is pending.
+  Three attempts, all at tt on the routed netlist of the flow bench:
+  - dlclkp_1 in front of every register, as landed: 1.51 nW (the gate 0.88 nW, leakage 0.64 nW).
+  - The kit's other clock gates in dlclkp_1's place (OpenSTA on the same routed netlist with the cell
+    swapped, not rerouted): the gate alone takes 0.882 nW as dlclkp_2, 0.923 nW as dlclkp_4 and 0.925 nW
+    as sdlclkp_1, against 0.880 nW for dlclkp_1.
+  - The flow rerun without its 0.1 ns hold margin, to drop the hold buffers' leakage: the same 1.51 nW,
+    0 violations and 0.120 ns of hold slack, so the margin is kept.
+  The 25 flip-flops alone leak 0.29 nW (dfrtp_1 0.25, dfstp_1 0.04), so with the gate's 0.88 nW the
+  logic cannot reach 1 nW with any kit clock gate, however small its other logic.
 
 ## Real-number model and logic bench
 
