@@ -223,13 +223,16 @@ N 3140 450 3140 480 {}
 N 3140 480 3140 1000 {}
 N 3100 290 3100 450 {}
 N 3140 380 3500 380 {}
-C {devices/lab_pin.sym} 3340 380 3 0 {name=l18 lab=R1}
-C {sky130_fd_pr/nfet_01v8.sym} 3240 620 0 0 {name=MC1 L=2 W=5.1 nf=1 ad=1.479 as=1.479 pd=10.78 ps=10.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3300 380 3 0 {name=l18 lab=R1}
+C {sky130_fd_pr/nfet_01v8.sym} 3240 620 0 0 {name=MC1 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3395 620 0 0 {name=CM1 model=cap_mim_m3_1 W=3.1 L=3.1 MF=1 spiceprefix=X}
+N 3395 380 3395 590 {}
+N 3395 650 3395 1000 {}
 N 3220 380 3220 620 {}
 N 3260 590 3260 1000 {}
-C {devices/capa.sym} 3380 620 0 0 {name=Cw3 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-N 3380 380 3380 590 {}
-N 3380 650 3380 1000 {}
+C {devices/capa.sym} 3495 620 0 0 {name=Cw3 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+N 3495 380 3495 590 {}
+N 3495 650 3495 1000 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3500 130 0 0 {name=MPS2 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
 N 3520 130 3520 100 {}
 N 3520 100 3520 20 {}
@@ -251,13 +254,16 @@ N 3540 450 3540 480 {}
 N 3540 480 3540 1000 {}
 N 3500 290 3500 450 {}
 N 3540 380 3900 380 {}
-C {devices/lab_pin.sym} 3740 380 3 0 {name=l20 lab=R2}
-C {sky130_fd_pr/nfet_01v8.sym} 3640 620 0 0 {name=MC2 L=2 W=5.1 nf=1 ad=1.479 as=1.479 pd=10.78 ps=10.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3700 380 3 0 {name=l20 lab=R2}
+C {sky130_fd_pr/nfet_01v8.sym} 3640 620 0 0 {name=MC2 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3795 620 0 0 {name=CM2 model=cap_mim_m3_1 W=3.1 L=3.1 MF=1 spiceprefix=X}
+N 3795 380 3795 590 {}
+N 3795 650 3795 1000 {}
 N 3620 380 3620 620 {}
 N 3660 590 3660 1000 {}
-C {devices/capa.sym} 3780 620 0 0 {name=Cw4 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-N 3780 380 3780 590 {}
-N 3780 650 3780 1000 {}
+C {devices/capa.sym} 3895 620 0 0 {name=Cw4 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+N 3895 380 3895 590 {}
+N 3895 650 3895 1000 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3900 130 0 0 {name=MPS3 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
 N 3920 130 3920 100 {}
 N 3920 100 3920 20 {}
@@ -279,20 +285,25 @@ N 3940 450 3940 480 {}
 N 3940 480 3940 1000 {}
 N 3900 290 3900 450 {}
 N 3940 380 4380 380 {}
-C {devices/lab_pin.sym} 4140 380 3 0 {name=l22 lab=R3}
-C {sky130_fd_pr/nfet_01v8.sym} 4040 620 0 0 {name=MC3 L=2 W=5.1 nf=1 ad=1.479 as=1.479 pd=10.78 ps=10.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4100 380 3 0 {name=l22 lab=R3}
+C {sky130_fd_pr/nfet_01v8.sym} 4040 620 0 0 {name=MC3 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4195 620 0 0 {name=CM3 model=cap_mim_m3_1 W=3.1 L=3.1 MF=1 spiceprefix=X}
+N 4195 380 4195 590 {}
+N 4195 650 4195 1000 {}
 N 4020 380 4020 620 {}
 N 4060 590 4060 1000 {}
-C {devices/capa.sym} 4180 620 0 0 {name=Cw5 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-N 4180 380 4180 590 {}
-N 4180 650 4180 1000 {}
+C {devices/capa.sym} 4295 620 0 0 {name=Cw5 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+N 4295 380 4295 590 {}
+N 4295 650 4295 1000 {}
 C {devices/lab_pin.sym} 3080 370 0 1 {name=l23 lab=R3}
 N 3080 370 3100 370 {}
 T {MPS1 to MPS3: quiet source, 1 unit of MQD, 0.67 nA a stage} 3000 -130 0 0 0.2 0.2 {}
 T {MPC1 to MPC3: control source, 1 unit against MCD's 2, 1.2 nA at VMID} 3000 -105 0 0 0.2 0.2 {}
 T {their sum, 2 nA a stage, sets the ring's own shot noise} 3000 -80 0 0 0.2 0.2 {}
-T {MC1 to MC3: W/L = 5.1/2 MOS load, sets 31 kHz at code 1000 with} 3000 760 0 0 0.2 0.2 {}
-T {2 nA a stage; the ring is starved on its pull-up only} 3000 785 0 0 0.2 0.2 {}
+T {CM1 to CM3: 3.1 x 3.1 MIM, MC1 to MC3: W/L = 2/2 MOS beside it;} 3000 1070 0 0 0.2 0.2 {}
+T {31.6 kHz at code 1000 with 2 nA a stage, starved on the pull-up only.} 3000 1095 0 0 0.2 0.2 {}
+T {The MIM follows the bridge's capacitors, and the MOS share evens} 3000 1120 0 0 0.2 0.2 {}
+T {ss against ff: code 1000 is 2.5 to 3.7 % below the bridge at tt, ss, ff} 3000 1145 0 0 0.2 0.2 {}
 T {MPI, MNI: L = 1 um so the ring starts at ss} 3000 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4400 130 0 0 {name=ML1 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=4 m=4 model=pfet_01v8 spiceprefix=X}
 N 4420 130 4420 100 {}
@@ -308,8 +319,8 @@ N 4420 450 4420 480 {}
 N 4420 480 4420 1000 {}
 N 4380 290 4380 450 {}
 N 4420 380 4680 380 {}
-T {ML1: 4 units of MQD, 2.7 nA, so E1 rises} 4300 560 0 0 0.2 0.2 {}
-T {fast; ME1N trips below the ring} 4300 585 0 0 0.2 0.2 {}
+T {ML1: 4 units of MQD, 2.7 nA, so E1 rises} 4435 560 0 0 0.2 0.2 {}
+T {fast; ME1N trips below the ring} 4435 585 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4700 130 0 0 {name=ML2 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
 N 4720 130 4720 100 {}
 N 4720 100 4720 20 {}
@@ -339,8 +350,8 @@ N 5020 480 5020 1000 {}
 N 4980 290 4980 450 {}
 N 5020 380 5280 380 {}
 T {ML2, ML3: about 10 and 150 nA limits,} 4620 -130 0 0 0.2 0.2 {}
-T {ME2 to ME4: short logic devices, L of} 4620 650 0 0 0.2 0.2 {}
-T {0.35 um on the PMOS against leakage} 4620 675 0 0 0.2 0.2 {}
+T {ME2 to ME4: short logic devices, L of} 4815 650 0 0 0.2 0.2 {}
+T {0.35 um on the PMOS against leakage} 4815 675 0 0 0.2 0.2 {}
 T {each stage loaded only by the next} 4620 -105 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5300 290 0 0 {name=ME4P L=0.35 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 model=pfet_01v8 spiceprefix=X}
 N 5320 290 5320 260 {}
