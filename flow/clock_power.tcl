@@ -8,6 +8,8 @@ link_design silo_cal
 read_spef $results/6_final.spef
 create_clock -name clk -period 30517.6 [get_ports clk]
 set_power_activity -input -activity 0
+# POR_N stays released, as it is once the product runs.
+set_power_activity -input_ports [get_ports por_n] -activity 0 -duty 1
 
 # CAL_DONE REGISTER
 # The state is imposed on this register's output, which is static in both cases. OpenSTA carries its value
@@ -26,6 +28,16 @@ if {[llength $done_output] != 1} {
   error "expected one output on [get_full_name $done]"
 }
 
+# CLOCK STOP
+# OpenSTA carries the clock through the OR ahead of the clock gate whatever its other input holds, so
+# that OR's output is set here from its logic: it follows the clock while CAL_DONE is low and rests
+# high once CAL_DONE and POR_N are high.
+set stop [get_cells clock_stop]
+if {[llength $stop] != 1 || [get_property $stop ref_name] ne "sky130_fd_sc_hd__or2_0"} {
+  error "expected the clock stop sky130_fd_sc_hd__or2_0 in $results/6_final.v"
+}
+set stop_output [get_pins clock_stop/X]
+
 # UNGATED
 # CAL_DONE low holds the gate open, so every register is clocked as before the gate was added.
 puts "Power: ungated"
@@ -36,4 +48,5 @@ report_power -digits 4
 # CAL_DONE high closes the gate, as it stays once the search has ended.
 puts "Power: calibrated"
 set_power_activity -pins $done_output -activity 0 -duty 1
+set_power_activity -pins $stop_output -activity 0 -duty 1
 report_power -digits 4

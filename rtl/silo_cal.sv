@@ -28,15 +28,31 @@ module silo_cal #(
   logic [1:0]            reset_sync;
   logic                  rst_n;
   logic                  clock_enable;
+  logic                  sleep;
+  logic                  clk_run;
   logic                  clk_gated;
 
   // CLOCK GATE
-  // Every register runs on the gated clock, which stops once CAL_DONE is set. POR_N clears CAL_DONE
-  // at once through the synchroniser, and the kit's latch then passes the next whole clock pulse.
+  // Every register runs on the gated clock, which stops once CAL_DONE is set and runs again when POR_N
+  // clears CAL_DONE through the synchroniser. The kit's gate passes the clock while CAL_DONE is low. Its
+  // latch switches on every clock edge even with the gate closed (26 fJ a cycle in the tt Liberty, 0.88 nW
+  // at 32.768 kHz), so an OR ahead of it holds its CLK high once CAL_DONE is set: the OR is what stops
+  // the clock, at about 0.1 fJ a cycle on its input, and the gate's latch keeps the enable it took before
+  // that edge. CAL_DONE rises just after a rising edge, with CLK high, and falls only while POR_N is low,
+  // so the OR adds no edge: the gated clock rests high after the last search edge, and after a wake
+  // every rising edge it passes is the input's. POR_N low also opens the OR directly, so the clock
+  // reaches the synchroniser from power-up whatever value CAL_DONE starts with.
   assign clock_enable = !cal_done;
+  assign sleep = cal_done && por_n;
+
+  sky130_fd_sc_hd__or2_0 clock_stop (
+    .A (clk),
+    .B (sleep),
+    .X (clk_run)
+  );
 
   sky130_fd_sc_hd__dlclkp_1 clock_gate (
-    .CLK  (clk),
+    .CLK  (clk_run),
     .GATE (clock_enable),
     .GCLK (clk_gated)
   );

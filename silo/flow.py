@@ -73,7 +73,9 @@ def corner_slacks(text):
             continue
         if key is None:
             raise MeasureError(f"slack before any corner header: {line!r}")
-        fields = line.split()
+        # A group's name may hold spaces ("gated clock", the clock-gating checks), so the slack is the
+        # last field.
+        fields = line.rsplit(maxsplit=1)
         try:
             value = float(fields[-1])
         except (ValueError, IndexError) as error:

@@ -115,3 +115,10 @@ def test_missing_power_report_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(flow, "leakage_w", lambda text: 6e-10)
     with pytest.raises(MeasureError, match=flow.CLOCK_POWER_REPORT):
         flow.main(["flow", str(tmp_path)])
+
+
+def test_group_name_with_spaces():
+    # the clock-gating checks of the OR ahead of the clock gate form the group "gated clock"
+    slacks = flow.corner_slacks(text("flow_corner_slack_gated.rpt"))
+    assert flow.worst_slack(slacks, "setup") == pytest.approx(2996.006)
+    assert flow.worst_slack(slacks, "hold") == pytest.approx(0.087)

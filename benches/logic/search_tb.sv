@@ -103,7 +103,7 @@ module search_tb;
 
   // Lock after the search: the code holds, the comparator stays off and the frequency settles
   // with VCTRL inside the OTA's range. The logic sleeps from the first input edge after CAL_DONE,
-  // by which time the gated clock has fallen.
+  // by which time the gated clock rests high.
   task automatic hold_lock(input string name, input logic [3:0] chosen, output real lock_hz);
     real first_half, second_half, last_edge;
     int  changes, gated, input_edges;
@@ -183,9 +183,10 @@ module search_tb;
     corner_case("ff", 8, lock_ff);
 
     // WAKE
-    // POR_N falls while the logic sleeps at ff, inside a high clock phase. The gated clock must pass
-    // every input edge from the next one, and the new search must take exactly as long as the first.
-    check(cal_done === 1'b1 && dut.logic_core.clk_gated === 1'b0, "wake: the logic is not asleep");
+    // POR_N falls while the logic sleeps at ff, its gated clock resting high, inside a high clock phase.
+    // The gated clock must pass every input edge from the next one, and the new search must take exactly
+    // as long as the first.
+    check(cal_done === 1'b1 && dut.logic_core.clk_gated === 1'b1, "wake: the logic is not asleep");
     @(posedge clk);
     #7000 por_n = 1'b0;
     gated = gated_edges;
