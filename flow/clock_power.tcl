@@ -29,24 +29,39 @@ if {[llength $done_output] != 1} {
 }
 
 # CLOCK STOP
-# OpenSTA carries the clock through the OR ahead of the clock gate whatever its other input holds, so
-# that OR's output is set here from its logic: it follows the clock while CAL_DONE is low and rests
-# high once CAL_DONE and POR_N are high.
+# OpenSTA carries the clock through the OR ahead of the clock gate whatever the OR's other input holds.
+# The OR's output is therefore found by constant propagation from the CAL_DONE register and POR_N, with
+# the case set and removed again before any power report; where it is constant, that value is imposed
+# on it with no activity, and otherwise it keeps the clock's.
 set stop [get_cells clock_stop]
 if {[llength $stop] != 1 || [get_property $stop ref_name] ne "sky130_fd_sc_hd__or2_0"} {
   error "expected the clock stop sky130_fd_sc_hd__or2_0 in $results/6_final.v"
 }
 set stop_output [get_pins clock_stop/X]
 
+proc impose_stop {done por_n} {
+  global done_output stop_output
+  set_case_analysis $done $done_output
+  set_case_analysis $por_n [get_ports por_n]
+  set value [sta::pin_sim_logic_value $stop_output]
+  unset_case_analysis $done_output
+  unset_case_analysis [get_ports por_n]
+  puts "Clock stop output with CAL_DONE $done and POR_N $por_n: $value"
+  if {$value eq "0" || $value eq "1"} {
+    set_power_activity -pins $stop_output -activity 0 -duty $value
+  }
+}
+
 # UNGATED
 # CAL_DONE low holds the gate open, so every register is clocked as before the gate was added.
 puts "Power: ungated"
 set_power_activity -pins $done_output -activity 0 -duty 0
+impose_stop 0 1
 report_power -digits 4
 
 # CALIBRATED
 # CAL_DONE high closes the gate, as it stays once the search has ended.
 puts "Power: calibrated"
 set_power_activity -pins $done_output -activity 0 -duty 1
-set_power_activity -pins $stop_output -activity 0 -duty 1
+impose_stop 1 1
 report_power -digits 4
