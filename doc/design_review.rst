@@ -284,15 +284,16 @@ with them are below. Figures are from the schematic.
        27 nA, which idd leaves out because the logic runs in d_cosim.
      - degrades the 130 nA stretch for the product
      - Every register of silo_cal runs on the output of the kit's clock gate sky130_fd_sc_hd__dlclkp_1,
-       whose enable is the complement of CAL_DONE, so the gate closes after the search's last update and
-       POR_N, which clears CAL_DONE at once, opens it again. Icarus and the Verilator build read the
-       kit's own Verilog of the cell, and the routed netlist holds it. Once calibrated the logic draws
-       1.51 nW, of which the gate's own clock pin takes 0.88 nW, against the 1 nW project row.
+       whose enable is the complement of CAL_DONE. The gate's latch takes 0.88 nW on its clock pin even
+       when closed, so an OR (sky130_fd_sc_hd__or2_0) of CAL_DONE and POR_N ahead of it holds that pin
+       high from the edge that sets CAL_DONE, which happens while the clock is high, so it adds no edge;
+       POR_N clears CAL_DONE at once and the OR passes the clock again. Icarus and the Verilator build
+       read the kit's own Verilog of both cells, and the routed netlist holds them.
      - ``logic`` bench (``search_tb`` checks that nothing moves for 1540 input edges after CAL_DONE and
-       that POR_N wakes a second search; ``reset_tb``), fault ``logic_gate_enable``; ``flow`` bench's
-       ``calibrated_power_nw`` and ``ungated_power_nw`` under the logic_sleep_power row, pending at
-       1.51 nW with three attempts in ``doc/failures.md``; ``calibrate`` at tt gave the same code and
-       CAL_DONE time as before.
+       that POR_N wakes a second search with as many gated edges as input edges; ``reset_tb``), fault
+       ``logic_gate_enable``; ``flow`` bench's ``calibrated_power_nw`` under the logic_sleep_power row
+       (at most 1 nW): 0.649 nW against 1.51 nW with the gate alone (development runs, routed netlist),
+       and ``ungated_power_nw``; fault ``logic_clock_stop`` (logic_sleep_power).
    * - 35
      - The VCO's bias chain runs at 0.6 to 1.2 nA a branch, and its shot noise gives 0.35 % rms period
        jitter (noise bench), so about 15 % of single cycles would fall outside the lock test's 0.5 %
@@ -303,11 +304,13 @@ with them are below. Figures are from the schematic.
        does not cross), and a control source on the steering pair's diode at half its current, whose own
        pole stays at 5 to 6 kHz as before. The tail is on SH, so the control share follows the code, and
        the ring runs at about 2 nA a stage. The restorer's first two stages were resized to pay back part
-       of the added current.
-     - ``noise`` bench and its period_jitter row (at most 0.15 %) at tt, ss and ff: 0.108, 0.113 and
-       0.117 % (development runs on the schematic), against 0.353 to 0.355 % before; ``loop`` rows at
-       every corner; ``vco`` bench; faults ``vco_quiet_ratio`` (period_jitter) and ``vco_tail_units``
-       (loop_pm).
+       of the added current. Each ring node carries a 3.1 x 3.1 um MIM capacitor beside a 2/2 MOS
+       capacitor, so that code 1000 stays 2.5 to 3.7 % below the bridge at tt, ss and ff and the search
+       keeps choosing it.
+     - ``noise`` bench and its period_jitter row (at most 0.15 %) at tt, ss and ff: 0.111, 0.119 and
+       0.122 % (development runs on the schematic), against 0.353 to 0.355 % before; ``loop`` rows at
+       every corner; ``vco`` bench; ``logic`` bench's corner cases (code 1000 from the model at tt, ss
+       and ff); faults ``vco_quiet_ratio`` (period_jitter) and ``vco_tail_units`` (loop_pm).
    * - 36
      - A clean-clone CI pass costs 215 CPU-minutes and fails on a loaded machine, and the drift and line
        benches start their three held runs side by side.

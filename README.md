@@ -48,10 +48,10 @@ kit's `sky130_fd_sc_hd__buf_1`.
 | silo_ota | subthreshold folded cascode, nfet_01v8_lvt pair of 6 units against 2, folding sources of two W = 20 um units each with a start-up pull-down on their bias, C_FILT of 36 pF, precharge switch | VDD VSS INP INN OUT IBIAS PRECHARGE VMID |
 | silo_reg_top | NMOS-input OTA follower (6 nA tail, equal lvt pair) with a 1:14 PMOS output mirror, so the pair balances near the bridge's own current and no feed-forward or replica is needed, 40 pF output capacitor | VDD VSS VREF OUT IBIAS |
 | silo_reg_bot | PMOS-input OTA follower (7 nA tail, 4:5 lvt pair with its wells on VDD) with a 1:13 NMOS output mirror, 100 pF output capacitor | VDD VSS VREF OUT IBIAS |
-| silo_vco | 4-bit shifter of 8 to 23 units into a filtered reference (SH), which sets a quiet mirror (QB) and the tail of a pair referenced to VMID; each stage of the three-stage ring is starved on its pull-up by a quiet source from QB and a control source from the pair's diode at half its current, so the ring runs from about 0.44 to 1.6 times its VMID frequency; tapered edge restorer | VDD VSS VCTRL VMID C0 C1 C2 C3 IBIAS OUT |
+| silo_vco | 4-bit shifter of 8 to 23 units into a filtered reference (SH), which sets a quiet mirror (QB) and the tail of a pair referenced to VMID; each stage of the three-stage ring is starved on its pull-up by a quiet source from QB and a control source from the pair's diode at half its current, so the ring runs from about 0.44 to 1.6 times its VMID frequency; each ring node carries a 3.1 x 3.1 um MIM capacitor beside a 2/2 MOS capacitor, so that code 1000 follows the bridge across corners; tapered edge restorer | VDD VSS VCTRL VMID C0 C1 C2 C3 IBIAS OUT |
 | silo_phase | non-overlapping two-phase generator with complements, current-limited by res_high_po | VDD VSS CLK PH1 PH1B PH2 PH2B |
 | silo_comp | preamplifier on VDD with its tail and drains switched off by EN and loads of twenty L = 20 um units, StrongARM latch and SR latch behind a PMOS header, output held low when off | VDD VSS EN CLK INP INN OUT IBIAS |
-| silo_cal | successive-approximation start-up logic, its registers clocked through the kit's clock gate sky130_fd_sc_hd__dlclkp_1, which CAL_DONE closes and POR_N opens again | clk por_n comp_out code[3:0] comp_en comp_clk precharge cal_done |
+| silo_cal | successive-approximation start-up logic, its registers clocked through the kit's clock gate sky130_fd_sc_hd__dlclkp_1 behind an OR (sky130_fd_sc_hd__or2_0) that holds the gate's clock pin high once CAL_DONE is set; POR_N opens both again | clk por_n comp_out code[3:0] comp_en comp_clk precharge cal_done |
 
 The bench feeds 2 nA into the OTA's IBIAS and 3 nA into each of the others, all from the same VDD
 source as the circuit, so the supply current includes them.
@@ -59,7 +59,8 @@ source as the circuit, so the supply current includes them.
 The leaf schematics were first placed by short scripts during the first cut. Those scripts were not
 kept, and the `.sch` files are maintained as sources in xschem from now on. silo_reg_top, silo_reg_bot
 and silo_vco are redrawn with wires and have symbols; silo_vco's sheet was also placed by a short script
-that was not kept, and its netlist was compared device by device with the one simulated before.
+that was not kept, and its netlist was compared device by device with the one simulated before. Its
+ring's MIM capacitors were added later by editing the sheet's text, and the sheet was checked by rendering.
 
 ## Layout
 
@@ -265,8 +266,8 @@ Other targets:
 | reg_dv | deck | Delta V over temperature and supply |
 | vco | deck | frequency at VMID for codes 0, 7, 8 and 15, relative gain, OUT edge, current of silo_vco and silo_phase |
 | comp | deck | comparator offset, decision time, VCTRL step at power-down and power-up on a 36 pF MIM load fed through 1 GOhm, current on and off |
-| logic | command, Icarus | reset test of `rtl/silo_cal.sv`, then the search against the real-number model at tt, ss and ff, which also checks that no register and no output moves for 1540 input edges after CAL_DONE and that POR_N wakes the clock for a second search; the kit's clock gate comes from the kit's own Verilog (`rtl/kit_cells.f`), as in the Verilator build |
-| flow | command `flow/run_flow.sh`, `silo.flow` | the logic through the stock ORFS flow: routing and antenna violations, worst setup and hold slack at the slow and fast Liberty corners with a 5 % derate, leakage at tt, and OpenSTA's power at tt with the clock at 32.768 kHz and every data input static, ungated (CAL_DONE held low) and calibrated (CAL_DONE held high) |
+| logic | command, Icarus | reset test of `rtl/silo_cal.sv`, then the search against the real-number model at tt, ss and ff, which also checks that no register and no output moves for 1540 input edges after CAL_DONE and that POR_N wakes the clock for a second search; the kit's clock gate and OR come from the kit's own Verilog (`rtl/kit_cells.f`), as in the Verilator build |
+| flow | command `flow/run_flow.sh`, `silo.flow` | the logic through the stock ORFS flow: routing and antenna violations, worst setup and hold slack at the slow and fast Liberty corners with a 5 % derate, leakage at tt, and OpenSTA's power at tt with the clock at 32.768 kHz and every data input static, ungated (CAL_DONE held low) and calibrated (CAL_DONE held high, the clock-stop OR's output found by constant propagation), the latter the logic_sleep_power row |
 | noise | command `silo.noise` | period jitter (the period_jitter row) and Allan deviation of the locked loop, estimated from `.noise` of the bridge, OTA and VCO bias chain at code 1000 |
 | core_null | deck, in `signoff/silo_core.toml` | clock frequency at which the extracted bridge and OTA balance between ideal rails |
 

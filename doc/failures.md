@@ -231,20 +231,37 @@ simulations.
 - **The clock port's activity was never applied.** OpenSTA refuses `set_power_activity` on a clock port
   (Warning 310), so the 48.7 nW of the ungated logic always came from the clock's period alone. The line
   is gone, and the figure is unchanged on the netlist without the gate.
-- **The clock gate alone takes most of the calibrated power.** The tt Liberty gives
+- **The clock gate alone took most of the calibrated power.** The tt Liberty gives
   sky130_fd_sc_hd__dlclkp_1 6.3 fJ for each rising and 20.0 fJ for each falling edge on CLK, which is
-  0.87 nW at 32.768 kHz whatever GATE holds. With 0.64 nW of leakage the calibrated logic draws 1.51 nW
+  0.87 nW at 32.768 kHz whatever GATE holds. With 0.64 nW of leakage the calibrated logic drew 1.51 nW
   against the 1 nW row, and the ungated logic 51.85 nW (flow bench, development run on branch logic,
-  routed netlist with its SPEF). No RTL change reaches the gate's own clock pin, so the row is pending.
-  Three attempts, all at tt on the routed netlist of the flow bench:
-  - dlclkp_1 in front of every register, as landed: 1.51 nW (the gate 0.88 nW, leakage 0.64 nW).
+  routed netlist with its SPEF). Three attempts, all at tt on the routed netlist of the flow bench:
+  - dlclkp_1 in front of every register: 1.51 nW (the gate 0.88 nW, leakage 0.64 nW).
   - The kit's other clock gates in dlclkp_1's place (OpenSTA on the same routed netlist with the cell
     swapped, not rerouted): the gate alone takes 0.882 nW as dlclkp_2, 0.923 nW as dlclkp_4 and 0.925 nW
     as sdlclkp_1, against 0.880 nW for dlclkp_1.
   - The flow rerun without its 0.1 ns hold margin, to drop the hold buffers' leakage: the same 1.51 nW,
     0 violations and 0.120 ns of hold slack, so the margin is kept.
-  The 25 flip-flops alone leak 0.29 nW (dfrtp_1 0.25, dfstp_1 0.04), so with the gate's 0.88 nW the
-  logic cannot reach 1 nW with any kit clock gate, however small its other logic.
+  The 25 flip-flops alone leak 0.29 nW (dfrtp_1 0.25, dfstp_1 0.04), so no kit clock gate that sees the
+  running clock lets the logic reach 1 nW.
+- **An AND ahead of the gate added a clock edge at the wake.** sky130_fd_sc_hd__and2_0 with !CAL_DONE on
+  its other input takes 0.5 fJ a cycle on its clock input. CAL_DONE rises just after a rising edge, so the
+  AND only shortened that high phase, but when POR_N cleared CAL_DONE inside a high phase the AND's
+  output rose at once: the logic bench counted 4 gated edges for 3 input edges under POR_N (development
+  run, Icarus).
+- **An OR ahead of the gate holds its clock pin high: 0.649 nW.** sky130_fd_sc_hd__or2_0 with CAL_DONE
+  and POR_N on its other input (about 0.1 fJ a cycle on its clock input) stays high from the edge that
+  sets CAL_DONE and, on a wake, falls with the clock, so it adds no edge. POR_N is in its input because in
+  Icarus CAL_DONE starts unknown and POR_N's initial low is no event: with CAL_DONE alone the OR passed no
+  clean edge and the early-release case never left reset. OpenSTA carries the clock through the OR
+  whatever its other input holds (3.19 nW: the gate's latch and the switching of the OR's output),
+  and its activity propagation gave the AND of CAL_DONE and POR_N, both at duty 1, a duty of 0, so
+  `flow/clock_power.tcl` finds the OR's output by constant propagation (the case set and removed before
+  the power report) and imposes that value. The flow bench then gives 0.649 nW calibrated (0.643 nW of
+  leakage, 0.006 nW on the OR's input) and 52.24 nW ungated, with 0 violations, 2996.0 ns of setup slack
+  (the OR's clock-gating check) and 0.087 ns of hold slack (development run on branch logic). With the OR
+  in front the kit's gate no longer closes: its latch keeps the enable it took before the last edge. The
+  planted fault tests/faults/logic_clock_stop.patch (the OR's input tied low) gave 1.80 nW.
 
 ## Real-number model and logic bench
 
@@ -605,3 +622,20 @@ corner is named.
   in 280 cycles with 108.0 nA at tt (580 s of CPU), and at 41.752 kHz on code 1001 in 308 cycles with
   126.7 nA at ff (582 s), against 32.583 and 42.170 kHz and 105.2 nA at tt in the CI run of dae8846. The
   lock fell by 0.62 % at tt, as the duty predicts. The ss power-up and the held benches were not run.
+- **The MOS ring loads no longer tracked the bridge across corners.** After the merge the logic bench
+  failed three cases: the model chose code 0110 at ss and 1010 at ff (and at the ff wake), where the
+  power-ups had chosen 1000, because W = 5.1 um MOS loads invert earlier where Vt is low. The bridge's
+  frequency over the VCO's at code 1000 (the model's locks over the vco bench's code 1000) was 1.022,
+  0.933 and 1.144 at tt, ss and ff, and the search keeps 1000 only between 1.00 and about 1.056, since
+  code 1001 runs 5.6 % faster. Loads tried, vco bench on the schematic (development runs), the ratio at
+  tt / ss / ff:
+  - MIM 4 x 4 alone: 1.025 / 1.081 / 0.976.
+  - MIM 3.4 x 3.4 beside an NMOS of W/L = 1.5/2: 1.039 / 1.064 / 1.034.
+  - MIM 3.2 x 3.2 beside 2/2: 1.057 / 1.072 / 1.066.
+  - MIM 3.3 x 3.3 beside 1.5/2: 1.005 / 1.026 / 1.002; 2.8 x 2.8 beside 2.5/2: 1.019 / 1.017 / 1.049;
+    2.5 x 2.5 beside 3/2: 1.022 / 1.006 / 1.068.
+  - MIM 3.1 x 3.1 beside 2/2, taken: 1.025 / 1.036 / 1.037, code 1000 at 31.61, 25.05 and 40.37 kHz,
+    period jitter 0.111, 0.119 and 0.122 %, crossover 307.3, 336.6 and 268.2 Hz with 70.5, 64.2 and
+    76.1 deg, idd_na 30.8, 23.3 and 41.9 at tt, ss and ff (noise and loop benches on the schematic).
+  `make model` then chose 1000 at tt, ss and ff, its held runs locked at 32.458, 26.010 and 41.956 kHz
+  (model_match 0.0007, 0.0126 and 0.0426 %), and the logic bench passed with no failure.
