@@ -20,12 +20,12 @@ CL3 ph2 0 10f
 CL4 ph2b 0 10f
 
 * CYCLE COUNTER
-* The divider output rises at the first output cycle and falls 25 cycles later, which ends the run.
+* The divider output rises at the first output cycle and falls 40 cycles later, which ends the run.
 * The ring starts from its operating point at an uneven pace, so only the last cycles are measured.
 aclk [clk vdd] [clkd one] sense
 .model sense adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd})
 acount clkd cntd divider
-.model divider d_fdiv(div_factor=1000 high_cycles=25 i_count=0)
+.model divider d_fdiv(div_factor=1000 high_cycles=40 i_count=0)
 aarm one cntd NULL NULL armd armdb latch
 .model latch d_dff
 acnt [cntd armd] [cnt armed] level

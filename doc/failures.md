@@ -639,3 +639,9 @@ corner is named.
     76.1 deg, idd_na 30.8, 23.3 and 41.9 at tt, ss and ff (noise and loop benches on the schematic).
   `make model` then chose 1000 at tt, ss and ff, its held runs locked at 32.458, 26.010 and 41.956 kHz
   (model_match 0.0007, 0.0126 and 0.0426 %), and the logic bench passed with no failure.
+- **The planted tail fault stopped the loop bench instead of failing its row.** With the MIM loads and
+  the tail at 14 units (tests/faults/vco_tail_units.patch), the loop bench's VCO runs at ss moved by
+  0.05 % over the last 10 of their 25 cycles, so the bench gave no figure and the fault counted as not
+  caught (clean-clone CI of 311dac9). The VCO runs of the loop and noise benches now take 40 cycles;
+  the fault then gives loop_pm 57.31 deg at ss, and the design 63.14 deg (development runs, extracted
+  core).
