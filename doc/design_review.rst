@@ -292,8 +292,9 @@ with them are below. Figures are from the schematic.
      - ``logic`` bench (``search_tb`` checks that nothing moves for 1540 input edges after CAL_DONE and
        that POR_N wakes a second search with as many gated edges as input edges; ``reset_tb``), fault
        ``logic_gate_enable``; ``flow`` bench's ``calibrated_power_nw`` under the logic_sleep_power row
-       (at most 1 nW): 0.649 nW against 1.51 nW with the gate alone (development runs, routed netlist),
-       and ``ungated_power_nw``; fault ``logic_clock_stop`` (logic_sleep_power).
+       (at most 1 nW): 0.649 nW in the CI run of c2693ec, against 1.51 nW with the gate alone (development
+       run), and ``ungated_power_nw``; fault ``logic_clock_stop`` (logic_sleep_power). The product with
+       its calibrated logic draws about 108.4 nA at tt.
    * - 35
      - The VCO's bias chain runs at 0.6 to 1.2 nA a branch, and its shot noise gives 0.35 % rms period
        jitter (noise bench), so about 15 % of single cycles would fall outside the lock test's 0.5 %
@@ -307,8 +308,8 @@ with them are below. Figures are from the schematic.
        of the added current. Each ring node carries a 3.1 x 3.1 um MIM capacitor beside a 2/2 MOS
        capacitor, so that code 1000 stays 2.5 to 3.7 % below the bridge at tt, ss and ff and the search
        keeps choosing it.
-     - ``noise`` bench and its period_jitter row (at most 0.15 %) at tt, ss and ff: 0.111, 0.119 and
-       0.122 % (development runs on the schematic), against 0.353 to 0.355 % before; ``loop`` rows at
+     - ``noise`` bench and its period_jitter row (at most 0.15 %) at tt, ss and ff: 0.110, 0.119 and
+       0.122 % (CI run of c2693ec, extracted core), against 0.353 to 0.355 % before; ``loop`` rows at
        every corner; ``vco`` bench; ``logic`` bench's corner cases (code 1000 from the model at tt, ss
        and ff); faults ``vco_quiet_ratio`` (period_jitter) and ``vco_tail_units`` (loop_pm).
    * - 36

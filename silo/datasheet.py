@@ -167,6 +167,13 @@ def plot(doc, folder):
     times, frequencies = lock_curve(folder)
     figure, axes = pyplot.subplots(figsize=(5, 3.2), dpi=100)
     axes.plot(times * 1e3, frequencies / 1e3, linewidth=0.8)
+    # The ring can start fast while its bias is still settling; the scale stops at twice the lock.
+    top = 2.0 * float(np.mean(frequencies[-20:]))
+    above = int(np.count_nonzero(frequencies > top))
+    axes.set_ylim(0.0, top / 1e3)
+    if above:
+        axes.text(0.98, 0.04, f"{above} early cycles above {top / 1e3:.0f} kHz are off the scale",
+                  transform=axes.transAxes, ha="right", fontsize=7)
     axes.set(xlabel="time from the supply ramp (ms)", ylabel="cycle frequency (kHz)",
              title="Power-up, tt (extracted core)")
     figure.tight_layout()

@@ -97,53 +97,65 @@ What is not met or not built is listed in `signoff/pending`, which CI prints.
 
 | row | limit | figure | corner | status |
 |---|---|---|---|---|
-| locked frequency | 32.768 kHz within 3 % | 32.583 kHz | tt | met on the extracted core |
+| locked frequency | 32.768 kHz within 3 % | 32.451 kHz | tt | met on the extracted core |
 | locked | 1 | 1 / 1 / 1 | tt / ss / ff | met |
-| lock_cycles | at most 400 cycles | 240 / 264 / 259 | tt / ss / ff | met |
-| supply current while locked | at most 220 nA (stretch 130) | 105.19 nA | tt | met, stretch met |
-| drift over 0 to 70 C at 1.8 V | at most 0.75 % (stretch 0.3) | 0.052 / 0.237 / 0.298 % | tt / ss / ff | met, stretch met (at ff by 0.002 %) |
-| line sensitivity, 1.5 to 1.95 V | at most 1 %/V | 0.658 %/V | tt | met |
+| lock_cycles | at most 400 cycles | 286 / 245 / 340 | tt / ss / ff | met |
+| supply current while locked | at most 220 nA (stretch 130) | 108.02 nA | tt | met, stretch met; with the calibrated logic about 108.4 nA (below) |
+| drift over 0 to 70 C at 1.8 V | at most 0.75 % (stretch 0.3) | 0.030 / 0.157 / 0.071 % | tt / ss / ff | met, stretch met |
+| line sensitivity, 1.5 to 1.95 V | at most 1 %/V | 0.270 %/V | tt | met |
 | null imbalance, 3 sigma of 20 samples | at most 2 % | 1.121 % | ss, 1.5 V | met |
 | reg_top phase margin | at least 55 deg | 86.7 / 86.8 / 87.2 deg | tt / ss / ff | met, loaded by silo_bridge |
 | reg_bot phase margin | at least 55 deg | 95.6 / 95.6 / 96.1 deg | tt / ss / ff | met, loaded by silo_bridge |
-| model against transistors | at most 0.3 % | 0.032 / 0.018 / 0.071 % | tt / ss / ff | met (model against a held run of the transistors at the code the model's search chose) |
+| model against transistors | at most 0.3 % | 0.0007 / 0.0126 / 0.0426 % | tt / ss / ff | met (model against a held run of the transistors at the code the model's search chose) |
 | logic bench failures, reset unknowns | 0, 0 | 0, 0 | Icarus | met |
-| flow violations, setup / hold slack | 0, at least 0 ns | 0, 7994.6 / 0.117 ns | slow and fast Liberty, 5 % derate | met |
-| loop crossover (project row) | 200 to 420 Hz | 287.7 / 323.3 / 238.6 Hz | tt / ss / ff | met |
-| loop phase margin (project row) | at least 60 deg | 70.4 / 63.5 / 76.6 deg | tt / ss / ff | met |
+| flow violations, setup / hold slack | 0, at least 0 ns | 0, 2996.0 / 0.087 ns | slow and fast Liberty, 5 % derate | met |
+| logic's power once calibrated (project row) | at most 1 nW | 0.649 nW | tt Liberty, routed netlist | met |
+| loop crossover (project row) | 200 to 420 Hz | 300.2 / 327.6 / 263.9 Hz | tt / ss / ff | met |
+| loop phase margin (project row) | at least 60 deg | 69.5 / 63.1 / 75.2 deg | tt / ss / ff | met |
+| period jitter, rms, an estimate (project row) | at most 0.15 % | 0.110 / 0.119 / 0.122 % | tt / ss / ff | met, from `.noise` (`doc/noise.md`) |
 | OTA start-up, half output current (project row) | at most 2 ms after the ramp | 0.56 / 0.90 / 0.66 ms | tt / ss / ff | met |
 | VCTRL step at comparator power-down (project row) | within 1 mV | 0.22 / 0.06 / 0.15 mV | tt / ss / ff | met (schematic comparator, 36 pF load) |
 | core null (silo_core row) | 32.768 kHz within 3 % | 32.697 kHz | tt | met on the extracted core |
 
-The power-up bench picks code 1000 at every corner, and the locked power-ups of the CI run of dae8846 run
-at 32.583, 26.158 and 42.170 kHz at tt, ss and ff, with single cycles scattered by 0.056, 0.066 and
-0.010 % rms over their last 100 cycles. Under mismatch the calibration chose code 1000, 1010 and 1000 in three
-fixed-seed samples at tt and 1000 in all three at ff (`signoff sim signoff/silo.toml calibrate --corner
-tt,ff --samples 3`, outside CI, on the tree of dae8846). Drawing the core lowered the tt lock by about
-2.3 % on an earlier revision, because C_SW carries 31 fF of wiring and its four units more perimeter than
-the estimate (33.254 kHz on the schematic before).
+Every figure above is from the clean-clone CI run of c2693ec.
+
+The power-up bench picks code 1000 at every corner, and the locked power-ups of that run end at 32.451,
+26.005 and 41.881 kHz at tt, ss and ff. Over their last 100 cycles single cycles scatter by 0.039 and
+0.048 % rms at tt and ss; at ff the figure is 0.424 %, because that run still rises by about 0.3 % over
+cycles 336 to 376 (VCTRL creeps by 0.8 mV) before it holds within 0.1 %. The ring's MIM loads, which make
+code 1000 follow the bridge across corners (`doc/failures.md`, Quiet VCO bias), lengthened the ff lock
+from 259 cycles (CI of dae8846) to 340. The quiet mirror's capacitors start empty, so the ring runs fast at first: in the tt run
+42 cycles come before POR_N's release at 150 us, up to 1.23 MHz at 0.1 ms, and at most 102 kHz after it,
+which the logic's timing at 100 kHz covers with microseconds of slack (`doc/datasheet_lock.png` clips them). Under mismatch the calibration chose code 1000, 1010 and 1000 in
+three fixed-seed samples at tt and 1000 in all three at ff on the tree of dae8846, before the quiet-bias
+VCO (`signoff sim signoff/silo.toml calibrate --corner tt,ff --samples 3`, outside CI); that run was not
+repeated. Drawing the core lowered the tt lock by about 2.3 % on an earlier revision, because C_SW
+carries 31 fF of wiring and its four units more perimeter than the estimate (33.254 kHz on the schematic
+before).
 
 The held benches calibrate once at 27 C and 1.8 V through the logic, hold the code and run each
 condition for 150 cycles, one after another, from an operating point with the rails at their targets,
-released from VMID after 16 cycles (the ff runs at 0 and 70 C still moved by 0.10 and 0.16 % over 20
-cycles and were continued for 150 more). At ff the calibration at 27 C and 1.8 V picks 1011, where the
-power-up at ff's own 1.95 V and 70 C picks 1000. No resistor that carries DC current is res_xhigh_po, so these
-figures do not rest on a temperature coefficient that the models drop.
+released from VMID after 16 cycles. At ff the calibration at 27 C and 1.8 V picks 1001, where the
+power-up at ff's own 1.95 V and 70 C picks 1000. No resistor that carries DC current is res_xhigh_po, so
+these figures do not rest on a temperature coefficient that the models drop.
 
-| held run (kHz), CI of dae8846 | code | 0 C | 27 C | 70 C | drift | Delta V at 0 / 27 / 70 C (mV) |
+| held run (kHz), CI of c2693ec | code | 0 C | 27 C | 70 C | drift | Delta V at 0 / 27 / 70 C (mV) |
 |---|---|---|---|---|---|---|
-| tt | 1000 | 32.606 | 32.589 | 32.578 | 0.052 % | 784.7 / 786.1 / 788.9 |
-| ss | 1000 | 26.140 | 26.140 | 26.078 | 0.237 % | 792.2 / 794.2 / 797.7 |
-| ff | 1011 | 42.215 | 42.250 | 42.376 | 0.298 % | 773.2 / 774.2 / 776.3 |
+| tt | 1000 | 32.432 | 32.442 | 32.436 | 0.030 % | 784.7 / 786.1 / 788.9 |
+| ss | 1000 | 26.027 | 26.040 | 25.999 | 0.157 % | 792.2 / 794.2 / 797.7 |
+| ff | 1001 | 41.947 | 41.976 | 41.963 | 0.071 % | 773.2 / 774.2 / 776.3 |
 
 The drift bench also prints each rail and the reg_top OTA's output current as a share of its tail, the
 pair's imbalance |I1 - I2| over I1 + I2, which shows how far the follower's pair sits from balance:
 
 | same runs, 0 / 27 / 70 C | V_TOP (mV) | V_BOT (mV) | reg_top OTA output, share of tail (%) |
 |---|---|---|---|
-| tt | 1097.5 / 1098.2 / 1099.7 | 312.8 / 312.1 / 310.8 | 6.54 / 5.37 / 3.33 |
+| tt | 1097.5 / 1098.2 / 1099.7 | 312.8 / 312.1 / 310.8 | 6.54 / 5.37 / 3.34 |
 | ss | 1101.2 / 1102.2 / 1104.1 | 309.0 / 308.1 / 306.4 | 0.74 / 1.80 / 3.63 |
-| ff | 1092.0 / 1092.3 / 1093.3 | 318.7 / 318.1 / 317.0 | 16.86 / 15.51 / 13.07 |
+| ff | 1092.0 / 1092.3 / 1093.3 | 318.7 / 318.1 / 317.0 | 16.87 / 15.51 / 13.08 |
+
+With the VCO of the CI run of dae8846, before the quiet bias, the same held runs
+drifted 0.052, 0.237 and 0.298 % at tt, ss and ff.
 
 A held drift run at tt outside CI (`make xhigh-scaled`, development runs on the tree of e026c3d, the
 same circuit), with the length of the two remaining res_xhigh_po bodies (the input filters, which carry
@@ -164,29 +176,33 @@ signoff/silo.toml reg_dv --corner C` on the tree of e026c3d).
 |---|---|---|---|---|
 | CI of dae8846 | 32.635 | 32.589 | 32.538 | 0.658 %/V |
 | CI of 242c1f8 (reg_top 4:5 pair) | 32.682 | 32.619 | 32.639 | 0.428 %/V |
+| CI of c2693ec (quiet-bias VCO, MIM ring loads) | 32.426 | 32.442 | 32.466 | 0.270 %/V |
 
 The 27 C, 1.8 V held run at tt is one run that drift, line and the model bench share (see CPU time).
 The real-number model's fine sweeps at tt with the code held (`make model-sweep` on the tree of dae8846,
 `doc/model_sweep.md`, parameters from block runs at 0, 27 and 70 C and 1.5, 1.8 and 1.95 V) give a drift
 of 0.065 % and a line sensitivity of 0.396 %/V, against 0.052 % and 0.658 %/V from the held transistor
-runs above; the model_match row compares the two at 27 C and 1.8 V only.
+runs of dae8846; the model_match row compares the two at 27 C and 1.8 V only.
 
-The supply current excludes the logic, which runs as a Verilator model in d_cosim. After calibration its
-clock keeps running, and OpenSTA on the routed netlist at tt, clocked at 32.768 kHz with every data input
-static, gives 48.7 nW, about 27 nA (`make logic-power`), so the whole product draws about 132 nA. Its
-leakage is 0.6 nW (`flow.leakage_nw`). The noise estimate (`doc/noise.md`) is recorded apart, because
-ngspice's devices are silent in transient.
+The supply current excludes the logic, which runs as a Verilator model in d_cosim. Once CAL_DONE is set,
+an OR holds the kit clock gate's clock pin high and no register is clocked: OpenSTA on the routed netlist
+at tt, clocked at 32.768 kHz with every data input static, gives 0.649 nW (the logic_sleep_power row,
+flow bench of the CI run of c2693ec), of which 0.643 nW is leakage, about 0.36 nA at 1.8 V. The whole
+product, logic included, thus draws about 108.02 + 0.36 = 108.4 nA at tt once calibrated. While the
+search runs the logic draws 52.2 nW (`flow.ungated_power_nw`), about 29 nA, for the 10 ms or so of the
+calibration. The noise estimate (`doc/noise.md`) is recorded apart, because ngspice's devices are
+silent in transient.
 
 | block figure | tt | ss | ff |
 |---|---|---|---|
 | OTA designed offset, from the model bench (mV) | 33.85 | 31.15 | 38.33 |
 | bridge gain (V per unit of frequency) / pole (Hz) | 0.1986 / 1132 | 0.1988 / 915 | 0.1981 / 1440 |
-| OTA transconductance (nS) / phase lag at crossover (deg) | 47.6 / 2.4 | 50.9 / 2.8 | 42.7 / 2.1 |
-| VCO relative gain at code 8 (1/V) | 7.24 | 8.74 | 5.83 |
-| VCO at VMID, codes 0 / 8 / 15, from the model bench (kHz) | 17.89 / 31.51 / 41.98 | 13.78 / 25.39 / 34.90 | 25.94 / 43.76 / 57.11 |
-| effective C_SW, from the model bench (pF) | 2.048 | 2.308 | 1.804 |
+| OTA transconductance (nS) / phase lag at crossover (deg) | 47.6 / 2.5 | 50.9 / 2.9 | 42.7 / 2.3 |
+| VCO relative gain at code 8 (1/V) | 7.57 | 8.87 | 6.47 |
+| VCO at VMID, codes 0 / 8 / 15, from the model bench (kHz) | 17.19 / 31.72 / 43.73 | 13.41 / 25.16 / 35.27 | 22.53 / 40.68 / 55.50 |
+| effective C_SW, from the model bench (pF) | 2.048 | 2.308 | 1.803 |
 
-The bridge, OTA and VCO-gain rows come from the loop bench of the CI run of dae8846 (extracted core), the
+The bridge, OTA and VCO-gain rows come from the loop bench of the CI run of c2693ec (extracted core), the
 others from the model bench's block runs of the same CI run. The duty, comparator, rail and crossing
 figures of earlier revisions are in `doc/failures.md` and `doc/design_review.rst`; the block benches'
 figures at the crossing corners on this revision are under Crossings.
@@ -335,36 +351,42 @@ the same code at 27 C and 1.8 V from the same calibration, so the calibration an
 run each (`silo.run.shared_simulate`, in `build/signoff/silo/spec/shared_runs/` of a sign-off run); the
 bench that comes second copies the files and notes where they were made. Each held and calibration run
 prints ngspice's CPU time and CPU a cycle (`cal_cpu_per_cycle_s`, `cpu_per_cycle_0c_s` and so on). The
-whole-circuit runs of the CI run of 3ae838c, CPU a cycle in seconds:
+whole-circuit runs of the CI run of c2693ec, CPU a cycle in seconds, on a machine loaded to about 8:
 
-| whole-circuit run, CI of 3ae838c | tt | ss | ff |
+| whole-circuit run, CI of c2693ec | tt | ss | ff |
 |---|---|---|---|
-| power-up (tran), 415 cycles | 1.79 | 1.61 | 1.75 |
-| calibration at 27 C and 1.8 V (drift; at tt also line and model), 209 cycles | 0.672 | 0.587 | 0.585 |
-| drift held runs at 0 / 27 / 70 C, 150 cycles (300 where continued) | 0.873 / 0.941 / 0.826 | 0.942 / 0.897 / 0.881 | 0.925 (300) / 0.893 / 0.850 (300) |
-| line held runs at 1.5 / 1.8 / 1.95 V, 150 cycles | 0.849 / 0.941 / 0.964 | - | - |
-| model's held run at 27 C and 1.8 V, 150 cycles | 0.941 | 0.858 | 0.877 |
+| power-up (tran), 415 cycles | 2.30 | 2.17 | 2.25 |
+| calibration at 27 C and 1.8 V (drift; at tt also line and model) | 0.721 | 0.784 | 0.728 |
+| drift held runs at 0 / 27 / 70 C, 150 cycles | 1.211 / 1.258 / 1.236 | 1.213 / 1.198 / 1.217 | 1.188 / 1.228 / 1.271 |
+| line held runs at 1.5 / 1.8 / 1.95 V, 150 cycles | 1.099 / 1.258 / 1.334 | - | - |
+| model's held run at 27 C and 1.8 V, 150 cycles | 1.258 | 1.151 | 1.305 |
 
-At tt the 27 C, 1.8 V held run (0.941 s a cycle) is one run that drift, line and model share, made by the
-model bench in this run. In this run the held runs stayed under the 1 s a cycle target; in the slower
-CI run of dae8846 they took 179 to 229 s for 150 cycles of wall time, about 1.2 to 1.5 s a cycle.
+At tt the 27 C, 1.8 V held run (1.258 s a cycle) is one run that drift, line and model share. In the CI
+run of 3ae838c the same kinds of run cost 1.61 to 1.79 s a cycle for the power-up and 0.83 to 0.96 s for
+the held runs, and in the slower CI run of dae8846 the held runs took about 1.2 to 1.5 s a cycle.
 
-| bench, CI of 3ae838c | CPU, one corner | what it runs |
+| bench, CI of c2693ec unless named | CPU, one corner | what it runs |
 |---|---|---|
-| tran | 743 / 668 / 728 s at tt / ss / ff | one power-up |
-| drift | 537 / 531 / 789 s at tt / ss / ff | a 27 C calibration and three 150-cycle held runs, one after another; at ff the 0 and 70 C runs were continued for 150 more cycles |
-| line | 272 s at tt beyond what it shares with drift and model | the 1.5 and 1.95 V held runs |
-| model | 202.8 / 172.8 / 186.1 s at tt / ss / ff (block runs 61.5 / 45.4 / 54.7 s) | the block runs, the model's search and a held run (made here at tt, and shared) |
-| loop | 43 to 45 s (CI of dae8846) | `.ac` of bridge and OTA, two short VCO transients |
+| tran | 954 / 899 / 933 s at tt / ss / ff | one power-up |
+| drift | 735 / 742 s at ss / ff; at tt 548 s beyond the shared 27 C run | a 27 C calibration and three 150-cycle held runs, one after another |
+| line | 365 s at tt beyond what it shares with drift and model | the 1.5 and 1.95 V held runs |
+| model | 266.5 / 228.1 / 254.7 s at tt / ss / ff (block runs 77.2 / 55.2 / 58.7 s) | the block runs, the model's search and a held run (made here at tt, and shared) |
+| loop | 43 to 45 s (CI of dae8846, with 25-cycle VCO runs against 40 now) | `.ac` of bridge and OTA, two short VCO transients |
 | null | 1 to 2 s a sample, 20 samples (CI of dae8846) | `signoff sim ... null --corner ss --samples 20 --at vdd=1.5` |
 | flow | 112 s of wall time (CI of dae8846) | the stock ORFS flow |
 | reg, ota_start, comp, core_null, faults | up to about 100 s each (CI of dae8846) | `signoff run` |
 
-The clean-clone `.ci/run` of 3ae838c with an empty HOME, on an otherwise idle 8-core machine, took
-14 minutes 56 seconds and 85 CPU-minutes (5,049 s user, 43 s system, from `/usr/bin/time -v`) and ended
-SIGNOFF PASS for both configurations: 19 of 19 spec items and 3 faults for `signoff/silo.toml`, DRC, LVS,
-extraction, 2 spec items and the layout fault for `signoff/silo_core.toml`, with every row's figure as in
-the CI run of dae8846. The same circuit and benches cost 91 CPU-minutes and 15 minutes 52 seconds in the
+The clean-clone `.ci/run` of c2693ec with an empty HOME, on an 8-core machine where one development run
+outside CI was held stopped throughout, took 19 minutes 27 seconds and 116 CPU-minutes (6,874 s user,
+59 s system, from `/usr/bin/time -v`) and ended SIGNOFF PASS for both configurations: 21 of 21 spec
+items and 6 faults for `signoff/silo.toml`, DRC, LVS, extraction, 2 spec items and the layout fault for
+`signoff/silo_core.toml`. The load average read about 8 during the run. By its 116 CPU-minutes a pass
+needs about 58 minutes on 2 cores. The CI run of 311dac9 just before it ended SIGNOFF FAIL, because the
+vco_tail_units fault stopped the loop bench instead of failing its row (`doc/failures.md`).
+
+Before the quiet-bias VCO, the sleeping logic and the jitter row, the clean-clone `.ci/run` of 3ae838c,
+on an otherwise idle 8-core machine, took 14 minutes 56 seconds and 85 CPU-minutes (5,049 s user, 43 s
+system) and ended SIGNOFF PASS with 19 spec items and 3 faults for `signoff/silo.toml`. The same circuit and benches cost 91 CPU-minutes and 15 minutes 52 seconds in the
 CI run of b36e043, and 132 CPU-minutes and 23 minutes 13 seconds (7,878 s user, 53 s system) in that of
 dae8846. No bench starts simulations side by side; signoff runs benches side by side up to the machine's
 cores, and the load average read 7.5 during the runs of dae8846 and b36e043. By the slowest run's
@@ -377,4 +399,4 @@ throughout) and 232 CPU-minutes and 41 minutes (1dc1aef, with the replica regula
 `doc/datasheet.md` lists every row of both configurations with its corner, its figure and its source, and
 shows the drift, line and power-up curves. `make datasheet` writes it from the tables of the last
 `signoff run` (a fresh clone runs sign-off first). The committed copy comes from the clean-clone CI run
-of dae8846.
+of c2693ec.

@@ -25,28 +25,30 @@ The Allan variance is 2∫ S_y(f) sin⁴(πfτ)/(πfτ)² df, integrated from 1 
 - The VCO's frequency follows the starving current. The bias chain's noise is turned into frequency through the measured VCO gain, not the chain's own gain, because the ring is not wholly current-limited (at tt, 0.81 of a relative current step reaches the frequency).
 - The starving devices of one stage carry the noise of all three stages. For white noise this gives the same period variance as three independent devices that each act for a third of the cycle. For their flicker noise it is pessimistic by a factor of 3 in power.
 - The ring's switching transistors and the edge restorer are left out, as is the delay noise they add to each edge.
-- The loop model is continuous. It holds well below the clock, and the loop filters the VCO's own noise below its crossover, about 310 Hz at tt. Above the crossover the VCO runs free.
+- The loop model is continuous. It holds well below the clock, and the loop filters the VCO's own noise below its crossover, about 300 Hz at tt. Above the crossover the VCO runs free.
 - The code is 1000 and VCTRL sits at VMID, as the power-up bench finds at every corner.
 - silo_bridge's devices are grouped by their model (res_high_po and res_generic_po, res_xhigh_po, the switches), so the bench runs on the schematic and on the extracted core alike.
 - The kit's noise models are taken as they are. In weak inversion the starving transistor shows about two thirds of the full shot noise √(2qI) in amplitude, so the white part of the VCO's noise may be underestimated by up to 1.5 times.
 
 ## Results
 
-From `signoff sim signoff/silo.toml noise --corner C --schematic` on branch vco, with the quiet-bias VCO (development runs, schematic). On the extracted core, the previous restorer sizes gave 0.111 % at tt, as on the schematic.
+From the noise bench of the clean-clone CI run of c2693ec (extracted core, the other blocks as schematics), with the quiet-bias VCO and its MIM ring loads.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| lock (kHz) | 32.534 | 26.265 | 41.688 |
-| loop crossover (Hz) / margin (deg) | 298.4 / 70.9 | 320.6 / 65.4 | 256.7 / 76.7 |
+| lock (kHz) | 32.207 | 25.847 | 41.515 |
+| loop crossover (Hz) / margin (deg) | 300.1 / 69.5 | 327.4 / 63.1 | 263.8 / 75.2 |
 | starving current of one stage, quiet and control sources (nA) | 2.048 | 1.866 | 2.166 |
 | bridge resistors at the OTA input, 10 Hz (nV/√Hz) | 478.7 | 477.2 | 484.8 |
-| bridge and OTA, referred to relative frequency, 10 Hz (ppm/√Hz) | 8.81 | 8.19 | 9.80 |
-| of which the OTA (ppm/√Hz) | 7.28 | 6.47 | 8.46 |
-| VCO's own noise, 10 kHz (ppm/√Hz) | 8.39 | 8.95 | 8.56 |
+| bridge and OTA, referred to relative frequency, 10 Hz (ppm/√Hz) | 8.80 | 8.19 | 9.79 |
+| of which the OTA (ppm/√Hz) | 7.27 | 6.47 | 8.46 |
+| VCO's own noise, 10 kHz (ppm/√Hz) | 8.63 | 9.43 | 8.96 |
 | share of the starving devices in it at 10 kHz (%) | 66.8 | 60.5 | 70.1 |
-| period jitter, rms (ns) | 33.0 | 42.9 | 28.1 |
-| period jitter, rms (% of the period) | 0.108 | 0.113 | 0.117 |
-| Allan deviation at 1 ms / 10 ms (ppm) | 905 / 116 | 1011 / 120 | 851 / 121 |
-| Allan deviation at 100 ms / 1 s (ppm) | 24.5 / 13.9 | 23.3 / 12.8 | 26.7 / 15.2 |
+| period jitter, rms (ns) | 34.3 | 45.8 | 29.5 |
+| period jitter, rms (% of the period) | 0.110 | 0.119 | 0.122 |
+| Allan deviation at 1 ms / 10 ms (ppm) | 948 / 120 | 1089 / 125 | 900 / 124 |
+| Allan deviation at 100 ms / 1 s (ppm) | 24.6 / 13.9 | 23.5 / 12.8 | 26.9 / 15.2 |
+
+With the MOS ring loads that came before the MIM ones, development runs on the schematic gave 0.108, 0.113 and 0.117 %.
 
 The previous VCO gave 0.353, 0.355 and 0.355 % (3531, 3550 and 3553 ppm) with 0.60 nA of starving current, almost all of it from the bias chain. In the quiet-bias VCO the starving devices' own shot noise dominates, so the jitter now goes roughly as one over the square root of the starving current. At tt and 10 kHz the quiet source gives 27 % of the VCO's noise power, the control source 40 %, the tail 10 %, the pair 13 % and the CTL diode 5 %. SH and QB carry large MOS capacitors, so the shifter and the quiet mirror give under 2 % at 10 kHz. The control path from VCTRL to the starving current rolls off at 5.0 to 6.3 kHz at tt, where the previous chain did too. Below the crossover the loop removes the VCO's noise, and from about 100 ms on the bridge and OTA set the Allan deviation. At 1 s the OTA's flicker noise dominates (most of the 13.9 ppm at tt), mostly from the smaller side of the input pair (XMN) and the NMOS mirror (XMML, XMMR).
