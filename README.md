@@ -209,18 +209,18 @@ figures at the crossing corners on this revision are under Crossings.
 
 ### Crossings
 
-Each block's short bench and one power-up ran once at the crossings, outside CI, on this revision (the
-equal reg_top pair, the Verilator logic, the power-up ended at the 416th edge at trtol 1), one run at a
-time for the blocks (`make crossings`) and the three power-ups side by side (`signoff sim
-build/dev/crossings.toml tran --corner C`, the configuration that `make crossings` writes). Every figure
-is of the extracted core where the bench holds it and of the other blocks' schematics.
+Each block's short bench and one power-up ran once at the crossings, outside CI, on the tree of c2693ec
+(the quiet-bias VCO with its MIM ring loads, the sleeping logic), one run at a time: the blocks with
+`make crossings` and the power-ups with `make crossings-tran` (the configuration that `make crossings`
+writes). Every figure is of the extracted core where the bench holds it and of the other blocks'
+schematics.
 
 | figure | ss, 1.5 V, 0 C, res and cap low | ff, 1.95 V, 70 C, res and cap high | ff, 1.5 V, 70 C |
 |---|---|---|---|
-| power-up: locked frequency, code, lock_cycles | 44.948 kHz, 1111, 233 | 24.514 kHz, 0000, 247 | 42.159 kHz, 1010, 263 |
-| power-up: supply current, cycle scatter | 106.9 nA, 0.10 % | 114.1 nA, 0.08 % | 111.2 nA, 0.08 % |
-| loop crossover (Hz) / margin (deg) | 418.4 / 67.7 | 187.5 / 73.7 (misses 200 Hz) | 240.0 / 76.4 |
-| bridge lock (kHz) against VCO codes 0 / 8 / 15 at VMID (kHz) | 44.29 against 13.78 / 25.18 / 34.57 | 24.23 against 25.91 / 43.05 / 56.47 | 41.52 against 23.55 / 38.12 / 49.80 |
+| power-up: locked frequency, code, lock_cycles | 44.690 kHz, 1111, 227 | 24.314 kHz, 0010, 310 | 41.783 kHz, 1000, 310 |
+| power-up: supply current, cycle scatter | 115.2 nA, 0.10 % | 102.6 nA, 0.05 % | 111.9 nA, 0.09 % |
+| loop crossover (Hz) / margin (deg) | 422.1 / 67.5 (misses 420 Hz) | 204.3 / 72.3 | 266.2 / 74.9 |
+| bridge lock (kHz) against VCO codes 0 / 8 / 15 at VMID (kHz) | 44.29 against 16.03 / 30.06 / 42.32 | 24.23 against 18.95 / 34.26 / 46.79 | 41.52 against 22.00 / 39.60 / 53.93 |
 | null, 3 sigma of 20 samples (%) | 1.121 | 1.276 | 1.245 |
 | pm_top / pm_bottom (deg) | 88.8 / 97.6 | 86.1 / 94.9 | 87.5 / 96.7 |
 | Delta V span over 0 to 70 C / over 1.5 to 1.95 V (mV) | 2.4 / 5.7 | 4.8 / 3.9 | 3.1 / 4.5 |
@@ -228,13 +228,15 @@ is of the extracted core where the bench holds it and of the other blocks' schem
 | ota_start (ms) | 0.90 | 0.67 | 0.62 |
 | comp_step_off (mV) | 0.08 | 0.12 | 0.00 |
 | lock shift against duty (% per %) | -0.176 | -0.168 | -0.177 |
-| VCO and phase current at code 8 (nA), OUT duty (%) | 15.9, 36.2 | 59.0, 33.1 | 28.3, 33.4 |
+| VCO and phase current at code 8 (nA), OUT duty (%) | 23.4, 39.6 | 41.1, 37.8 | 30.2, 38.6 |
 
 Every power-up locked within the 400-cycle row. At ss with res and cap low the bridge balances above
 code 1111's frequency at VMID, so the search ends on 1111 and the loop holds VCTRL above VMID; at ff with
-res and cap high it balances below code 0000's, and the loop holds VCTRL below VMID. The loop's crossover
-at ff with res and cap high, 187.5 Hz, misses the project's 200 Hz floor (crossings in
-`signoff/pending`); its margin there is 73.7 deg and that power-up locked at cycle 247.
+res and cap high the bridge now balances inside the code range (below code 0000's before the quiet-bias
+VCO), and the search ends on 0010. The loop's crossover at ss with res and cap low, 422.1 Hz, misses the
+project's 420 Hz ceiling (crossings in `signoff/pending`); its margin there is 67.5 deg and that
+power-up locked at cycle 227. On the revision before the quiet-bias VCO the crossover at ff with res and
+cap high was 187.5 Hz, under the 200 Hz floor; it is 204.3 Hz now.
 
 ## Set-up
 
