@@ -326,7 +326,9 @@ with them are below. Figures are from the schematic.
        91 CPU-minutes and 15 minutes 52 seconds, SIGNOFF PASS, the same figures and timepoints (the run
        of dae8846 took 1.4 to 1.5 times the CPU, from the host's state); that of 3ae838c, which prints
        the held runs' CPU a cycle, 85 CPU-minutes and 14 minutes 56 seconds, SIGNOFF PASS, the same
-       figures. The runs' CPU and wall time, each whole-circuit run's CPU a cycle at each corner and the
+       figures; that of c2693ec, with the quiet-bias VCO, the sleeping logic, the jitter and logic-power
+       rows and three more faults, 116 CPU-minutes and 19 minutes 27 seconds on a machine loaded to about
+       8, SIGNOFF PASS. The per-cycle figures are ngspice's analysis time, which is elapsed time. The runs' CPU and wall time, each whole-circuit run's CPU a cycle at each corner and the
        convergence runs are in the README (CPU time).
    * - 37
      - strobe_ota_na reads C_FILT at 17.94 pF against 36 pF drawn, core_null's description says 50 %

@@ -60,7 +60,7 @@ impose_stop 0 1
 report_power -digits 4
 
 # CALIBRATED
-# CAL_DONE high closes the gate, as it stays once the search has ended.
+# CAL_DONE high, as it stays once the search has ended: the OR holds the gate's clock pin high.
 puts "Power: calibrated"
 set_power_activity -pins $done_output -activity 0 -duty 1
 impose_stop 1 1

@@ -19,7 +19,7 @@ CLOCK_LOW, CLOCK_HIGH = 0.98, 1.02  # bridge clocks about the estimated lock
 TYPICAL_DUTY_SHIFT = -0.177  # percent of lock per percent of duty, duty bench at tt
 BRIDGE_SETTLED_V = 1e-4  # INP between the bridge runs' last two windows, 0.05 % of frequency
 MODEL_SOURCES = ("rtl/silo_cal.sv", "model/silo_model.sv", "model/silo_model_run.sv")
-KIT_CELLS = "rtl/kit_cells.f"  # the clock gate from the kit's own Verilog
+KIT_CELLS = "rtl/kit_cells.f"  # the clock gate and its OR from the kit's own Verilog
 CELLS_LOG = "ngspice.log"
 LOCK_CYCLES = 50  # held-run cycles in the transistors' locked frequency
 

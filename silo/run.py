@@ -111,7 +111,8 @@ def figure(output, name):
 
 
 def cpu_seconds(output):
-    """The CPU time of a run, from the last "Total analysis time" that ngspice's rusage printed."""
+    """The time of a run, from the last "Total analysis time" that ngspice's rusage printed. ngspice measures
+    it as elapsed time: it equals the run's CPU time only while the run has a core to itself."""
     found = re.findall(r"^Total analysis time \(seconds\) = (\S+)", output, re.M)
     if not found:
         raise measure.MeasureError("no Total analysis time in the ngspice output")

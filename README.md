@@ -117,14 +117,17 @@ What is not met or not built is listed in `signoff/pending`, which CI prints.
 | VCTRL step at comparator power-down (project row) | within 1 mV | 0.22 / 0.06 / 0.15 mV | tt / ss / ff | met (schematic comparator, 36 pF load) |
 | core null (silo_core row) | 32.768 kHz within 3 % | 32.697 kHz | tt | met on the extracted core |
 
-Every figure above is from the clean-clone CI run of c2693ec.
+Every figure above is from the clean-clone CI run of c2693ec: the bridge and OTA extracted from the
+drawn core (capacitance only), the other blocks as schematics, the logic in Icarus and the flow on its
+routed netlist; model_match compares the real-number model with those transistors.
 
 The power-up bench picks code 1000 at every corner, and the locked power-ups of that run end at 32.451,
 26.005 and 41.881 kHz at tt, ss and ff. Over their last 100 cycles single cycles scatter by 0.039 and
-0.048 % rms at tt and ss; at ff the figure is 0.424 %, because that run still rises by about 0.3 % over
-cycles 336 to 376 (VCTRL creeps by 0.8 mV) before it holds within 0.1 %. The ring's MIM loads, which make
-code 1000 follow the bridge across corners (`doc/failures.md`, Quiet VCO bias), lengthened the ff lock
-from 259 cycles (CI of dae8846) to 340. The quiet mirror's capacitors start empty, so the ring runs fast at first: in the tt run
+0.048 % rms at tt and ss; at ff the figure is 0.424 %, because that run still rises by about 0.6 % over
+cycles 336 to 376 (VCTRL creeps by 0.8 mV) before its last 40 cycles hold within about 0.1 %. With the quiet-bias VCO the ff lock
+takes 340 cycles, against 259 in the CI run of dae8846 and 308 with the VCO's earlier MOS ring loads (a
+development run, `doc/failures.md`, Quiet VCO bias). The ring runs fast while its bias settles at power-up (the cause, such as the quiet mirror's large
+capacitors starting empty, was not traced node by node): in the tt run
 42 cycles come before POR_N's release at 150 us, up to 1.23 MHz at 0.1 ms, and at most 102 kHz after it,
 which the logic's timing at 100 kHz covers with microseconds of slack (`doc/datasheet_lock.png` clips them). Under mismatch the calibration chose code 1000, 1010 and 1000 in
 three fixed-seed samples at tt and 1000 in all three at ff on the tree of dae8846, before the quiet-bias
@@ -229,6 +232,7 @@ schematics.
 | comp_step_off (mV) | 0.08 | 0.12 | 0.00 |
 | lock shift against duty (% per %) | -0.176 | -0.168 | -0.177 |
 | VCO and phase current at code 8 (nA), OUT duty (%) | 23.4, 39.6 | 41.1, 37.8 | 30.2, 38.6 |
+| power-up: ngspice's analysis time a cycle, 415 cycles (s) | not known: the run was held stopped for about 2,100 s of its 2,954 | 2.15 | 2.02 |
 
 Every power-up locked within the 400-cycle row. At ss with res and cap low the bridge balances above
 code 1111's frequency at VMID, so the search ends on 1111 and the loop holds VCTRL above VMID; at ff with
@@ -299,6 +303,13 @@ described in `tests/cases/`.
 
 ## CPU time
 
+The benches' per-run and per-cycle times (`cpu_s`, `cpu_per_cycle_*_s` and the tables below) are
+ngspice's "Total analysis time", which ngspice measures as elapsed time, not CPU: a run held stopped for
+about 2,100 s outside CI reported 2,954 s where its unstopped neighbours reported 838 and 892 s, and a
+small deck stopped for 8 s reported 15.9 s against 7.9 s of user and system time from `/usr/bin/time`.
+They equal a run's CPU only while it has a core to itself, so on a machine loaded to about 8 they stand
+a little above it. The CI passes' CPU-minutes come from `/usr/bin/time -v` and are true CPU.
+
 The power-up bench integrates by Gear at chgtol = 1e-16 and abstol = 1e-15. At the default tolerances
 single locked cycles scattered by 0.17 % rms, which put two late cycles of a drawn-core power-up just
 outside the 0.5 % lock window; on the extracted core chgtol = 1e-15 and abstol = 1e-14 still moved the
@@ -353,7 +364,8 @@ the same code at 27 C and 1.8 V from the same calibration, so the calibration an
 run each (`silo.run.shared_simulate`, in `build/signoff/silo/spec/shared_runs/` of a sign-off run); the
 bench that comes second copies the files and notes where they were made. Each held and calibration run
 prints ngspice's CPU time and CPU a cycle (`cal_cpu_per_cycle_s`, `cpu_per_cycle_0c_s` and so on). The
-whole-circuit runs of the CI run of c2693ec, CPU a cycle in seconds, on a machine loaded to about 8:
+whole-circuit runs of the CI run of c2693ec, ngspice's analysis time a cycle in seconds, on a machine
+loaded to about 8:
 
 | whole-circuit run, CI of c2693ec | tt | ss | ff |
 |---|---|---|---|
@@ -367,7 +379,7 @@ At tt the 27 C, 1.8 V held run (1.258 s a cycle) is one run that drift, line and
 run of 3ae838c the same kinds of run cost 1.61 to 1.79 s a cycle for the power-up and 0.83 to 0.96 s for
 the held runs, and in the slower CI run of dae8846 the held runs took about 1.2 to 1.5 s a cycle.
 
-| bench, CI of c2693ec unless named | CPU, one corner | what it runs |
+| bench, CI of c2693ec unless named | analysis time (ngspice), one corner | what it runs |
 |---|---|---|
 | tran | 954 / 899 / 933 s at tt / ss / ff | one power-up |
 | drift | 735 / 742 s at ss / ff; at tt 548 s beyond the shared 27 C run | a 27 C calibration and three 150-cycle held runs, one after another |
@@ -384,7 +396,10 @@ outside CI was held stopped throughout, took 19 minutes 27 seconds and 116 CPU-m
 items and 6 faults for `signoff/silo.toml`, DRC, LVS, extraction, 2 spec items and the layout fault for
 `signoff/silo_core.toml`. The load average read about 8 during the run. By its 116 CPU-minutes a pass
 needs about 58 minutes on 2 cores. The CI run of 311dac9 just before it ended SIGNOFF FAIL, because the
-vco_tail_units fault stopped the loop bench instead of failing its row (`doc/failures.md`).
+vco_tail_units fault stopped the loop bench instead of failing its row (`doc/failures.md`). The clean-clone
+run of 3af5c79, whose changes since c2693ec are documents, the datasheet's plot and the crossings,
+ended SIGNOFF PASS with the same figures in 19 minutes 29 seconds and 115.5 CPU-minutes (6,872 s user,
+60 s system).
 
 Before the quiet-bias VCO, the sleeping logic and the jitter row, the clean-clone `.ci/run` of 3ae838c,
 on an otherwise idle 8-core machine, took 14 minutes 56 seconds and 85 CPU-minutes (5,049 s user, 43 s

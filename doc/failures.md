@@ -262,6 +262,12 @@ simulations.
   (the OR's clock-gating check) and 0.087 ns of hold slack (development run on branch logic). With the OR
   in front the kit's gate no longer closes: its latch keeps the enable it took before the last edge. The
   planted fault tests/faults/logic_clock_stop.patch (the OR's input tied low) gave 1.80 nW.
+- **The flow bench could not read the slack report once the OR was in.** OpenSTA infers clock-gating
+  checks on the OR and reports them as the path group "gated clock", whose name holds a space, so
+  `silo.flow` stopped with "not a slack" (development run on branch logic). It now takes a line's last
+  field as the slack and the rest as the group (test case `tests/cases/flow_corner_slack_gated.rpt`);
+  the gating check's slack counts towards the worst setup and hold slack like any other group. The same
+  run's power script also left POR_N at OpenSTA's default duty of 0.5; it now holds POR_N released.
 
 ## Real-number model and logic bench
 
@@ -448,6 +454,16 @@ simulations.
   read the tree's revision, so a datasheet made on a clean checkout named its revision "-dirty". It now
   reads the revision first (`silo/datasheet.py`); the committed datasheet, from the CI run of dae8846,
   names dae8846.
+- **ngspice's analysis time is elapsed time, not CPU.** A crossing power-up held stopped for about
+  2,100 s outside CI reported 2,954 s of "Total analysis time" against 838 and 892 s for its neighbours,
+  and a small deck stopped for 8 s reported 15.9 s against 7.9 s of user and system time. The benches
+  had printed it as CPU (`silo.run.cpu_seconds`, the README's CPU tables). The figures keep their names,
+  and the README and the helper's docstring now say what they are; the CI passes' CPU-minutes come from
+  `/usr/bin/time -v`.
+- **The datasheet's power-up curve lost its shape.** With the quiet-bias VCO the ring runs up to 1.23 MHz
+  during the first 0.3 ms, while its bias settles, so the curve's scale reached
+  1,200 kHz and the lock was a flat line (`make datasheet` on the CI run of c2693ec). The plot now stops
+  at twice the lock and says how many early cycles are off the scale.
 
 ## Power-up bench attempts
 

@@ -51,4 +51,4 @@ From the noise bench of the clean-clone CI run of c2693ec (extracted core, the o
 
 With the MOS ring loads that came before the MIM ones, development runs on the schematic gave 0.108, 0.113 and 0.117 %.
 
-The previous VCO gave 0.353, 0.355 and 0.355 % (3531, 3550 and 3553 ppm) with 0.60 nA of starving current, almost all of it from the bias chain. In the quiet-bias VCO the starving devices' own shot noise dominates, so the jitter now goes roughly as one over the square root of the starving current. At tt and 10 kHz the quiet source gives 27 % of the VCO's noise power, the control source 40 %, the tail 10 %, the pair 13 % and the CTL diode 5 %. SH and QB carry large MOS capacitors, so the shifter and the quiet mirror give under 2 % at 10 kHz. The control path from VCTRL to the starving current rolls off at 5.0 to 6.3 kHz at tt, where the previous chain did too. Below the crossover the loop removes the VCO's noise, and from about 100 ms on the bridge and OTA set the Allan deviation. At 1 s the OTA's flicker noise dominates (most of the 13.9 ppm at tt), mostly from the smaller side of the input pair (XMN) and the NMOS mirror (XMML, XMMR).
+The previous VCO gave 0.353, 0.355 and 0.355 % (3531, 3550 and 3553 ppm) with 0.60 nA of starving current, almost all of it from the bias chain (noise bench on 0707dd0, schematic). In the quiet-bias VCO the starving devices' own shot noise dominates, so the jitter now goes roughly as one over the square root of the starving current. In the development runs on branch vco (schematic, whose bias chain is the one drawn now; the ring's loads are not in the bias deck), at tt and 10 kHz the quiet source gives 27 % of the VCO's noise power, the control source 40 %, the tail 10 %, the pair 13 % and the CTL diode 5 %. SH and QB carry large MOS capacitors, so the shifter and the quiet mirror give under 2 % at 10 kHz. The control path from VCTRL to the starving current rolls off at 5.0 to 6.3 kHz at tt, where the previous chain did too. Below the crossover the loop removes the VCO's noise, and from about 100 ms on the bridge and OTA set the Allan deviation. At 1 s the OTA's flicker noise dominates (most of the 13.9 ppm at tt), mostly from the smaller side of the input pair (XMN) and the NMOS mirror (XMML, XMMR).
