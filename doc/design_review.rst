@@ -346,3 +346,9 @@ with them are below. Figures are from the schematic.
      - Each sheet is redrawn when its block is next changed. silo_reg_top, silo_reg_bot and silo_vco are
        redrawn with wires and have symbols.
      - The other four sheets are listed as schematics in ``signoff/pending``.
+   * - 39
+     - README: VMID unnamed, power-up timing unstated, drift quoted below its resolution.
+     - minor
+     - VMID 0.75 V and its 0.9 V failure, the ramp, ff's latest POR_N release and the drift's
+       resolution stated.
+     - README; ``tests/test_datasheet.py``.

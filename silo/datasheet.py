@@ -15,6 +15,13 @@ FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$"
 SOURCES = {"schematic": "transistors, with schematics", "extracted": "transistors, extracted layout",
            "layout": "transistors, extracted layout", "configured": "as configured", "model": "model"}
 CORNERS = ["tt", "ss", "ff"]
+PARAMETER_LINE = re.compile(r"^\.param\b.*?\b{}\s*=\s*([0-9.]+)([a-z]*)", re.IGNORECASE)
+SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9}
+
+# A held run's 20-cycle mean carries about 0.04 % from the cycles' scatter at the default tolerances and
+# a 1 us step, and a drift compares two such means.
+DRIFT_RESOLUTION = "resolved to about 0.1 %"
+VALUE_NOTES = {"drift": DRIFT_RESOLUTION, "drift_stretch": DRIFT_RESOLUTION}
 
 
 class DatasheetError(Exception):
@@ -92,15 +99,19 @@ def source(netlist):
     return SOURCES[netlist]
 
 
-def figure_table(rows, specs, names=()):
+def figure_table(rows, specs, names=(), conditions=None):
     """One line a value, then one a row of the configuration that the run did not measure."""
+    conditions = conditions or {}
     lines = ["| Parameter | Row | Condition | Value | Limit | Source |", "|---|---|---|---|---|---|"]
     for row in rows:
         spec = specs.get(row["row"])
         if spec is None:
             raise DatasheetError(f"row {row['row']} of the table has no [[spec]] entry")
         value = f"{row['value']:.5g} {row['unit']}".strip()
-        lines.append(f"| {spec.get('about', row['row'])} | {row['row']} | {row['where']} | {value} | "
+        if row["row"] in VALUE_NOTES:
+            value += f", {VALUE_NOTES[row['row']]}"
+        where = ", ".join(part for part in (row["where"], conditions.get(row["row"])) if part)
+        lines.append(f"| {spec.get('about', row['row'])} | {row['row']} | {where} | {value} | "
                      f"{limit_text(spec)} | {source(row['netlist'])} |")
     measured = {row["row"] for row in rows}
     for name in names:
@@ -108,6 +119,35 @@ def figure_table(rows, specs, names=()):
             spec = specs[name]
             lines.append(f"| {spec.get('about', name)} | {name} | | not measured | {limit_text(spec)} | |")
     return lines
+
+
+# POWER-UP TIMING
+
+def deck_parameter(path, name):
+    """A .param value of a bench file, in SI units."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path} not found")
+    pattern = re.compile(PARAMETER_LINE.pattern.format(re.escape(name)), re.IGNORECASE)
+    for line in path.read_text().splitlines():
+        match = pattern.match(line)
+        if match:
+            suffix = match.group(2).lower()
+            if suffix not in SCALE:
+                raise DatasheetError(f"{path}: {name} has the unknown suffix {suffix!r}")
+            return float(match.group(1)) * SCALE[suffix]
+    raise DatasheetError(f"{path} gives no .param {name}")
+
+
+def power_up_note(specs, ramp, por_at):
+    """How the power-up bench times the supply and POR_N, which the lock count rests on."""
+    limit = need(specs.get("lock_cycles", {}), "max", "the lock_cycles row")
+    return (f"lock_cycles counts output cycles from the start of a {ramp * 1e6:g} us supply ramp, and the "
+            f"power-up bench releases POR_N at {por_at * 1e6:g} us. POR_N comes from outside SILO, and every "
+            f"output cycle before its release counts against the {limit:g} cycles, because while POR_N is low "
+            "the logic holds code 0000 and the ring runs. At ff, the corner with the most cycles, the figure "
+            "holds for a POR_N released up to about 2.6 ms after the start of the ramp (a development power-up, "
+            "README, Results).")
 
 
 # CURVES
@@ -150,6 +190,7 @@ def plot(doc, folder):
     for corner, (temps, drift, reference) in drift_curves(folder).items():
         axes.plot(temps, drift, marker="o", label=f"{corner} ({reference:.3f} kHz at 27 C)")
     axes.axhspan(-0.75, 0.75, color="0.9", zorder=0)
+    axes.text(0.02, 0.04, f"held runs, {DRIFT_RESOLUTION}", transform=axes.transAxes, fontsize=7)
     axes.set(xlabel="temperature (C)", ylabel="drift from 27 C (%)", title="Held code, 1.8 V (extracted core)")
     axes.legend(fontsize=7)
     figure.tight_layout()
@@ -197,14 +238,22 @@ def main(argv):
     tree = revision(root)
     configurations = sorted(path for path in (root / "signoff").glob("*.toml") if not path.name.endswith(".limits.toml"))
     specs = read_specs(*(root / "signoff").glob("*.limits.toml"), *configurations)
+    ramp = deck_parameter(root / "benches" / "silo_env.inc", "ramp")
+    por_at = deck_parameter(root / "benches" / "silo_logic.inc", "por_at")
+    conditions = {"lock_cycles": f"{ramp * 1e6:g} us ramp, POR_N at {por_at * 1e6:g} us"}
     lines = []
     for configuration in configurations:
         folder = root / "build" / "signoff" / configuration.stem / "spec"
         rows = read_values(folder / "values.csv")
         names = list(read_specs(*included(configuration), configuration))
         lines += [f"## Figures of `signoff run signoff/{configuration.name}`", ""]
-        lines += figure_table(rows, specs, names)
+        lines += figure_table(rows, specs, names, conditions)
         lines.append("")
+        if any(row["row"] == "lock_cycles" for row in rows):
+            lines += [power_up_note(specs, ramp, por_at), "",
+                      "The drift rows come from held runs at ngspice's default tolerances with a 1 us maximum "
+                      "step. They resolve the drift only to about 0.1 %, so a figure under that does not show "
+                      "the drift's size.", ""]
     pictures = plot(doc, root / "build" / "signoff" / "silo" / "spec")
     text = [
         "# SILO datasheet",

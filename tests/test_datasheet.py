@@ -60,3 +60,40 @@ def test_unknown_source_fails():
 def test_limit_text_both_bounds_and_stretch():
     assert datasheet.limit_text({"min": 200, "max": 420}) == "≥ 200, ≤ 420"
     assert datasheet.limit_text({"max": 130, "stretch": True}) == "≤ 130 (stretch)"
+
+
+def test_drift_value_carries_its_resolution():
+    rows = [{"row": "drift", "where": "tt vdd=1.8", "value": 0.0304, "unit": "%", "netlist": "schematic"}]
+    specs = {"drift": {"name": "drift", "about": "drift", "max": 0.75}}
+    table = datasheet.figure_table(rows, specs, ["drift"])
+    assert table[-1] == ("| drift | drift | tt vdd=1.8 | 0.0304 %, resolved to about 0.1 % | ≤ 0.75 | "
+                         "transistors, with schematics |")
+
+
+def test_condition_note_follows_the_corner():
+    rows = [{"row": "lock_cycles", "where": "ff", "value": 340.0, "unit": "cycles", "netlist": "schematic"}]
+    specs = {"lock_cycles": {"name": "lock_cycles", "about": "cycles to lock", "max": 400}}
+    table = datasheet.figure_table(rows, specs, [], {"lock_cycles": "100 us ramp, POR_N at 150 us"})
+    assert table[-1] == ("| cycles to lock | lock_cycles | ff, 100 us ramp, POR_N at 150 us | 340 cycles | ≤ 400 | "
+                         "transistors, with schematics |")
+
+
+def test_deck_parameter_reads_suffixes(tmp_path):
+    deck = tmp_path / "env.inc"
+    deck.write_text("* ramp\n.param ramp=100u settled=0\n.param por_at = 2.5m\n")
+    assert datasheet.deck_parameter(deck, "ramp") == pytest.approx(100e-6)
+    assert datasheet.deck_parameter(deck, "por_at") == pytest.approx(2.5e-3)
+    assert datasheet.deck_parameter(deck, "settled") == 0.0
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.deck_parameter(deck, "vdd")
+    deck.write_text(".param ramp=100meg\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.deck_parameter(deck, "ramp")
+
+
+def test_power_up_note_gives_the_bench_timing():
+    specs = {"lock_cycles": {"name": "lock_cycles", "max": 400}}
+    note = datasheet.power_up_note(specs, 100e-6, 150e-6)
+    assert "a 100 us supply ramp" in note and "POR_N at 150 us" in note and "against the 400 cycles" in note
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.power_up_note({}, 100e-6, 150e-6)

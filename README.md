@@ -56,6 +56,15 @@ kit's `sky130_fd_sc_hd__buf_1`.
 The bench feeds 2 nA into the OTA's IBIAS and 3 nA into each of the others, all from the same VDD
 source as the circuit, so the supply current includes them.
 
+Every bench drives the references from ideal sources, the same at every supply: VREF_TOP at 1.1 V,
+VREF_BOT at 0.3 V and VMID at 0.75 V. VMID must stay near 0.75 V. The OTA's precharge switch is an
+nfet_01v8 of 0.42/1 with its gate at VDD, and at 1.5 V it has too little gate drive to hold VCTRL at a
+higher VMID against the OTA's output current. With VMID at 0.9 V the search fails at ss, 1.5 V, 0 C.
+VCTRL sits 54 to 133 mV above VMID at the four strobes, so every bit is kept and the search ends on 1111,
+where it picks 1000 with VMID at 0.75 V. That run still locked at cycle 319, at 26.055 kHz with VCTRL
+32 mV below VMID (a development power-up outside CI on the tree of ab4de3b, extracted core, with only
+VMID changed in `benches/silo_env.inc`).
+
 The leaf schematics were first placed by short scripts during the first cut. Those scripts were not
 kept, and the `.sch` files are maintained as sources in xschem from now on. silo_reg_top, silo_reg_bot
 and silo_vco are redrawn with wires and have symbols; silo_vco's sheet was also placed by a short script
@@ -99,9 +108,9 @@ What is not met or not built is listed in `signoff/pending`, which CI prints.
 |---|---|---|---|---|
 | locked frequency | 32.768 kHz within 3 % | 32.451 kHz | tt | met on the extracted core |
 | locked | 1 | 1 / 1 / 1 | tt / ss / ff | met |
-| lock_cycles | at most 400 cycles | 286 / 245 / 340 | tt / ss / ff | met |
+| lock_cycles | at most 400 cycles | 286 / 245 / 340 | tt / ss / ff | met, from a 100 us supply ramp with POR_N released at 150 us (below) |
 | supply current while locked | at most 220 nA (stretch 130) | 108.02 nA | tt | met, stretch met; with the calibrated logic about 108.4 nA (below) |
-| drift over 0 to 70 C at 1.8 V | at most 0.75 % (stretch 0.3) | 0.030 / 0.157 / 0.071 % | tt / ss / ff | met, stretch met |
+| drift over 0 to 70 C at 1.8 V | at most 0.75 % (stretch 0.3) | 0.030 / 0.157 / 0.071 %, each resolved to about 0.1 % (below) | tt / ss / ff | met, stretch met |
 | line sensitivity, 1.5 to 1.95 V | at most 1 %/V | 0.270 %/V | tt | met |
 | null imbalance, 3 sigma of 20 samples | at most 2 % | 1.121 % | ss, 1.5 V | met |
 | reg_top phase margin | at least 55 deg | 86.7 / 86.8 / 87.2 deg | tt / ss / ff | met, loaded by silo_bridge |
@@ -120,6 +129,19 @@ What is not met or not built is listed in `signoff/pending`, which CI prints.
 Every figure above is from the clean-clone CI run of c2693ec: the bridge and OTA extracted from the
 drawn core (capacitance only), the other blocks as schematics, the logic in Icarus and the flow on its
 routed netlist; model_match compares the real-number model with those transistors.
+
+The power-up bench ramps the supply, the references and the bias currents from zero over 100 us and
+releases POR_N at 150 us. POR_N comes from outside SILO, and lock_cycles counts output cycles from the
+start of the ramp, so every output cycle before POR_N's release counts against the 400. While POR_N is
+low the logic holds code 0000 with VCTRL precharged to VMID, which at ff runs at 22.53 kHz (model bench).
+The ff power-up locks at cycle 340, and its 60 cycles of margin at 22.53 kHz would last until a release
+at 150 us + 60 / 22.53 kHz = 2.8 ms after the start of the ramp. That arithmetic is about 0.2 ms late,
+because the ring still runs fast after 150 us while its bias settles. A development power-up at ff with
+POR_N released at 2.8 ms (outside CI on the tree of ab4de3b, extracted core, run to the 480th output
+edge) counted 136 cycles before the release, 65 of them after 150 us (48.6 kHz from 0.15 to 0.5 ms), and
+locked at cycle 405. It took 269 cycles from the release to lock, as the CI run did, so the ff figure
+holds for a POR_N released up to about 2.6 ms after the start of the ramp (that run's 132nd output edge
+comes at 2.61 ms). A power-on reset that holds POR_N low for longer puts ff past 400 cycles.
 
 The power-up bench picks code 1000 at every corner, and the locked power-ups of that run end at 32.451,
 26.005 and 41.881 kHz at tt, ss and ff. Over their last 100 cycles single cycles scatter by 0.039 and
@@ -142,11 +164,18 @@ released from VMID after 16 cycles. At ff the calibration at 27 C and 1.8 V pick
 power-up at ff's own 1.95 V and 70 C picks 1000. No resistor that carries DC current is res_xhigh_po, so
 these figures do not rest on a temperature coefficient that the models drop.
 
-| held run (kHz), CI of c2693ec | code | 0 C | 27 C | 70 C | drift | Delta V at 0 / 27 / 70 C (mV) |
+| held run (kHz), CI of c2693ec | code | 0 C | 27 C | 70 C | drift, resolved to about 0.1 % | Delta V at 0 / 27 / 70 C (mV) |
 |---|---|---|---|---|---|---|
 | tt | 1000 | 32.432 | 32.442 | 32.436 | 0.030 % | 784.7 / 786.1 / 788.9 |
 | ss | 1000 | 26.027 | 26.040 | 25.999 | 0.157 % | 792.2 / 794.2 / 797.7 |
 | ff | 1001 | 41.947 | 41.976 | 41.963 | 0.071 % | 773.2 / 774.2 / 776.3 |
+
+The held runs resolve the drift only to about 0.1 %. They run at ngspice's default tolerances with a
+1 us maximum step, where a 20-cycle mean of one run carries about 0.04 % from the cycles' scatter, and a
+drift compares two such means. A held-run drift under about 0.1 %, in this table or in the earlier
+revisions' figures below, therefore does not show the drift's size, only that it lies well inside the
+0.75 % row and the 0.3 % stretch. The bench's sensitivity shows in a development run of an earlier
+revision, where trtol 3 against 1 moved the tt drift from 0.005 to 0.115 % (`doc/failures.md`).
 
 The drift bench also prints each rail and the reg_top OTA's output current as a share of its tail, the
 pair's imbalance |I1 - I2| over I1 + I2, which shows how far the follower's pair sits from balance:
@@ -163,8 +192,9 @@ drifted 0.052, 0.237 and 0.298 % at tt, ss and ff.
 A held drift run at tt outside CI (`make xhigh-scaled`, development runs on the tree of e026c3d, the
 same circuit), with the length of the two remaining res_xhigh_po bodies (the input filters, which carry
 no DC current) scaled per temperature by the kit card's tc1 and tc2, gave 32.606, 32.588 and 32.558 kHz
-at 0, 27 and 70 C, a drift of 0.094 % against 0.052 % unscaled, for 675 s of CPU. The filters' 20 MOhm
-and 2 pF sit in front of the OTA's gates, so their coefficient moves only the filter's pole.
+at 0, 27 and 70 C, a drift of 0.094 % against 0.052 % unscaled, a difference inside the held runs'
+resolution, for 675 s of CPU. The filters' 20 MOhm and 2 pF sit in front of the OTA's gates, so their
+coefficient moves only the filter's pole.
 
 With the replica regulators of an earlier revision the same benches gave 0.081, 0.178 and 0.194 %, but
 the replica and a bleeder were res_xhigh_po, and with the kit card's coefficient applied the tt run
