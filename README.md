@@ -138,10 +138,11 @@ The ff power-up locks at cycle 340, and its 60 cycles of margin at 22.53 kHz wou
 at 150 us + 60 / 22.53 kHz = 2.8 ms after the start of the ramp. That arithmetic is about 0.2 ms late,
 because the ring still runs fast after 150 us while its bias settles. A development power-up at ff with
 POR_N released at 2.8 ms (outside CI on the tree of ab4de3b, extracted core, run to the 480th output
-edge) counted 136 cycles before the release, 65 of them after 150 us (48.6 kHz from 0.15 to 0.5 ms), and
-locked at cycle 405. It took 269 cycles from the release to lock, as the CI run did, so the ff figure
-holds for a POR_N released up to about 2.6 ms after the start of the ramp (that run's 132nd output edge
-comes at 2.61 ms). A power-on reset that holds POR_N low for longer puts ff past 400 cycles.
+edge) saw 136 output edges before the release, 65 of them after 150 us (48.6 kHz from 0.15 to 0.5 ms),
+and locked at cycle 405. Its lock count less its edges before the release is 269, as in the CI run (340
+less 71), so the ff figure holds for a POR_N released up to about 2.6 ms after the start of the ramp
+(that run's 132nd output edge comes at 2.61 ms). A power-on reset that holds POR_N low for longer puts
+ff past 400 cycles.
 
 The power-up bench picks code 1000 at every corner, and the locked power-ups of that run end at 32.451,
 26.005 and 41.881 kHz at tt, ss and ff. Over their last 100 cycles single cycles scatter by 0.039 and
@@ -429,7 +430,9 @@ needs about 58 minutes on 2 cores. The CI run of 311dac9 just before it ended SI
 vco_tail_units fault stopped the loop bench instead of failing its row (`doc/failures.md`). The clean-clone
 run of 3af5c79, whose changes since c2693ec are documents, the datasheet's plot and the crossings,
 ended SIGNOFF PASS with the same figures in 19 minutes 29 seconds and 115.5 CPU-minutes (6,872 s user,
-60 s system).
+60 s system). The clean-clone run of afd8b7c, whose changes are documents and the datasheet's
+generator, ended SIGNOFF PASS with the same figures in 18 minutes 6 seconds and 107 CPU-minutes (6,347 s
+user, 60 s system), with nothing else running.
 
 Before the quiet-bias VCO, the sleeping logic and the jitter row, the clean-clone `.ci/run` of 3ae838c,
 on an otherwise idle 8-core machine, took 14 minutes 56 seconds and 85 CPU-minutes (5,049 s user, 43 s
@@ -446,4 +449,4 @@ throughout) and 232 CPU-minutes and 41 minutes (1dc1aef, with the replica regula
 `doc/datasheet.md` lists every row of both configurations with its corner, its figure and its source, and
 shows the drift, line and power-up curves. `make datasheet` writes it from the tables of the last
 `signoff run` (a fresh clone runs sign-off first). The committed copy comes from the clean-clone CI run
-of c2693ec.
+of afd8b7c, whose figures equal those of c2693ec.
