@@ -347,8 +347,7 @@ with them are below. Figures are from the schematic.
        redrawn with wires and have symbols.
      - The other four sheets are listed as schematics in ``signoff/pending``.
    * - 39
-     - README: VMID unnamed, power-up timing unstated, drift quoted below its resolution.
+     - README: VMID, power-up timing and drift resolution unstated.
      - minor
-     - VMID 0.75 V and its 0.9 V failure, the ramp, ff's latest POR_N release and the drift's
-       resolution stated.
-     - README; ``tests/test_datasheet.py``.
+     - VMID 0.75 V, its 0.9 V failure, ff's latest POR_N release and drift resolution stated.
+     - Development power-ups at ss (VMID 0.9 V) and ff (POR_N 2.8 ms); ``tests/test_datasheet.py``.

@@ -9,14 +9,12 @@ from pathlib import Path
 
 import numpy as np
 
-from silo import measure, post
+from silo import measure, post, run
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 SOURCES = {"schematic": "transistors, with schematics", "extracted": "transistors, extracted layout",
            "layout": "transistors, extracted layout", "configured": "as configured", "model": "model"}
 CORNERS = ["tt", "ss", "ff"]
-PARAMETER_LINE = re.compile(r"^\.param\b.*?\b{}\s*=\s*([0-9.]+)([a-z]*)", re.IGNORECASE)
-SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9}
 
 # A held run's 20-cycle mean carries about 0.04 % from the cycles' scatter at the default tolerances and
 # a 1 us step, and a drift compares two such means.
@@ -128,14 +126,11 @@ def deck_parameter(path, name):
     path = Path(path)
     if not path.is_file():
         raise DatasheetError(f"{path} not found")
-    pattern = re.compile(PARAMETER_LINE.pattern.format(re.escape(name)), re.IGNORECASE)
+    pattern = re.compile(rf"^\.param\b.*?\b{re.escape(name)}\s*=\s*(\S+)", re.IGNORECASE)
     for line in path.read_text().splitlines():
         match = pattern.match(line)
         if match:
-            suffix = match.group(2).lower()
-            if suffix not in SCALE:
-                raise DatasheetError(f"{path}: {name} has the unknown suffix {suffix!r}")
-            return float(match.group(1)) * SCALE[suffix]
+            return run.spice_number(match.group(1))
     raise DatasheetError(f"{path} gives no .param {name}")
 
 
@@ -146,8 +141,8 @@ def power_up_note(specs, ramp, por_at):
             f"power-up bench releases POR_N at {por_at * 1e6:g} us. POR_N comes from outside SILO, and every "
             f"output cycle before its release counts against the {limit:g} cycles, because while POR_N is low "
             "the logic holds code 0000 and the ring runs. At ff, the corner with the most cycles, the figure "
-            "holds for a POR_N released up to about 2.6 ms after the start of the ramp (a development power-up, "
-            "README, Results).")
+            "holds for a POR_N released up to about 2.6 ms after the start of the ramp (a development power-up of "
+            "the extracted core, README, Results).")
 
 
 # CURVES
@@ -252,8 +247,8 @@ def main(argv):
         if any(row["row"] == "lock_cycles" for row in rows):
             lines += [power_up_note(specs, ramp, por_at), "",
                       "The drift rows come from held runs at ngspice's default tolerances with a 1 us maximum "
-                      "step. They resolve the drift only to about 0.1 %, so a figure under that does not show "
-                      "the drift's size.", ""]
+                      "step. By an estimate from their cycles' scatter they resolve the drift only to about "
+                      "0.1 %, so a figure under that does not show the drift's size.", ""]
     pictures = plot(doc, root / "build" / "signoff" / "silo" / "spec")
     text = [
         "# SILO datasheet",

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from silo import datasheet
+from silo import datasheet, measure
 
 CASES = Path(__file__).parent / "cases"
 
@@ -86,8 +86,8 @@ def test_deck_parameter_reads_suffixes(tmp_path):
     assert datasheet.deck_parameter(deck, "settled") == 0.0
     with pytest.raises(datasheet.DatasheetError):
         datasheet.deck_parameter(deck, "vdd")
-    deck.write_text(".param ramp=100meg\n")
-    with pytest.raises(datasheet.DatasheetError):
+    deck.write_text(".param ramp={2 * edge}\n")
+    with pytest.raises(measure.MeasureError):
         datasheet.deck_parameter(deck, "ramp")
 
 

@@ -61,7 +61,7 @@ VREF_BOT at 0.3 V and VMID at 0.75 V. VMID must stay near 0.75 V. The OTA's prec
 nfet_01v8 of 0.42/1 with its gate at VDD, and at 1.5 V it has too little gate drive to hold VCTRL at a
 higher VMID against the OTA's output current. With VMID at 0.9 V the search fails at ss, 1.5 V, 0 C.
 VCTRL sits 54 to 133 mV above VMID at the four strobes, so every bit is kept and the search ends on 1111,
-where it picks 1000 with VMID at 0.75 V. That run still locked at cycle 319, at 26.055 kHz with VCTRL
+where the CI run's ss power-up, with VMID at 0.75 V, picks 1000. That run still locked at cycle 319, at 26.055 kHz with VCTRL
 32 mV below VMID (a development power-up outside CI on the tree of ab4de3b, extracted core, with only
 VMID changed in `benches/silo_env.inc`).
 
@@ -133,14 +133,15 @@ routed netlist; model_match compares the real-number model with those transistor
 The power-up bench ramps the supply, the references and the bias currents from zero over 100 us and
 releases POR_N at 150 us. POR_N comes from outside SILO, and lock_cycles counts output cycles from the
 start of the ramp, so every output cycle before POR_N's release counts against the 400. While POR_N is
-low the logic holds code 0000 with VCTRL precharged to VMID, which at ff runs at 22.53 kHz (model bench).
-The ff power-up locks at cycle 340, and its 60 cycles of margin at 22.53 kHz would last until a release
-at 150 us + 60 / 22.53 kHz = 2.8 ms after the start of the ramp. That arithmetic is about 0.2 ms late,
-because the ring still runs fast after 150 us while its bias settles. A development power-up at ff with
-POR_N released at 2.8 ms (outside CI on the tree of ab4de3b, extracted core, run to the 480th output
-edge) saw 136 output edges before the release, 65 of them after 150 us (48.6 kHz from 0.15 to 0.5 ms),
-and locked at cycle 405. Its lock count less its edges before the release is 269, as in the CI run (340
-less 71), so the ff figure holds for a POR_N released up to about 2.6 ms after the start of the ramp
+low the logic holds code 0000 with VCTRL precharged to VMID. At ff that code runs at 22.53 kHz at VMID
+(the model bench's run of the schematic VCO). The ff power-up locks at cycle 340, and its 60 cycles of
+margin at 22.53 kHz would last until a release at 150 us + 60 / 22.53 kHz = 2.8 ms after the start of the
+ramp. That arithmetic is about 0.2 ms late, because the ring does not yet run at that frequency after
+150 us. A development power-up at ff with POR_N released at 2.8 ms (outside CI on the tree of ab4de3b,
+extracted core, run to the 480th output edge) saw 136 output edges before the release, 65 of them after
+150 us, at 48.6 kHz from 0.15 to 0.5 ms, 18.0 kHz from 0.5 to 1 ms, 21.0 kHz from 1 to 2 ms and 22.5 kHz
+from 2 to 2.8 ms. It locked at cycle 405. Its lock count less its edges before the release is 269, as in
+the ff power-up of the CI run of afd8b7c (340 less 71), so the ff figure holds for a POR_N released up to about 2.6 ms after the start of the ramp
 (that run's 132nd output edge comes at 2.61 ms). A power-on reset that holds POR_N low for longer puts
 ff past 400 cycles.
 
@@ -171,12 +172,11 @@ these figures do not rest on a temperature coefficient that the models drop.
 | ss | 1000 | 26.027 | 26.040 | 25.999 | 0.157 % | 792.2 / 794.2 / 797.7 |
 | ff | 1001 | 41.947 | 41.976 | 41.963 | 0.071 % | 773.2 / 774.2 / 776.3 |
 
-The held runs resolve the drift only to about 0.1 %. They run at ngspice's default tolerances with a
-1 us maximum step, where a 20-cycle mean of one run carries about 0.04 % from the cycles' scatter, and a
-drift compares two such means. A held-run drift under about 0.1 %, in this table or in the earlier
-revisions' figures below, therefore does not show the drift's size, only that it lies well inside the
-0.75 % row and the 0.3 % stretch. The bench's sensitivity shows in a development run of an earlier
-revision, where trtol 3 against 1 moved the tt drift from 0.005 to 0.115 % (`doc/failures.md`).
+The held runs resolve the drift only to about 0.1 %, an estimate, not a convergence run. They run at
+ngspice's default tolerances with a 1 us maximum step, where a 20-cycle mean of one run carries about
+0.04 % from the cycles' scatter (see CPU time), and a drift compares two such means. A held-run drift
+under about 0.1 %, in this table or in the earlier revisions' figures below, therefore does not show the
+drift's size, only that it lies well inside the 0.75 % row and the 0.3 % stretch.
 
 The drift bench also prints each rail and the reg_top OTA's output current as a share of its tail, the
 pair's imbalance |I1 - I2| over I1 + I2, which shows how far the follower's pair sits from balance:
@@ -406,7 +406,20 @@ loaded to about 8:
 | line held runs at 1.5 / 1.8 / 1.95 V, 150 cycles | 1.099 / 1.258 / 1.334 | - | - |
 | model's held run at 27 C and 1.8 V, 150 cycles | 1.258 | 1.151 | 1.305 |
 
-At tt the 27 C, 1.8 V held run (1.258 s a cycle) is one run that drift, line and model share. In the CI
+| whole-circuit run, CI of afd8b7c (same circuit and benches, load about 8) | tt | ss | ff |
+|---|---|---|---|
+| power-up (tran), 415 cycles | 2.15 | 2.02 | 2.03 |
+| calibration at 27 C and 1.8 V (drift; at tt also line and model) | 0.583 | 0.645 | 0.570 |
+| drift held runs at 0 / 27 / 70 C, 150 cycles | 1.088 / 1.056 / 1.275 | 1.098 / 1.316 / 1.196 | 1.064 / 1.191 / 1.141 |
+| line held runs at 1.5 / 1.8 / 1.95 V, 150 cycles | 0.999 / 1.056 / 1.228 | - | - |
+| model's held run at 27 C and 1.8 V, 150 cycles | 1.056 | 1.286 | 1.203 |
+
+The two development power-ups outside CI on the tree of ab4de3b (extracted core), run one beside the other
+with the machine's load at about 2, took 1.88 s a cycle (780 s for 415 cycles, ss with VMID at 0.9 V) and
+1.94 s a cycle (930 s for 479 cycles, ff with POR_N released at 2.8 ms).
+
+At tt the 27 C, 1.8 V held run (1.258 s a cycle in the CI run of c2693ec, 1.056 s in that of afd8b7c) is
+one run that drift, line and model share. In the CI
 run of 3ae838c the same kinds of run cost 1.61 to 1.79 s a cycle for the power-up and 0.83 to 0.96 s for
 the held runs, and in the slower CI run of dae8846 the held runs took about 1.2 to 1.5 s a cycle.
 

@@ -464,6 +464,15 @@ simulations.
   during the first 0.3 ms, while its bias settles, so the curve's scale reached
   1,200 kHz and the lock was a flat line (`make datasheet` on the CI run of c2693ec). The plot now stops
   at twice the lock and says how many early cycles are off the scale.
+- **VMID at 0.9 V defeats the search at ss.** The OTA's precharge switch (nfet_01v8, 0.42/1, gate at
+  VDD) has about 0.6 V of gate drive at 1.5 V with VMID at 0.9 V and cannot sink the OTA's output
+  current, so a power-up at ss, 1.5 V, 0 C had VCTRL 54 to 133 mV above VMID at every strobe, kept every
+  bit and ended on 1111; it still locked at cycle 319 (development run on ab4de3b, extracted core). The
+  circuit is unchanged, and the README names VMID at 0.75 V, where the same corner picks 1000.
+- **The latest POR_N release, worked out from code 0000's frequency, was late.** 60 cycles of ff margin
+  at 22.53 kHz gave 2.8 ms, but a power-up at ff with POR_N released at 2.8 ms locked at cycle 405,
+  because the ring ran at 48.6 kHz from 0.15 to 0.5 ms (development run on ab4de3b, extracted core). The
+  README gives about 2.6 ms, from that run's output edges and its 269 cycles from release to lock.
 
 ## Power-up bench attempts
 
