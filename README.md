@@ -461,5 +461,5 @@ throughout) and 232 CPU-minutes and 41 minutes (1dc1aef, with the replica regula
 
 `doc/datasheet.md` lists every row of both configurations with its corner, its figure and its source, and
 shows the drift, line and power-up curves. `make datasheet` writes it from the tables of the last
-`signoff run` (a fresh clone runs sign-off first). The committed copy comes from the clean-clone CI run
-of afd8b7c, whose figures equal those of c2693ec.
+`signoff run` (a fresh clone runs sign-off first). The committed copy was written by the generator of
+083180d from the tables of the clean-clone CI run of afd8b7c, whose figures equal those of c2693ec.
